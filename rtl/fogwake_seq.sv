@@ -1,0 +1,58 @@
+// Wake-up sequencer that times the bias fast-charge pulse and the ready flag on a 16 MHz clock.
+`timescale 1ns / 1ps
+
+module fogwake_seq (
+    input  clk,
+    input  rst_n,
+    input  en,
+    output fc,
+    output ready
+);
+
+  localparam int FC_CYCLES = 12;
+  localparam int READY_CYCLES = 28;
+
+  logic       clear_n;
+  logic       en_meta;
+  logic       en_sync;
+  logic [4:0] count;  // cycles since the synchronised edge, held at READY_CYCLES
+  logic [4:0] count_next;
+  logic       fc_q;
+  logic       ready_q;
+
+  // en low clears every flop at once. Only en_meta has a constant 1 on its D input,
+  // so it alone can catch the asynchronous release, and it is the synchroniser's first stage.
+  assign clear_n = rst_n & en;
+
+  // ENABLE SYNCHRONISER
+  always_ff @(posedge clk or negedge clear_n)
+    if (!clear_n) begin
+      en_meta <= 1'b0;
+      en_sync <= 1'b0;
+    end else begin
+      en_meta <= 1'b1;
+      en_sync <= en_meta;
+    end
+
+  // CYCLE COUNT
+  always_comb
+    if (!en_sync) count_next = '0;
+    else if (count == 5'(READY_CYCLES)) count_next = count;
+    else count_next = count + 5'd1;
+
+  // OUTPUT FLOPS
+  always_ff @(posedge clk or negedge clear_n)
+    if (!clear_n) begin
+      count   <= '0;
+      fc_q    <= 1'b0;
+      ready_q <= 1'b0;
+    end else begin
+      count   <= count_next;
+      fc_q    <= en_meta && (count_next < 5'(FC_CYCLES));
+      ready_q <= en_meta && (count_next == 5'(READY_CYCLES));
+    end
+
+  assign fc = fc_q;
+  assign ready = ready_q;
+
+endmodule

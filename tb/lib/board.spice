@@ -1,0 +1,21 @@
+* Parts around the core on the board and in the receiver
+
+* MATCHING INDUCTORS
+* Lg is a 0402-class part with Q 40 and Ls a bond-and-trace model with Q 8, both at 921 MHz.
+* Their series resistances are w0*L/Q at that frequency.
+.param lg=29n ls=1.5n
+.param rlg={2*3.14159265*921e6*lg/40} rls={2*3.14159265*921e6*ls/8}
+
+.subckt lna_board port rf_in rf_src vss
+llg port lgm {lg}
+rlg lgm rf_in {rlg}
+lls rf_src lsm {ls}
+rls lsm vss {rls}
+.ends lna_board
+
+* MIXER LOAD
+* The I and Q transconductors, with their drains held at 0.9 V as the mixer's switches would
+.subckt mixer_load rf_out vss
+xrep rf_out drain vss lna_replica
+vdrain drain vss 0.9
+.ends mixer_load

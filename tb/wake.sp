@@ -1,0 +1,73 @@
+fogwake wake-up with the sequencer in d_cosim, a -50 dBm 921 MHz tone into a waking and a running copy
+
+.include spice/fogwake_core.spice
+.include spice/lna_replica.spice
+.include tb/lib/board.spice
+.include tb/lib/digital_io.spice
+
+* PARAMETERS
+.param f0=921meg
+.param vs=2m           ; -50 dBm available from 50 ohm
+.param t_en=100n       ; 50 % point of the enable edge
+.param t_stop=2.1u
+
+* SUPPLIES
+vvdd vdd 0 {vdd}
+vdig vdd_dig 0 {vdd_dig}
+
+* CLOCK, RESET AND ENABLE
+* The clock crosses mid-swing 1.5 ns before en, so the synchroniser waits for the next edge
+vclk clk_src 0 pulse(0 {vdd_dig} {t_en - 1.5n - 0.5n - 62.5n} 1n 1n 30.25n 62.5n)
+rclk clk_src clk 100
+vrst rst_src 0 pwl(0 0 5n 0 6n {vdd_dig})
+rrst rst_src rst_n 100
+ven en_src 0 pwl(0 0 {t_en - 0.5n} 0 {t_en + 0.5n} {vdd_dig})
+ren en_src en 100
+
+* SEQUENCER
+* Equal thresholds keep the bridges from passing an unknown level, which Icarus would count as a second clock edge
+.model to_logic adc_bridge in_low={vdd_dig/2} in_high={vdd_dig/2}
+.model to_analog dac_bridge out_low=0 out_high={vdd_dig} t_rise=1n t_fall=1n
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fogwake_seq.vvp"]
+abridge_in [clk rst_n en] [clk_d rst_n_d en_d] to_logic
+aseq [clk_d rst_n_d en_d] [fc_d ready_d] sequencer
+abridge_out [fc_d ready_d] [fc ready] to_analog
+* ready goes to the receiver's logic, here one buffer input
+xready ready ready_rx vdd_dig 0 dig_buffer
+
+* WAKING COPY
+xdrv_enw en enw vdd_dig 0 dig_buffer
+xdrv_fcw fc fcw vdd_dig 0 dig_buffer
+vtone_w tone_w 0 sin(0 {vs} {f0})
+rsrc_w tone_w src_w 50 temp=16.85
+xboard_w src_w rfw_in rfw_src 0 lna_board
+xwake vdd 0 rfw_in rfw_src rfw_out enw fcw fogwake_core
+xload_w rfw_out 0 mixer_load
+
+* RUNNING COPY
+* en is high and fc low from t = 0, so the operating point is the running one
+xdrv_ens vdd_dig ens vdd_dig 0 dig_buffer
+xdrv_fcs 0 fcs vdd_dig 0 dig_buffer
+vtone_s tone_s 0 sin(0 {vs} {f0})
+rsrc_s tone_s src_s 50 temp=16.85
+xboard_s src_s rfs_in rfs_src 0 lna_board
+xsteady vdd 0 rfs_in rfs_src rfs_out ens fcs fogwake_core
+xload_s rfs_out 0 mixer_load
+
+* TRANSIENT
+* The step is held under a 29th of a 921 MHz period. A step that divides the 2 ns from a
+* clock crossing to the sequencer's output event exactly (40 ps does) lands a hair before
+* that event and aborts the run with a timestep too small, so 37 ps is used.
+.tran 37p {t_stop} 0 37p
+.save v(en) v(fc) v(ready) v(tone_w) v(tone_s) v(rfw_out) v(rfs_out)
+.save v(xwake.g1) v(xwake.xbias.vb1) v(xwake.gf) v(xwake.xbias.vbf)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+run
+wrdata wake.txt v(en) v(fc) v(ready) v(tone_w) v(tone_s) v(rfw_out) v(rfs_out) v(xwake.g1) v(xwake.xbias.vb1) v(xwake.gf) v(xwake.xbias.vbf)
+.endc
+
+.end

@@ -1,0 +1,185 @@
+#!/usr/bin/env python3
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+TONE_HZ = 921e6
+PERIOD = 1 / TONE_HZ
+WINDOW = 100e-9
+PERIODS = int(WINDOW * TONE_HZ)  # 92 whole periods in each window
+SAMPLES_PER_PERIOD = 64
+LONGEST_STEP = PERIOD / 20  # the deck holds 37 ps, a 29th of a period
+
+DATA_FILE = "wake.txt"
+COLUMNS = {
+    "en": "v(en)",
+    "fc": "v(fc)",
+    "ready": "v(ready)",
+    "tone_wake": "v(tone_w)",
+    "tone_steady": "v(tone_s)",
+    "out_wake": "v(rfw_out)",
+    "out_steady": "v(rfs_out)",
+    "g1": "v(xwake.g1)",
+    "vb1": "v(xwake.xbias.vb1)",
+    "gf": "v(xwake.gf)",
+    "vbf": "v(xwake.xbias.vbf)",
+}
+
+# WINDOWS AFTER ENABLE
+DRIFT_WINDOW = 0.9e-6
+GAIN_WINDOW = 1.9e-6
+RESIDUE_PERIODS = 8  # g1 and gf carry the tone, so their offsets are means over whole periods
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waves(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text(errors="replace").splitlines()
+    if len(lines) < 2:
+        raise MeasureError(f"{path} holds no data")
+
+    header = [name.lower() for name in lines[0].split()]
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path} does not begin with a header of vector names")
+    missing = [name for name in COLUMNS.values() if name not in header]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path} line {number} has {len(fields)} fields, not {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path} line {number} is not numeric") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path} has time running backwards")
+    # Keep the last of any repeated time point, as ngspice can write one at a breakpoint
+    keep = np.append(np.diff(time) > 0, True)
+    waves = {"time": time[keep]}
+    for key, name in COLUMNS.items():
+        waves[key] = data[keep, header.index(name)]
+    return waves
+
+
+def crossing(time, wave, threshold, after, rising):
+    """Time of the first crossing of threshold after the given time, linearly interpolated."""
+    above = wave >= threshold
+    edges = np.flatnonzero(above[1:] != above[:-1])
+    edges = edges[above[edges + 1] == rising]
+    edges = edges[time[edges + 1] > after]
+    if edges.size == 0:
+        direction = "rising" if rising else "falling"
+        raise MeasureError(f"no {direction} edge through {threshold:.3g} V after {after * 1e6:.4g} us")
+    first = edges[0]
+    t0, t1 = time[first], time[first + 1]
+    v0, v1 = wave[first], wave[first + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def tone_amplitude(time, wave, start):
+    """Amplitude at 921 MHz over the whole periods that begin at start, on a uniform grid."""
+    stop = start + PERIODS * PERIOD
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"the data ({time[0] * 1e6:.4g} to {time[-1] * 1e6:.4g} us) do not hold "
+                           f"{PERIODS} periods from {start * 1e6:.4g} us")
+    inside = np.flatnonzero((time >= start) & (time <= stop))
+    first, last = max(inside[0] - 2, 0), min(inside[-1] + 2, time.size - 1)
+    steps = np.diff(time[first:last + 1])
+    if steps.max() > LONGEST_STEP:
+        raise MeasureError(f"a time step of {steps.max() * 1e12:.0f} ps near {start * 1e6:.4g} us "
+                           f"is too coarse for a {TONE_HZ / 1e6:.0f} MHz tone")
+
+    spline = CubicSpline(time[first:last + 1], wave[first:last + 1])
+    count = PERIODS * SAMPLES_PER_PERIOD
+    grid = start + np.arange(count) * (PERIOD / SAMPLES_PER_PERIOD)
+    phase = np.exp(-2j * np.pi * TONE_HZ * (grid - start))
+    return 2 * abs(np.dot(spline(grid), phase)) / count
+
+
+def residue_mv(time, wave, when):
+    """Mean of wave over the whole tone periods that end at when, in mV."""
+    start = when - RESIDUE_PERIODS * PERIOD
+    if start < time[0] or when > time[-1]:
+        raise MeasureError(f"the data do not hold {RESIDUE_PERIODS} periods before {when * 1e6:.4g} us")
+    count = RESIDUE_PERIODS * SAMPLES_PER_PERIOD
+    grid = start + (np.arange(count) + 0.5) * (PERIOD / SAMPLES_PER_PERIOD)
+    return 1e3 * float(np.mean(np.interp(grid, time, wave)))
+
+
+def gain_db(waves, output, tone, start):
+    source = tone_amplitude(waves["time"], waves[tone], start)
+    if source <= 0:
+        raise MeasureError(f"no tone on {COLUMNS[tone]} from {start * 1e6:.4g} us")
+    return 20 * np.log10(tone_amplitude(waves["time"], waves[output], start) / (source / 2))
+
+
+def figures(waves):
+    time = waves["time"]
+    high = waves["en"].max()
+    if high <= 0:
+        raise MeasureError("en never rises")
+    threshold = high / 2
+
+    # ENABLE AND SEQUENCER EDGES
+    enable = crossing(time, waves["en"], threshold, time[0], rising=True)
+    fc_rise = crossing(time, waves["fc"], threshold, enable, rising=True)
+    fc_fall = crossing(time, waves["fc"], threshold, fc_rise, rising=False)
+    ready = crossing(time, waves["ready"], threshold, enable, rising=True)
+
+    # GAIN
+    steady = gain_db(waves, "out_steady", "tone_steady", enable + GAIN_WINDOW)
+    steady_early = gain_db(waves, "out_steady", "tone_steady", enable + DRIFT_WINDOW)
+    window = gain_db(waves, "out_wake", "tone_wake", enable + GAIN_WINDOW)
+
+    # BIAS RESIDUES
+    g1_short = waves["g1"] - waves["vb1"]
+    gf_short = waves["gf"] - waves["vbf"]
+
+    return {
+        "gain_steady_db": steady,
+        "gain_window_db": window,
+        "gain_error_db": abs(window - steady),
+        "steady_drift_db": abs(steady_early - steady),
+        "fc_rise_us": (fc_rise - enable) * 1e6,
+        "fc_fall_us": (fc_fall - enable) * 1e6,
+        "ready_us": (ready - enable) * 1e6,
+        "g1_vb1_fc_fall_mv": residue_mv(time, g1_short, fc_fall),
+        "g1_vb1_1p9us_mv": residue_mv(time, g1_short, enable + GAIN_WINDOW),
+        "gf_vbf_fc_fall_mv": residue_mv(time, gf_short, fc_fall),
+        "gf_vbf_ready_mv": residue_mv(time, gf_short, ready),
+    }
+
+
+def main(arguments):
+    folder = arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("wake_post: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        results = figures(read_waves(Path(folder) / DATA_FILE))
+    except MeasureError as error:
+        print(f"wake_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,230 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import wake_post
+
+POST = Path(__file__).resolve().parents[1] / "tb" / "wake_post.py"
+
+VDD = 1.8
+TONE = 2e-3
+OUTPUT = 8e-3
+GAIN = 20 * np.log10(OUTPUT / (TONE / 2))  # 18.06 dB
+
+# PLANTED EDGES
+EN = 0.1e-6
+FC_RISE = 0.23e-6
+FC_FALL = 0.87e-6
+READY = 1.93e-6
+
+NAMES = ["gain_steady_db", "gain_window_db", "gain_error_db", "steady_drift_db", "fc_rise_us", "fc_fall_us",
+         "ready_us", "g1_vb1_fc_fall_mv", "g1_vb1_1p9us_mv", "gf_vbf_fc_fall_mv", "gf_vbf_ready_mv"]
+
+
+def logic(time, *edges):
+    points, levels, level = [], [], 0.0
+    for edge in edges:
+        points += [edge - 1e-9, edge + 1e-9]
+        levels += [level, VDD - level]
+        level = VDD - level
+    return np.interp(time, points, levels)
+
+
+def tone(time, amplitude, phase=0.0):
+    return amplitude * np.sin(2 * np.pi * wake_post.TONE_HZ * time + phase)
+
+
+def step_after(time, when, step_db):
+    return np.where(time >= when, 10 ** (step_db / 20), 1.0)
+
+
+def wake_columns(step=40e-12, stop=2.1e-6):
+    time = np.arange(round(stop / step) + 1) * step
+    return {
+        "time": time,
+        "v(en)": logic(time, EN),
+        "v(fc)": logic(time, FC_RISE, FC_FALL),
+        "v(ready)": logic(time, READY),
+        "v(tone_w)": tone(time, TONE),
+        "v(tone_s)": tone(time, TONE, 0.3),
+        "v(rfw_out)": tone(time, OUTPUT, 2.0),
+        "v(rfs_out)": tone(time, OUTPUT, 2.3),
+        "v(xwake.g1)": 0.612 - 8e3 * time + tone(time, 5e-3, 0.4),  # g1 - vb1 = 12 mV - 8 mV/us
+        "v(xwake.xbias.vb1)": np.full_like(time, 0.6),
+        "v(xwake.gf)": 0.444 + 3e3 * time + tone(time, 20e-3, 1.0),  # gf - vbf = -6 mV + 3 mV/us
+        "v(xwake.xbias.vbf)": np.full_like(time, 0.45),
+    }
+
+
+def write_wake(folder, columns):
+    with open(folder / "wake.txt", "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        np.savetxt(handle, np.column_stack(list(columns.values())), fmt="%.12e")
+    return folder
+
+
+def measure(folder):
+    return wake_post.figures(wake_post.read_waves(folder / "wake.txt"))
+
+
+@pytest.fixture(scope="module")
+def plain_run(tmp_path_factory):
+    return write_wake(tmp_path_factory.mktemp("plain"), wake_columns())
+
+
+# GAIN
+
+def test_steady_gain_uses_half_the_source_tone(plain_run):
+    results = measure(plain_run)
+    assert results["gain_steady_db"] == pytest.approx(GAIN, abs=0.01)
+    assert results["gain_window_db"] == pytest.approx(GAIN, abs=0.01)
+    assert results["gain_error_db"] < 0.01
+    assert results["steady_drift_db"] < 0.01
+
+
+@pytest.mark.parametrize("step_db", [0.5, -0.5])
+def test_waking_copy_off_by_half_a_db_gives_gain_error(tmp_path, step_db):
+    columns = wake_columns()
+    time = columns["time"]
+    columns["v(rfw_out)"] *= step_after(time, EN + 1.89e-6, step_db)
+    results = measure(write_wake(tmp_path, columns))
+    assert results["gain_error_db"] == pytest.approx(0.5, abs=0.01)
+    assert results["gain_window_db"] == pytest.approx(GAIN + step_db, abs=0.01)
+    assert results["gain_steady_db"] == pytest.approx(GAIN, abs=0.01)
+
+
+@pytest.mark.parametrize("step_db", [1.0, -1.0])
+def test_steady_gain_change_between_windows_gives_drift(tmp_path, step_db):
+    columns = wake_columns()
+    time = columns["time"]
+    # Both steps fall 10 ns before a window, so a window not placed from enable reads the old gain
+    columns["v(rfs_out)"] *= step_after(time, EN + 0.89e-6, 3.0) * step_after(time, EN + 1.89e-6, step_db)
+    results = measure(write_wake(tmp_path, columns))
+    assert results["steady_drift_db"] == pytest.approx(1.0, abs=0.01)
+    assert results["gain_steady_db"] == pytest.approx(GAIN + 3.0 + step_db, abs=0.01)
+
+
+@pytest.mark.parametrize("phase", [0.0, 1.1])
+def test_gain_does_not_depend_on_phase_or_offset(tmp_path, phase):
+    columns = wake_columns()
+    time = columns["time"]
+    columns["v(rfw_out)"] = 0.3 + tone(time, OUTPUT, phase)
+    columns["v(rfs_out)"] = 0.3 + tone(time, OUTPUT, phase + 0.7)
+    results = measure(write_wake(tmp_path, columns))
+    assert results["gain_steady_db"] == pytest.approx(GAIN, abs=1e-3)
+    assert results["gain_window_db"] == pytest.approx(GAIN, abs=1e-3)
+
+
+# EDGES AND BIAS RESIDUES
+
+def test_edge_times_are_taken_from_enable(plain_run):
+    results = measure(plain_run)
+    assert results["fc_rise_us"] == pytest.approx(0.13, abs=1e-6)
+    assert results["fc_fall_us"] == pytest.approx(0.77, abs=1e-6)
+    assert results["ready_us"] == pytest.approx(1.83, abs=1e-6)
+
+
+def test_bias_residues_keep_their_sign(plain_run):
+    # Each residue is the mean over the eight tone periods that end at its instant,
+    # so the tone on g1 and gf drops out and the ramp is read half a window early
+    half = 4 / wake_post.TONE_HZ * 1e6
+    results = measure(plain_run)
+    assert results["g1_vb1_fc_fall_mv"] == pytest.approx(12 - 8 * (0.87 - half), abs=1e-3)
+    assert results["g1_vb1_1p9us_mv"] == pytest.approx(12 - 8 * (2.0 - half), abs=1e-3)
+    assert results["gf_vbf_fc_fall_mv"] == pytest.approx(-6 + 3 * (0.87 - half), abs=1e-3)
+    assert results["gf_vbf_ready_mv"] == pytest.approx(-6 + 3 * (1.93 - half), abs=1e-3)
+
+
+# FAILING INPUTS
+
+def edit_line(folder, number, edit):
+    path = folder / "wake.txt"
+    lines = path.read_text().splitlines()
+    lines[number] = edit(lines[number])
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("edit", [
+    lambda line: line.replace("e", "x", 1),
+    lambda line: line.rsplit(" ", 1)[0],
+    lambda line: "nan" + line[line.index(" "):],
+])
+def test_bad_line_fails(tmp_path, edit):
+    write_wake(tmp_path, wake_columns(stop=0.05e-6))
+    edit_line(tmp_path, 100, edit)
+    with pytest.raises(wake_post.MeasureError):
+        wake_post.read_waves(tmp_path / "wake.txt")
+
+
+def test_time_running_backwards_fails(tmp_path):
+    columns = wake_columns(stop=0.05e-6)
+    columns["time"][[100, 101]] = columns["time"][[101, 100]]
+    with pytest.raises(wake_post.MeasureError):
+        wake_post.read_waves(write_wake(tmp_path, columns) / "wake.txt")
+
+
+def test_missing_column_fails(tmp_path):
+    columns = wake_columns(stop=0.05e-6)
+    del columns["v(xwake.gf)"]
+    with pytest.raises(wake_post.MeasureError):
+        wake_post.read_waves(write_wake(tmp_path, columns) / "wake.txt")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(wake_post.MeasureError):
+        wake_post.read_waves(tmp_path / "wake.txt")
+
+
+def never_rises(columns):
+    columns["v(en)"][:] = 0.0
+
+
+def always_enabled(columns):
+    columns["v(en)"][:] = VDD
+
+
+def fc_never_falls(columns):
+    columns["v(fc)"] = logic(columns["time"], FC_RISE)
+
+
+def no_tone(columns):
+    columns["v(tone_s)"][:] = 0.0
+
+
+@pytest.mark.parametrize("spoil", [never_rises, always_enabled, fc_never_falls, no_tone])
+def test_missing_edge_or_tone_fails(tmp_path, spoil):
+    columns = wake_columns()
+    spoil(columns)
+    with pytest.raises(wake_post.MeasureError):
+        measure(write_wake(tmp_path, columns))
+
+
+@pytest.mark.parametrize("step, stop", [(40e-12, 2.05e-6), (200e-12, 2.1e-6)])
+def test_data_short_or_coarse_fail(tmp_path, step, stop):
+    with pytest.raises(wake_post.MeasureError):
+        measure(write_wake(tmp_path, wake_columns(step, stop)))
+
+
+# WHOLE SCRIPT
+
+def test_main_prints_every_figure(plain_run, capsys):
+    assert wake_post.main(["wake_post.py", str(plain_run)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(figures) == NAMES
+    assert float(figures["gain_steady_db"]) == pytest.approx(GAIN, abs=0.01)
+
+
+def test_main_without_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert wake_post.main(["wake_post.py"]) != 0
+
+
+def test_script_reads_signoff_dir_and_fails_on_missing_file(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, str(POST)], env=environment, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "wake.txt" in result.stderr
