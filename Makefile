@@ -10,7 +10,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 include mk/rtl.mk
 
-.PHONY: all typical test signoff pending deps $(BENCHES)
+.PHONY: all typical test signoff pending deps crossing idd-corners $(BENCHES)
 
 all: typical
 
@@ -32,6 +32,16 @@ typical: deps rtl
 # ONE BENCH AT TYPICAL
 $(BENCHES): deps rtl
 	signoff sim $(CONFIG) $@ --corner tt
+
+# OUTSIDE CI
+# Short benches at the crossings of the specification's ranges, and the current at every corner
+crossing: deps
+	python scripts/crossing.py
+
+idd-corners: deps
+	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	  signoff sim $(CONFIG) idd --corner $$corner --samples 0 | grep "^idd"; \
+	done
 
 # TESTS AND SIGN-OFF
 test: deps rtl
