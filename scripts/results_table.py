@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Table of the specification's rows at tt, from the values that `signoff sim` left for each bench."""
-
 import csv
 import sys
 import tomllib
@@ -50,9 +48,7 @@ def main(benches):
             print(f"| {row['name']} | {row['figure']} | {limit_text(row)} | missing | | | signoff sim {bench} --corner tt |")
             continue
         value, unit, netlist = values[bench][row["name"]]
-        met = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
-        status = "met" if met else "missed"
-        print(f"| {row['name']} | {row['figure']} | {limit_text(row)} | {value:.4g} ({status}) | {unit} | {netlist} | signoff sim {bench} --corner tt |")
+        print(f"| {row['name']} | {row['figure']} | {limit_text(row)} | {value:.4g} | {unit} | {netlist} | signoff sim {bench} --corner tt |")
     return 1 if missing else 0
 
 

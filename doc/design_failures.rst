@@ -1,0 +1,52 @@
+Design failures
+===============
+
+Each note gives what failed, in which run, its cause and the fix. The runs are ``signoff sim signoff/fogwake.toml BENCH --corner CORNER`` on the schematic.
+
+Follower stack out of headroom at ss_cold
+-----------------------------------------
+
+With M4 at 90 um and its body on vss, the op analysis at ss_cold put vbf at 1.59 V on a 1.62 V supply. The PMOS source of the vbf stack had 33 mV of V_SD and delivered 11 uA of its 19 uA. The body effect of M4 and of its copy, at a source near 0.7 V, added about 0.15 V to each gate-source drop.
+
+We widened M4 to 240 um at about 4 uA/um, tied the bodies of M4 and of its copy to their sources in an isolated p-well, and raised Ccf to 1.5 pF. vbf is now 1.47 V at ss_cold with 0.15 V of V_SD, and 56 mV above V_dsat at the crossing with low passives.
+
+Start-up kick held the loop at 8 percent
+----------------------------------------
+
+The first start-up device pulled current from vp into vn. In the startup bench at ss_cold the beta multiplier then settled at 5 mV across R_B against 63.5 mV in the running state, with the kick still on and its own drain and source both at 0.59 V. The kick had become a short between the two loop nodes, which made a stable low state. settle_us read 8 us because the final current was 92 percent below the running state of the op analysis, which is the check added for R10.
+
+The kick now pulls vp to vss. The sense device is a 1/10 copy of mn1 against a 1 uA pull-up, so the kick lets go once the reference passes about a fifth of its value. settle_us is 0.10 us at ss_cold and 0.084 us at tt.
+
+Start-up let go early and settled slowly
+----------------------------------------
+
+Before the fix above, the sense device was a 1/5 copy against a 0.6 uA pull-up. It turned the kick off at about a tenth of the running current, and the loop then charged the 9 pF of PMOS gate on vp by itself. settle_us was 0.47 us at tt and 1.05 us at ss_cold, later than the earliest fall of fc at 0.81 us.
+
+Fast-charge gate across Rb1 too weak at ss_cold
+-----------------------------------------------
+
+The wake bench at ss_cold gave a gain error of 0.44 dB, with g1 8.1 mV below vb1 when fc fell and 3.8 mV below at 1.9 us. The gate across Rb1 sits at about 0.83 V. There the PMOS with its body on vdd was off (3.6 MOhm) and the NMOS with its body on vss had 46 kOhm, so g1 followed vb1 with a time constant of about 0.4 us.
+
+The NMOS of that gate now sits in an isolated p-well tied to vb1, which brings it to 2.1 kOhm at ss_cold. The gain error at ss_cold is 0.015 dB and g1 is within 0.03 mV of vb1 when fc falls.
+
+Input match off at the slow corners
+-----------------------------------
+
+With Ls of 1.5 nH and Lg of 29 nH, S11 was -12.0 dB at tt, -7.4 dB at ss_cold and -7.8 dB at ss_hot. At tt the input was 38 + j17 ohm, so the resonance sat below the band. The high MIM corner and the lower gm1 at ss moved it to 32 + j30 ohm.
+
+We set Ls to 1.8 nH, which raises the real part, and Lg to 25.5 nH, which centres the resonance at tt. S11 is now -20.4 dB at tt and no worse than -13.5 dB at any corner. The stage-1 gain fell by about 0.4 dB.
+
+Startup bench began from the op analysis
+----------------------------------------
+
+The first startup deck ran its transient with uic after the op analysis. ngspice kept the op solution as the initial state, so the reference current was already at its running value at t = 0 while the supply source read 0 V. The transient now starts from its own operating point, where every source is at zero.
+
+Wake bench aborted at ready
+---------------------------
+
+With a 40 ps step the wake bench stopped at 1.9755 us with a timestep too small. The sequencer's output event follows a clock crossing by exactly 2 ns (the input bridge and the cosimulation delay), which is 50 steps of 40 ps, so the analog step landed a hair before the event. The step is now 37 ps, which does not divide 2 ns.
+
+Bias residues read as instants
+------------------------------
+
+The wake bench printed v(g1) - v(vb1) and v(gf) - v(vbf) at single instants. Both nodes carry the 921 MHz tone, so a single reading mixed part of its swing with the offset. Each residue is now the mean over the eight whole tone periods that end at its instant.
