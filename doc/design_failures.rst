@@ -15,12 +15,12 @@ Start-up kick held the loop at 8 percent
 
 The first start-up device pulled current from vp into vn. In the startup bench at ss_cold the beta multiplier then settled at 5 mV across R_B against 63.5 mV in the running state, with the kick still on and its own drain and source both at 0.59 V. The kick had become a short between the two loop nodes, which made a stable low state. settle_us read 8 us because the final current was 92 percent below the running state of the op analysis, which is the check added for R10.
 
-The kick now pulls vp to vss. The sense device is a 1/10 copy of mn1 against a 1 uA pull-up, so the kick lets go once the reference passes about a fifth of its value. settle_us is 0.10 us at ss_cold and 0.084 us at tt.
+The kick now pulls vp to vss. The sense device is a 1/10 copy of mn1 against a pull-up of 1.4 uA at tt, so the kick lets go once the reference passes about a third of its value. settle_us is 0.10 us at ss_cold and 0.084 us at tt.
 
 Start-up let go early and settled slowly
 ----------------------------------------
 
-Before the fix above, the sense device was a 1/5 copy against a 0.6 uA pull-up. It turned the kick off at about a tenth of the running current, and the loop then charged the 9 pF of PMOS gate on vp by itself. settle_us was 0.47 us at tt and 1.05 us at ss_cold, later than the earliest fall of fc at 0.81 us.
+Before the fix above, the sense device was a 1/5 copy of mn1 against a pull-up of L 20 um, which is weaker than the present one. At ss_cold it turned the kick off with the reference at about a tenth of its running value, and the loop then charged the PMOS gates on vp (about 9 pF by their area) by itself. settle_us was 0.47 us at tt and 1.05 us at ss_cold, later than the earliest fall of fc at 0.81 us.
 
 Fast-charge gate across Rb1 too weak at ss_cold
 -----------------------------------------------

@@ -28,7 +28,7 @@ xrb nrb vss vss sky130_fd_pr__res_high_po w=1.41 l=7.2
 * The kick pulls vp to ground, never across to vn. A kick from vp to vn shorts the loop
 * and holds it at about 8 % of its current at ss_cold.
 xsu_pu st en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1 ps=1
-* A 1/10 copy of mn1 outpulls the 1 uA pull-up once Iref passes about a fifth of its value
+* A 1/10 copy of mn1 outpulls the 1.4 uA pull-up once Iref passes about a third of its value (tt)
 xsu_sense st vn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xsu_kick vp st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 

@@ -1,18 +1,14 @@
 #!/usr/bin/env python3
-"""Share of F - 1 that each device of the core adds at 921 MHz, from the noise bench's spectra."""
-
 import os
 import re
 import sys
 
 import numpy as np
 
+from wrdata import MeasureError
+
 F0_HZ = 921e6
 SOURCE = "rs"
-
-
-class MeasureError(Exception):
-    pass
 
 
 def read_ascii_raw(path):

@@ -1,18 +1,14 @@
 #!/usr/bin/env python3
-"""Input match and stability from the sp bench's two sweeps."""
-
 import os
 import sys
 
 import numpy as np
 import skrf
 
+from wrdata import MeasureError
+
 BAND_HZ = (915e6, 927.75e6)
 COLUMNS = ["frequency", "s11r", "s11i", "s12r", "s12i", "s21r", "s21i", "s22r", "s22i"]
-
-
-class MeasureError(Exception):
-    pass
 
 
 def read_sparams(path):

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
+
+from wrdata import MeasureError, read_table, report
 
 RUN_FILE = "startup_op.txt"
 WAVE_FILE = "startup.txt"
@@ -13,37 +13,6 @@ ENABLE = "v(en)"
 SPAN = 8e-6            # the final value is taken this long after en
 BAND = 0.02            # settled within 2 percent
 RUNNING_FLOOR = 0.02   # 20 mV across R_B is about a fifth of the running current at any corner
-
-
-class MeasureError(Exception):
-    pass
-
-
-def read_table(path, names):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    lines = path.read_text(errors="replace").splitlines()
-    if len(lines) < 2:
-        raise MeasureError(f"{path} holds no data")
-    header = [name.lower() for name in lines[0].split()]
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise MeasureError(f"{path} lacks {', '.join(missing)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise MeasureError(f"{path} line {number} has {len(fields)} fields, not {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(f"{path} line {number} is not numeric") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} holds a value that is not finite")
-    return {name: data[:, header.index(name)] for name in header}
 
 
 def running_value(table):
@@ -102,21 +71,14 @@ def figures(operating, waves):
     }
 
 
+def measure(folder):
+    operating = read_table(folder / RUN_FILE, [REFERENCE])
+    waves = read_table(folder / WAVE_FILE, ["time", ENABLE, REFERENCE])
+    return figures(operating, waves)
+
+
 def main(arguments):
-    folder = arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("startup_post: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        operating = read_table(Path(folder) / RUN_FILE, [REFERENCE])
-        waves = read_table(Path(folder) / WAVE_FILE, ["time", ENABLE, REFERENCE])
-        results = figures(operating, waves)
-    except MeasureError as error:
-        print(f"startup_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("startup_post", arguments, measure)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import CubicSpline
+
+from wrdata import MeasureError, read_table, report
 
 TONE_HZ = 921e6
 PERIOD = 1 / TONE_HZ
@@ -34,46 +34,16 @@ GAIN_WINDOW = 1.9e-6
 RESIDUE_PERIODS = 8  # g1 and gf carry the tone, so their offsets are means over whole periods
 
 
-class MeasureError(Exception):
-    pass
-
-
 def read_waves(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    lines = path.read_text(errors="replace").splitlines()
-    if len(lines) < 2:
-        raise MeasureError(f"{path} holds no data")
-
-    header = [name.lower() for name in lines[0].split()]
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path} does not begin with a header of vector names")
-    missing = [name for name in COLUMNS.values() if name not in header]
-    if missing:
-        raise MeasureError(f"{path} lacks {', '.join(missing)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise MeasureError(f"{path} line {number} has {len(fields)} fields, not {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(f"{path} line {number} is not numeric") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} holds a value that is not finite")
-
-    time = data[:, 0]
+    table = read_table(path, ["time", *COLUMNS.values()])
+    time = table["time"]
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path} has time running backwards")
     # Keep the last of any repeated time point, as ngspice can write one at a breakpoint
     keep = np.append(np.diff(time) > 0, True)
     waves = {"time": time[keep]}
     for key, name in COLUMNS.items():
-        waves[key] = data[keep, header.index(name)]
+        waves[key] = table[name][keep]
     return waves
 
 
@@ -167,18 +137,7 @@ def figures(waves):
 
 
 def main(arguments):
-    folder = arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("wake_post: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        results = figures(read_waves(Path(folder) / DATA_FILE))
-    except MeasureError as error:
-        print(f"wake_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("wake_post", arguments, lambda folder: figures(read_waves(folder / DATA_FILE)))
 
 
 if __name__ == "__main__":
