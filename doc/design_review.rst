@@ -61,11 +61,11 @@ The plan was reviewed before design work by working concrete cases through it. E
      - A start-up branch that lets go early leaves the loop at a few percent of its current. The current is then steady and settle_us passes, although the amplifier is dead.
      - blocks bias_start_mismatch
      - startup_post takes settle_us as the later of settling to its own value at 8 us and to the running-state value of the same sample, solved by an op analysis from a nodeset
-     - tests/test_startup_measure.py plants a waveform stuck at 30 % and at 150 % of the running value; both give 8 us (pass). The first start-up circuit did stick at 8 % at ss_cold and was caught this way, see the start-up note.
+     - tests/test_startup_measure.py plants a waveform stuck at 30 % and at 150 % of the running value; both give 8 us (pass). The first start-up circuit did stick at 8 % at ss_cold and was caught this way, see the start-up note. The case is kept as the rows bias_running_state and bias_running_state_mismatch of signoff/fogwake.toml (final current within 2 % of the running state): at most 0.006 % at every corner and over the 30 samples (pass).
    * - R11
      - Steady gain taken from 3.0 to 3.1 us after en is still moving while g1 decays through Rb1, so part of a wake error is hidden.
      - blocks wake
      - gain_steady_db comes from a second copy in the same transient that starts from its operating point with en high and fc low, compared in the same 1.9 to 2.0 us window
-     - wake bench: the steady copy moves 0.002 dB between its 0.9 us and 1.9 us windows at tt (steady_drift_db). tests/test_wake_measure.py checks the drift figure in both directions (pass).
+     - wake bench: the steady copy moves 0.002 dB between its 0.9 us and 1.9 us windows at tt and at most 0.007 dB (ss_hot), against the row wake_steady_drift of signoff/fogwake.toml (at most 0.1 dB). tests/test_wake_measure.py checks the drift figure in both directions (pass).
 
 Cases worked and found to hold in the first review: stack headroom at ss_cold outside the crossing, S11 over the corners, mu, power-down current, charge injection when fc opens, and the sequencer under short en pulses, toggling, reset and a missing clock. Of these, the power-down current (0.128 uA at ff_hot), S11 and mu have been simulated. The sequencer cases have not been run, because its bench is not built yet.

@@ -58,6 +58,8 @@ Every figure below comes from the schematic with estimated wire loads, in the ru
 | bias_start_mismatch | startup.settle_us | at most 2 us | 0.091 us (worst of 30) | | schematic |
 | nf_stretch | noise.nf_max_db | at most 3.5 dB (stretch) | 1.87 dB | | schematic |
 | iip3 | iip3.iip3_dbm | at least -10 dBm (stretch) | not measured | | no bench yet |
+| bias_running_state (own) | startup.final_error_pct | within 2 % | -0.002 % | 0.006 % (30 samples) | schematic |
+| wake_steady_drift (own) | wake.steady_drift_db | at most 0.1 dB | 0.002 dB | 0.007 dB (ss_hot) | schematic with the sequencer |
 | model_gain, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | | not built | | listed in signoff/pending |
 
 `make typical` prints the tt column again from fresh runs.
