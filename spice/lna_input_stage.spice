@@ -6,7 +6,7 @@ xcdc1 rf_in g1 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xcdc2 rf_in g1 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xcdc3 rf_in g1 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xcdc4 rf_in g1 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-* Cex tops the gate up to C_t near 1.1 pF, so gm1*Ls/C_t is near 45 ohm with Ls 1.8 nH at tt
+* Cex tops the gate up to C_t near 1.1 pF, so with Ls 1.8 nH the input reads 44 ohm at tt, losses included
 xcex g1 rf_src sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
 
 * INPUT DEVICE AND CASCODE
