@@ -40,7 +40,7 @@ crossing: deps
 
 idd-corners: deps
 	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
-	  signoff sim $(CONFIG) idd --corner $$corner --samples 0 | grep "^idd"; \
+	  signoff sim $(CONFIG) idd --corner $$corner --samples 0 | grep "^idd $$corner:" || exit 1; \
 	done
 
 # TESTS AND SIGN-OFF

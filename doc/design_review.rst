@@ -56,7 +56,7 @@ The plan was reviewed before design work by working concrete cases through it. E
      - Under a constant-gm bias the current goes as 1/(mu R_B^2), so ff_hot draws far more than tt.
      - cosmetic
      - per-corner current table, gm1 and the match checked at ss_cold
-     - ``make idd-corners``: 5.03 mA at tt and 3.40 mA at ss_cold. The whole run gives S11 of -13.71 dB at ss_cold (pass).
+     - ``make idd-corners``: 5.03 mA at tt, 3.40 mA at ss_cold, 4.57 mA at ss_hot, 5.37 mA at ff_cold and 7.29 mA at ff_hot. Only the tt figure is held to 7.5 mA. The whole run gives S11 of -13.71 dB at ss_cold (pass).
    * - R10
      - A start-up branch that lets go early leaves the loop at a few percent of its current. The current is then steady and settle_us passes, although the amplifier is dead.
      - blocks bias_start_mismatch

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Short benches at the crossings that the corner list leaves out, run once outside CI."""
-
 import os
 import re
 import subprocess
@@ -52,16 +50,16 @@ def run(name, corner, bench, post):
     body = body.replace(".include tb/", f".include {ROOT}/tb/")
     (folder / "run.sp").write_text(deck[0] + header(*corner) + body)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    if result.returncode or "Error" in result.stdout + result.stderr:
+        print(f"crossing: {name} {bench}: ngspice failed, see {folder}/run.sp", file=sys.stderr)
+        return None
     text = result.stdout
     if post:
         posted = subprocess.run([sys.executable, str(ROOT / post), str(folder)], capture_output=True, text=True)
-        text += posted.stdout
         if posted.returncode:
-            text += f"post_failed = 1\n"
             print(f"crossing: {name} {bench}: {posted.stderr.strip()}", file=sys.stderr)
-    if result.returncode or "Error" in result.stdout:
-        print(f"crossing: {name} {bench}: ngspice failed, see {folder}/run.sp", file=sys.stderr)
-        return None
+            return None
+        text += posted.stdout
     return {match.group(1): float(match.group(2)) for match in map(FIGURE.match, text.splitlines()) if match}
 
 

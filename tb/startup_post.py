@@ -12,7 +12,7 @@ ENABLE = "v(en)"
 
 SPAN = 8e-6            # the final value is taken this long after en
 BAND = 0.02            # settled within 2 percent
-RUNNING_FLOOR = 0.02   # 20 mV across R_B is about a fifth of the running current at any corner
+RUNNING_FLOOR = 0.02   # 20 mV across R_B is a third (ss_cold) to a sixth (ff_hot) of the running drop
 
 
 def running_value(table):
