@@ -2,7 +2,7 @@
 
 CONFIG := signoff/fogwake.toml
 VENV := build/venv
-BENCHES := ac sp noise idd startup wake
+BENCHES := ac sp sp_package noise idd startup wake iip3
 PYTHON_PACKAGES := numpy scipy scikit-rf matplotlib pytest
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -10,7 +10,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 include mk/rtl.mk
 
-.PHONY: all typical test signoff pending deps crossing idd-corners $(BENCHES)
+.PHONY: all typical test signoff pending deps crossing idd-corners iip3-corners $(BENCHES)
 
 all: typical
 
@@ -41,6 +41,15 @@ crossing: deps
 idd-corners: deps
 	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 	  signoff sim $(CONFIG) idd --corner $$corner --samples 0 | grep "^idd $$corner:" || exit 1; \
+	done
+
+# Two-tone intercept at every corner; the stretch row holds it at typical only
+iip3-corners: deps rtl
+	@mkdir -p build/iip3-corners
+	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	  log=build/iip3-corners/$$corner.log; \
+	  signoff sim $(CONFIG) iip3 --corner $$corner > $$log 2>&1 && grep "^iip3 $$corner: iip3_dbm=" $$log \
+	    || { cat $$log; exit 1; }; \
 	done
 
 # TESTS AND SIGN-OFF

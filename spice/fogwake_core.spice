@@ -25,16 +25,28 @@ cw_gf gf vss 10f
 cw_rf_out rf_out vss 30f
 
 * SUPPLY BYPASS
-* Ten 2 pF units, 20 pF across the supply at the stages
-xcbyp1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xcbyp2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xcbyp3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xcbyp4 vdd vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xcbyp5 vdd vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xcbyp6 vdd vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xcbyp7 vdd vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xcbyp8 vdd vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xcbyp9 vdd vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xcbyp10 vdd vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+* Ten 2 pF units across the supply, each behind its own 240 ohm, so the bypass is one 20 pF leg
+* with 24 ohm in series. Plain MIM rang with 2 nH bond wires near 575 MHz, and because the
+* resistive loads make vdd a signal node, stages 1 and 2 closed a loop through it (mu 0.01).
+xcbyp1 vdd byp1 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xrbyp1 byp1 vss vss sky130_fd_pr__res_high_po w=5.73 l=3
+xcbyp2 vdd byp2 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xrbyp2 byp2 vss vss sky130_fd_pr__res_high_po w=5.73 l=3
+xcbyp3 vdd byp3 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xrbyp3 byp3 vss vss sky130_fd_pr__res_high_po w=5.73 l=3
+xcbyp4 vdd byp4 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xrbyp4 byp4 vss vss sky130_fd_pr__res_high_po w=5.73 l=3
+xcbyp5 vdd byp5 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xrbyp5 byp5 vss vss sky130_fd_pr__res_high_po w=5.73 l=3
+xcbyp6 vdd byp6 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xrbyp6 byp6 vss vss sky130_fd_pr__res_high_po w=5.73 l=3
+xcbyp7 vdd byp7 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xrbyp7 byp7 vss vss sky130_fd_pr__res_high_po w=5.73 l=3
+xcbyp8 vdd byp8 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xrbyp8 byp8 vss vss sky130_fd_pr__res_high_po w=5.73 l=3
+xcbyp9 vdd byp9 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xrbyp9 byp9 vss vss sky130_fd_pr__res_high_po w=5.73 l=3
+xcbyp10 vdd byp10 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xrbyp10 byp10 vss vss sky130_fd_pr__res_high_po w=5.73 l=3
 
 .ends fogwake_core

@@ -51,8 +51,16 @@ xcbc vbc vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 * VB2
 * Eight units into a 1/20 copy of M3; two fingers rather than one halve the mismatch of stage 2
 xpb2 vb2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=8 ad=18.56 as=23.2 pd=2.32 ps=34.9
-xm3r vb2 vb2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
-xrb2 vb2 g2 vss sky130_fd_pr__res_high_po w=0.35 l=55
+xm3r vb2 vb2 s3r vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
+* Five units of M3's degeneration in series, twenty times its resistance, so the copy keeps the 1:20 ratio
+xrs3ra s3r s3r1 vss sky130_fd_pr__res_high_po w=5.73 l=2
+xrs3rb s3r1 s3r2 vss sky130_fd_pr__res_high_po w=5.73 l=2
+xrs3rc s3r2 s3r3 vss sky130_fd_pr__res_high_po w=5.73 l=2
+xrs3rd s3r3 s3r4 vss sky130_fd_pr__res_high_po w=5.73 l=2
+xrs3re s3r4 vss vss sky130_fd_pr__res_high_po w=5.73 l=2
+* Rb2 of 4.9 kohm shunts the 2 MHz beat of two tones that stage 1 puts on g2 through Cc2. At 52 kohm
+* the beat passed to M3 and mixed back into band, which cost 1.3 dB of IIP3.
+xrb2 vb2 g2 vss sky130_fd_pr__res_high_po w=0.35 l=4
 
 * VBF
 * Five units into a 1/40 copy of M4 stacked on half a transconductor, so rf_out sits at the

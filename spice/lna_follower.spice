@@ -1,8 +1,8 @@
 .subckt lna_follower vdd vss out2 gf vbn rf_out
 
 * COUPLING
-* Ccf is 1.5 pF, over eight times the bootstrapped gate load of M4
-xccf out2 gf sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+* Ccf is 1.5 pF, over eight times the bootstrapped gate load of M4, top plate on gf as for Cc2
+xccf gf out2 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 
 * FOLLOWER AND SINK
 * M4 at 4 uA/um runs near weak inversion for a low gate-source drop. Its body is tied to rf_out

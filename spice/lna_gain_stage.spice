@@ -1,19 +1,27 @@
 .subckt lna_gain_stage vdd vss out1 g2 out2
 
 * COUPLING
-* Cc2 is two 1.5 pF units, over five times the 0.23 pF that the gate of M3 presents with its Miller part
-xcc2a out1 g2 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xcc2b out1 g2 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+* Cc2 is two 1.5 pF units, over five times the 0.23 pF that the gate of M3 presents with its Miller part.
+* Top plates go on g2, so the bottom plate's substrate capacitance loads the low-impedance out1.
+xcc2a g2 out1 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xcc2b g2 out1 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 
 * GAIN DEVICE
 * M3 at 1.2 mA at tt for gm3 near 18 mS
-xm3 out2 g2 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=40 ad=17.4 as=18.27 pd=11.6 ps=17.7
+xm3 out2 g2 s3 vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=40 ad=17.4 as=18.27 pd=11.6 ps=17.7
+
+* DEGENERATION
+* Four 186 ohm units in parallel, about 47 ohm. Stage 2 sets the IIP3, so it gives up gain here.
+xrs3a s3 vss vss sky130_fd_pr__res_high_po w=5.73 l=2
+xrs3b s3 vss vss sky130_fd_pr__res_high_po w=5.73 l=2
+xrs3c s3 vss vss sky130_fd_pr__res_high_po w=5.73 l=2
+xrs3d s3 vss vss sky130_fd_pr__res_high_po w=5.73 l=2
 
 * LOAD
-* R3 is four 560 ohm segments in parallel, 140 ohm, so gm3*R3 is near 2 and tracks the constant-gm bias
-xr3a vdd out2 vss sky130_fd_pr__res_high_po w=5.73 l=8.59
-xr3b vdd out2 vss sky130_fd_pr__res_high_po w=5.73 l=8.59
-xr3c vdd out2 vss sky130_fd_pr__res_high_po w=5.73 l=8.59
-xr3d vdd out2 vss sky130_fd_pr__res_high_po w=5.73 l=8.59
+* R3 is four 880 ohm segments in parallel, 220 ohm, which wins back part of that gain and tracks the constant-gm bias
+xr3a vdd out2 vss sky130_fd_pr__res_high_po w=5.73 l=14.2
+xr3b vdd out2 vss sky130_fd_pr__res_high_po w=5.73 l=14.2
+xr3c vdd out2 vss sky130_fd_pr__res_high_po w=5.73 l=14.2
+xr3d vdd out2 vss sky130_fd_pr__res_high_po w=5.73 l=14.2
 
 .ends lna_gain_stage

@@ -1,11 +1,12 @@
 .subckt lna_input_stage vdd vss rf_in rf_src g1 vbc out1
 
 * DC BLOCK AND GATE-SOURCE CAPACITOR
-* Cdc is four 2 pF units, 8 pF, so the gate bias never sees the board
-xcdc1 rf_in g1 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xcdc2 rf_in g1 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xcdc3 rf_in g1 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xcdc4 rf_in g1 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+* Cdc is four 2 pF units, 8 pF, so the gate bias never sees the board. Bottom plates on rf_in
+* keep their substrate capacitance off g1, where it would add to C_t.
+xcdc1 g1 rf_in sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xcdc2 g1 rf_in sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xcdc3 g1 rf_in sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xcdc4 g1 rf_in sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 * Cex tops the gate up to C_t near 1.1 pF, so with Ls 1.8 nH the input reads 44 ohm at tt, losses included
 xcex g1 rf_src sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
 

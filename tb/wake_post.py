@@ -118,6 +118,7 @@ def figures(waves):
     window = gain_db(waves, "out_wake", "tone_wake", enable + GAIN_WINDOW)
 
     # BIAS RESIDUES
+    # vb1 has no capacitor, so the edge of en_b can kick it below ground for a few ns
     g1_short = waves["g1"] - waves["vb1"]
     gf_short = waves["gf"] - waves["vbf"]
 
@@ -133,6 +134,7 @@ def figures(waves):
         "g1_vb1_1p9us_mv": residue_mv(time, g1_short, enable + GAIN_WINDOW),
         "gf_vbf_fc_fall_mv": residue_mv(time, gf_short, fc_fall),
         "gf_vbf_ready_mv": residue_mv(time, gf_short, ready),
+        "vb1_min_v": float(waves["vb1"][time >= enable].min()),
     }
 
 

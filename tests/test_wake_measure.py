@@ -22,7 +22,8 @@ FC_FALL = 0.87e-6
 READY = 1.93e-6
 
 NAMES = ["gain_steady_db", "gain_window_db", "gain_error_db", "steady_drift_db", "fc_rise_us", "fc_fall_us",
-         "ready_us", "g1_vb1_fc_fall_mv", "g1_vb1_1p9us_mv", "gf_vbf_fc_fall_mv", "gf_vbf_ready_mv"]
+         "ready_us", "g1_vb1_fc_fall_mv", "g1_vb1_1p9us_mv", "gf_vbf_fc_fall_mv", "gf_vbf_ready_mv",
+         "vb1_min_v"]
 
 
 def logic(time, *edges):
@@ -137,6 +138,20 @@ def test_bias_residues_keep_their_sign(plain_run):
     assert results["g1_vb1_1p9us_mv"] == pytest.approx(12 - 8 * (2.0 - half), abs=1e-3)
     assert results["gf_vbf_fc_fall_mv"] == pytest.approx(-6 + 3 * (0.87 - half), abs=1e-3)
     assert results["gf_vbf_ready_mv"] == pytest.approx(-6 + 3 * (1.93 - half), abs=1e-3)
+
+
+def dip(time, at, depth, width=2e-9):
+    return np.where(np.abs(time - at) < width / 2, -depth, 0.0)
+
+
+@pytest.mark.parametrize("before, after", [(0.3, 0.2), (0.2, 0.3)])
+def test_vb1_minimum_counts_only_after_enable(tmp_path, before, after):
+    # A deeper dip before en must not count; the least value after en is kept with its sign
+    columns = wake_columns()
+    time = columns["time"]
+    columns["v(xwake.xbias.vb1)"] = 0.6 * (time > EN) + dip(time, EN - 50e-9, before) + dip(time, EN + 5e-9, 0.6 + after)
+    results = measure(write_wake(tmp_path, columns))
+    assert results["vb1_min_v"] == pytest.approx(-after, abs=1e-9)
 
 
 # FAILING INPUTS

@@ -20,3 +20,24 @@ rls lsm vss {rls}
 xrep rf_out drain vss lna_replica
 vdrain drain vss 0.9
 .ends mixer_load
+
+* PACKAGE
+* Bond wires of 2 nH and 0.1 ohm on each supply and 1 nH on rf_in, with the 29 fF of the
+* analog pad to its deep n-well, taken here to the die's ground. The board's Lg is less
+* the bond wire on rf_in, so the loop inductance stays as in the unpackaged benches.
+.param lbond_rf=1n lbond_supply=2n rbond_supply=0.1
+.subckt lna_board_package port pin rf_src vss
+llg port lgm {lg - lbond_rf}
+rlg lgm pin {rlg * (lg - lbond_rf) / lg}
+lls rf_src lsm {ls}
+rls lsm vss {rls}
+.ends lna_board_package
+
+.subckt lna_package pin rf_in vdd_board vdd vss
+lbond_rf pin rf_in {lbond_rf}
+cpad rf_in vss 29f
+lbond_vdd vdd_board vdd_wire {lbond_supply}
+rbond_vdd vdd_wire vdd {rbond_supply}
+lbond_vss vss vss_wire {lbond_supply}
+rbond_vss vss_wire 0 {rbond_supply}
+.ends lna_package
