@@ -50,3 +50,17 @@ Bias residues read as instants
 ------------------------------
 
 The wake bench printed v(g1) - v(vb1) and v(gf) - v(vbf) at single instants. Both nodes carry the 921 MHz tone, so a single reading mixed part of its swing with the offset. Each residue is now the mean over the eight whole tone periods that end at its instant.
+
+Supply loop through the bond wires
+----------------------------------
+
+The sp_package bench puts 2 nH and 0.1 ohm on each supply. With the plain 20 pF MIM bypass mu fell to 0.014 near 560 MHz at tt, with port 2 on the die's ground. The bypass and the 4 nH of the two wires rang, and out1 and out2 follow vdd through R1 and R3, so the two stages closed a loop through the supply.
+
+We swept an ideal series leg first (R from 5 to 25 ohm, C from 20 to 60 pF, with and without plain MIM beside it). Any plain MIM left in parallel brought the ring back, and a single leg of 20 pF with 20 to 25 ohm gave mu of 1.66 or more. Each bypass unit now has its own 240 ohm res_high_po in series, so the area is unchanged. mu_package is 1.86 or more at every corner on the schematic.
+
+IIP3 held by the beat of the two tones
+--------------------------------------
+
+Degenerating M3 by 25 ohm took 2.7 dB of gain but moved IIP3 only from -17.6 to -16.7 dBm, and a narrower M3 at higher overdrive did no better. Fourier amplitudes at each node of the iip3 bench showed why. Stage 1 puts its 2 MHz beat and its second harmonic on out1 at about -30 dBc, and Cc2 passed both to g2, where M3 mixed them with the tones back into 918 and 924 MHz. Degeneration lowers that second-order term only slowly.
+
+Rb2 at 4.9 kohm, down from 52 kohm, shunts the beat at g2 by 9 dB and gave 1.3 dB. The rest came from more degeneration (47 ohm) with a larger load (220 ohm), which keeps gain. The second harmonic still reaches M3, which holds IIP3 at -14.1 dBm.
