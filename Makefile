@@ -3,34 +3,43 @@
 CONFIG := signoff/fogwake.toml
 VENV := build/venv
 BENCHES := ac sp sp_package noise idd startup wake iip3
-PYTHON_PACKAGES := numpy scipy scikit-rf matplotlib pytest
+PYTHON_PACKAGES := numpy scipy scikit-rf matplotlib pytest klayout
+GDS := build/gds/fogwake_core.gds
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 include mk/rtl.mk
 
-.PHONY: all typical test signoff pending deps crossing idd-corners iip3-corners $(BENCHES)
+.PHONY: all typical test signoff pending deps gds crossing idd-corners iip3-corners $(BENCHES)
 
 all: typical
 
 # PYTHON ENVIRONMENT
-deps: $(VENV)/.installed
+# The stamp is named after the package list, so a changed list installs again
+STAMP := $(VENV)/.installed-$(subst $(eval ) ,-,$(PYTHON_PACKAGES))
 
-$(VENV)/.installed:
+deps: $(STAMP)
+
+$(STAMP):
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
 	touch $@
 
+# DRAWN CORE
+# Always redrawn, because every size comes from spice/ and a planted fault edits either side
+gds: | $(STAMP)
+	python layout/fogwake_core.py $(GDS)
+
 # WHOLE AMPLIFIER AT TYPICAL
-typical: deps rtl
+typical: deps rtl gds
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 	python scripts/results_table.py $(BENCHES)
 
 # ONE BENCH AT TYPICAL
-$(BENCHES): deps rtl
+$(BENCHES): deps rtl gds
 	signoff sim $(CONFIG) $@ --corner tt
 
 # OUTSIDE CI
@@ -38,13 +47,13 @@ $(BENCHES): deps rtl
 crossing: deps
 	python scripts/crossing.py
 
-idd-corners: deps
+idd-corners: deps gds
 	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 	  signoff sim $(CONFIG) idd --corner $$corner --samples 0 | grep "^idd $$corner:" || exit 1; \
 	done
 
 # Two-tone intercept at every corner; the stretch row holds it at typical only
-iip3-corners: deps rtl
+iip3-corners: deps rtl gds
 	@mkdir -p build/iip3-corners
 	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 	  log=build/iip3-corners/$$corner.log; \
@@ -57,8 +66,9 @@ test: deps rtl
 	python -m pytest -q -p no:cacheprovider tests
 	$(MAKE) --no-print-directory signoff
 
-signoff: deps rtl
+signoff: deps rtl gds
 	signoff run $(CONFIG)
+	signoff run signoff/fogwake_core.toml
 	@$(MAKE) --no-print-directory pending
 
 pending:

@@ -64,3 +64,13 @@ IIP3 held by the beat of the two tones
 Degenerating M3 by 25 ohm took 2.7 dB of gain but moved IIP3 only from -17.6 to -16.7 dBm, and a narrower M3 at higher overdrive did no better. Fourier amplitudes at each node of the iip3 bench showed why. Stage 1 puts its 2 MHz beat and its second harmonic on out1 at about -30 dBc, and Cc2 passed both to g2, where M3 mixed them with the tones back into 918 and 924 MHz. Degeneration lowers that second-order term only slowly.
 
 Rb2 at 4.9 kohm, down from 52 kohm, shunts the beat at g2 by 9 dB and gave 1.3 dB. The rest came from more degeneration (47 ohm) with a larger load (220 ohm), which keeps gain. The second harmonic still reaches M3, which holds IIP3 at -14.1 dBm.
+
+Two channel drops shorted at assembly
+-------------------------------------
+
+The first assembly of the core failed LVS twice, with each block clean and matched on its own. The rf_out drop of the follower rose at the same x as the bias's gf drop fell, and the two met2 runs overlapped between their tracks, which put Ccf's top plate on rf_out. The layout script now orders the channel tracks so that a rising drop always takes a lower track than any falling drop above it, and refuses a loop. Then vdd and g1 merged, because the signal row's vdd bar was carried left onto the strap across the via landing of the input stage's g1 pin. The row now reaches the supply straps from its right end only.
+
+Input match moved by the drawn gate wiring
+------------------------------------------
+
+On the first extracted core S11 was -13.2 dB at tt and -8.3 dB at ss_cold, against -20.3 dB and -13.7 dB on the schematic, and NF at ss_hot rose from 3.36 dB to 4.07 dB. The extraction puts about 37 fF from g1 to ground and 55 fF from g1 to rf_src (36.6 fF of it the plate-to-plate term beside Cex) on the gate, so C_t grew by 8 percent and the resonance fell below the band. We swept Cex on the extracted core at ff_cold, ss_cold and ss_hot: 18.0 um gave a worst S11 of -12.5 dB, 17.5 um -13.0 dB and 17.0 um -11.8 dB. Cex is now 17.5 um. The schematic alone is therefore no longer centred, and its figures are not the ones signed off.

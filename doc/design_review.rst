@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it. Each fault found is kept here with the run that covers it. Results are from the schematic with estimated wire loads, in the whole run ``signoff run signoff/fogwake.toml`` unless a row names another run. R10 and R11 came from a second reading of the plan against the specification.
+The plan was reviewed before design work by working concrete cases through it. Each fault found is kept here with the run that covers it. R1 to R11 give results from the schematic with estimated wire loads, in the whole run ``signoff run signoff/fogwake.toml`` of that time, unless a row names another run. R10 and R11 came from a second reading of the plan against the specification. R12 to R18 came from a review of the first landing and R19 to R23 from a reading of the package, linearity, layout and model plans, and each names its own run.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan was reviewed before design work by working concrete cases through it. E
      - The extracted wake bench over 5.1 us of tone is close to the CI time-out.
      - risks CI
      - en at 0.1 us, a steady copy in place of a late window, a step of 37 ps, only the needed nodes saved
-     - wake bench at tt on the schematic: 58 s for 2.1 us with a waking and a running copy. The whole signoff run takes 70 s on 8 cores. The extracted run is not built yet.
+     - wake bench at tt on the schematic: 58 s for 2.1 us with a waking and a running copy. On the extracted core, in ``make signoff``: 509 s at tt and 554 s at ss_cold, with the other corners and benches sharing the 8 cores. The whole of ``make signoff`` takes 10.8 min.
    * - R8
      - At the crossing of ss, -40 C and 1.62 V with low resistors the PMOS source under the vbf stack falls out of saturation.
      - costs margin at a crossing
@@ -103,5 +103,30 @@ The plan was reviewed before design work by working concrete cases through it. E
      - risks the fault check
      - the patch is made again against the current file
      - tests/test_fault_patches.py runs ``patch --dry-run -F0`` on every planted fault (pass).
+   * - R19
+     - Once the core is drawn, every row runs one flat extracted netlist, so a model built on the leaf schematics misses the layout's losses.
+     - blocks model_gain after layout
+     - device data from the leaf schematics, which stay listed as cells, and each RF net's capacitance from the extracted netlist
+     - The leaf blocks stay listed in signoff/fogwake.toml beside the drawn core. The model bench is not built yet and is listed in signoff/pending.
+   * - R20
+     - A circuit fault that patches spice/ leaves the drawing unchanged, so it would not be caught on the extracted core.
+     - blocks CI after layout
+     - layout/fogwake_core.py takes every size from spice/ by instance name, and each circuit fault has build = "make gds"
+     - ``make signoff``: cc2_decimal_slip is caught on the extracted core by spec:gain, 2.76 dB at ff_cold and at most 4.63 dB at the five corners (pass). The second circuit fault comes with the model and is listed in signoff/pending.
+   * - R21
+     - Under a layout fault only nets labelled in the top cell can be probed, and a crash is no catch.
+     - blocks the layout fault on those rows
+     - plain labels on g1, out1, g2, out2, gf, nrb, vb1 and vbf; the layout fault is aimed at LVS
+     - ``make signoff``: vdd_via_left_off (the signal row's vdd bar drawn onto its strap without the via stack) is caught by LVS of signoff/fogwake_core.toml, which finds the three stages on a supply island (pass). The wake and startup benches read vb1, vbf and nrb from the extracted core by those labels.
+   * - R22
+     - The linearity trade was guarded by NF at tt, while ss_hot reads higher.
+     - costs margin on nf
+     - the trade is guarded by NF at ss_hot at most 3.5 dB on the schematic, and gain came from M3's degeneration first
+     - noise bench at ss_hot after the trade: 3.36 dB on the schematic with wire estimates (pass), 3.27 dB on the extracted core after the match was recentred.
+   * - R23
+     - Extraction does not see the isolated wells' junctions to deep n-well.
+     - cosmetic
+     - estimate from the drawn areas with the kit's p-well to deep n-well diode at each node's bias, less the 0.12 fF/um2 overlap capacitance that Magic already extracts
+     - ngspice at tt with sky130_fd_pr__model__parasitic__diode_pw2dn: the M4 well (235 um2, 89 um perimeter, rf_out at 0.65 V against vdd) gives 87.7 fF, of which Magic holds 28 fF, so 60 fF is missing between rf_out and vdd. The wells of the Rb1 gate (19.4 um2, vb1) and of the M4 copy (16.4 um2, vtc) miss 8.4 fF and 6.8 fF on DC nodes. With 59.5 fF added from rf_out to vdd on the extracted core at tt, gain moves from 20.918 to 20.905 dB and mu from 2.04 to 1.91; no row is held with the estimate.
 
 Cases worked and found to hold in the first review: stack headroom at ss_cold outside the crossing, S11 over the corners, mu, power-down current, charge injection when fc opens, and the sequencer under short en pulses, toggling, reset and a missing clock. Of these, the power-down current (0.128 uA at ff_hot), S11 and mu have been simulated. The sequencer cases have not been run, because its bench is not built yet.

@@ -13,17 +13,6 @@ xfollow vdd vss out2 gf vbn rf_out lna_follower
 * BIAS
 xbias vdd vss en fc g1 vbc g2 gf vbn rf_out lna_bias
 
-* WIRE LOAD ESTIMATES
-* Until the core is drawn, each RF net carries about 0.1 fF/um of metal over its planned route
-cw_rf_in rf_in vss 40f
-cw_rf_src rf_src vss 30f
-cw_g1 g1 vss 15f
-cw_out1 out1 vss 25f
-cw_g2 g2 vss 15f
-cw_out2 out2 vss 25f
-cw_gf gf vss 10f
-cw_rf_out rf_out vss 30f
-
 * SUPPLY BYPASS
 * Ten 2 pF units across the supply, each behind its own 240 ohm, so the bypass is one 20 pF leg
 * with 24 ohm in series. Plain MIM rang with 2 nH bond wires near 575 MHz, and because the

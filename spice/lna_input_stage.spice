@@ -7,8 +7,9 @@ xcdc1 g1 rf_in sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xcdc2 g1 rf_in sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xcdc3 g1 rf_in sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xcdc4 g1 rf_in sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-* Cex tops the gate up to C_t near 1.1 pF, so with Ls 1.8 nH the input reads 44 ohm at tt, losses included
-xcex g1 rf_src sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
+* Cex tops the gate up to C_t near 1.1 pF, so with Ls 1.8 nH the input reads near 50 ohm at tt.
+* It is sized for the drawn core, whose wiring adds about 90 fF at g1 (17.5 um; 20.2 um on the schematic).
+xcex g1 rf_src sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 
 * INPUT DEVICE AND CASCODE
 * Diffusion strips are 0.29 um between fingers; with an even finger count the sources take both ends

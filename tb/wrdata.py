@@ -9,6 +9,15 @@ class MeasureError(Exception):
     pass
 
 
+def flat_name(name):
+    """The spelling of a probe on an extracted netlist, where only the top instance keeps its dot:
+    v(xwake.xbias.vb1) is written as v(xwake.xbias_vb1)."""
+    if not name.startswith("v(") or name.count(".") < 2:
+        return name
+    top, rest = name[2:-1].split(".", 1)
+    return f"v({top}.{rest.replace('.', '_')})"
+
+
 def read_table(path, names):
     """Columns of an ngspice wrdata table written with wr_vecnames and wr_singlescale, by lower-case name."""
     path = Path(path)
@@ -19,7 +28,14 @@ def read_table(path, names):
         raise MeasureError(f"{path} holds no data")
 
     header = [name.lower() for name in lines[0].split()]
-    missing = [name for name in names if name not in header]
+    columns = {}
+    for name in names:
+        found = sorted({spelling for spelling in (name, flat_name(name)) if spelling in header})
+        if len(found) > 1:
+            raise MeasureError(f"{path} holds {name} twice, as {' and '.join(found)}")
+        if found:
+            columns[name] = header.index(found[0])
+    missing = [name for name in names if name not in columns]
     if missing:
         raise MeasureError(f"{path} lacks {', '.join(missing)}")
 
@@ -35,7 +51,7 @@ def read_table(path, names):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} holds a value that is not finite")
-    return {name: data[:, header.index(name)] for name in names}
+    return {name: data[:, columns[name]] for name in names}
 
 
 def report(program, arguments, measure):
