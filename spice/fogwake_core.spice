@@ -15,7 +15,7 @@ xbias vdd vss en fc g1 vbc g2 gf vbn rf_out lna_bias
 
 * SUPPLY BYPASS
 * Ten 2 pF units across the supply, each behind its own 240 ohm, so the bypass is one 20 pF leg
-* with 24 ohm in series. Plain MIM rang with 2 nH bond wires near 575 MHz, and because the
+* with 24 ohm in series. Plain MIM rang with 2 nH bond wires near 560 MHz, and because the
 * resistive loads make vdd a signal node, stages 1 and 2 closed a loop through it (mu 0.01).
 xcbyp1 vdd byp1 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xrbyp1 byp1 vss vss sky130_fd_pr__res_high_po w=5.73 l=3

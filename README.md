@@ -71,7 +71,7 @@ Every figure below comes from the extracted core with the schematic replica load
 | core_gain (drawn core alone) | at least 14 dB | 20.92 dB | 19.59 dB (ss_cold) | 5.59 dB |
 | model_gain, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built | | listed in signoff/pending |
 
-The stretch row iip3 stays unmet. Stage 2 sets it, and the attempts that traded gain for linearity are recorded under R14 in doc/design_review.rst.
+The stretch row iip3 stays unmet. Stage 2 sets it, and the attempts that traded gain for linearity are recorded under R14 in doc/design_review.rst. `make iip3-corners` on the extracted core gave -14.37 dBm at tt, -16.10 at ss_cold, -14.13 at ss_hot, -14.78 at ff_cold and -12.31 at ff_hot, in 44.5 min.
 
 ### Schematic against extracted at tt
 
