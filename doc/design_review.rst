@@ -77,7 +77,7 @@ The plan was reviewed before design work by working concrete cases through it. E
      - The benches put Lg straight onto rf_in, without the pad and the bond wire.
      - costs margin
      - the package bench carries 1 nH on rf_in, the pad's 29 fF and the board's Lg less 1 nH
-     - sp_package bench, whole run on the schematic: S11 -14.4 dB at tt, -12.7 dB at ss_cold, -13.5 dB at ss_hot, -9.9 dB at ff_cold and -10.1 dB at ff_hot. S21 12.3 to 16.3 dB and NF 1.57 to 3.18 dB over the corners. No row holds these figures; they are printed for the datasheet.
+     - sp_package bench on the extracted core (``signoff sim signoff/fogwake.toml sp_package`` at each corner, after Cex was resized): S11 -9.9 dB at tt, -9.9 dB at ss_cold, -10.4 dB at ss_hot, -7.6 dB at ff_cold and -7.9 dB at ff_hot; S21 12.1 to 17.0 dB and NF 1.44 to 3.00 dB. Behind the package the fast corners sit above -8 dB, because the pad's 29 fF moves the match; no row holds these figures, and they are printed for the datasheet. On the schematic with wire estimates, before the layout, S11 was -14.4 dB at tt and -9.9 dB at ff_cold.
    * - R14
      - Two tones at 920 and 922 MHz gave IIP3 near -17 dBm at tt, 7 dB short of the -10 dBm stretch row, with 9.7 dB of gain above the 14 dB row.
      - misses a stretch row

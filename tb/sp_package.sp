@@ -12,7 +12,7 @@ vdig vdd_dig 0 {vdd_dig}
 * S-PARAMETER COPY
 * Port 1 is the source side of Lg; port 2 sees rf_out against the die's ground, as the mixer would
 vp1 port 0 dc 0 ac 1 portnum 1 z0 50
-xboard port pin rf_src 0 lna_board_package
+xboard port pin rf_src 0 lna_board lbond={lbond_rf}
 xpackage pin rf_in vdd_board vdd vss lna_package
 xdut vdd vss rf_in rf_src rf_out en fc fogwake_core
 xload rf_out vss mixer_load
@@ -23,7 +23,7 @@ vp2 p2 vss dc 0 ac 0 portnum 2 z0 50
 * The source resistor is held at 290 K at every corner
 vs src 0 dc 0 ac 1
 rs src port_n 50 temp=16.85
-xboard_n port_n pin_n rf_src_n 0 lna_board_package
+xboard_n port_n pin_n rf_src_n 0 lna_board lbond={lbond_rf}
 xpackage_n pin_n rf_in_n vdd_board vdd_n vss_n lna_package
 xdut_n vdd_n vss_n rf_in_n rf_src_n rf_out_n en fc fogwake_core
 xload_n rf_out_n vss_n mixer_load

@@ -7,9 +7,10 @@
 .param lg=25.5n ls=1.8n
 .param rlg={2*3.14159265*921e6*lg/40} rls={2*3.14159265*921e6*ls/8}
 
-.subckt lna_board port rf_in rf_src vss
-llg port lgm {lg}
-rlg lgm rf_in {rlg}
+* Behind the package the part is smaller by the bond wire on rf_in (lbond), at the same Q
+.subckt lna_board port rf_in rf_src vss lbond=0
+llg port lgm {lg - lbond}
+rlg lgm rf_in {rlg * (lg - lbond) / lg}
 lls rf_src lsm {ls}
 rls lsm vss {rls}
 .ends lna_board
@@ -23,16 +24,9 @@ vdrain drain vss 0.9
 
 * PACKAGE
 * Bond wires of 2 nH and 0.1 ohm on each supply and 1 nH on rf_in, with the 29 fF of the
-* analog pad to its deep n-well, taken here to the die's ground. The board's Lg is less
-* the bond wire on rf_in, so the loop inductance stays as in the unpackaged benches.
+* analog pad to its deep n-well, taken here to the die's ground. The board's Lg is given as
+* lna_board with lbond = lbond_rf, so the loop inductance stays as in the unpackaged benches.
 .param lbond_rf=1n lbond_supply=2n rbond_supply=0.1
-.subckt lna_board_package port pin rf_src vss
-llg port lgm {lg - lbond_rf}
-rlg lgm pin {rlg * (lg - lbond_rf) / lg}
-lls rf_src lsm {ls}
-rls lsm vss {rls}
-.ends lna_board_package
-
 .subckt lna_package pin rf_in vdd_board vdd vss
 lbond_rf pin rf_in {lbond_rf}
 cpad rf_in vss 29f
