@@ -2,7 +2,7 @@
 
 CONFIG := signoff/fogwake.toml
 VENV := build/venv
-BENCHES := ac sp sp_package noise idd startup wake iip3
+BENCHES := ac sp sp_package noise idd startup wake iip3 model logic flow
 PYTHON_PACKAGES := numpy scipy scikit-rf matplotlib pytest klayout
 GDS := build/gds/fogwake_core.gds
 
@@ -11,7 +11,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 include mk/rtl.mk
 
-.PHONY: all typical test signoff pending deps gds crossing idd-corners iip3-corners $(BENCHES)
+.PHONY: all typical test signoff pending deps gds crossing idd-corners iip3-corners flow-only $(BENCHES)
 
 all: typical
 
@@ -42,6 +42,11 @@ typical: deps rtl gds
 $(BENCHES): deps rtl gds
 	signoff sim $(CONFIG) $@ --corner tt
 
+# SEQUENCER THROUGH THE STOCK FLOW
+# The routed sequencer stays in build/flow
+flow-only:
+	flow/run.sh build/flow
+
 # OUTSIDE CI
 # Short benches at the crossings of the specification's ranges, and the current at every corner
 crossing: deps
@@ -60,6 +65,29 @@ iip3-corners: deps rtl gds
 	  signoff sim $(CONFIG) iip3 --corner $$corner > $$log 2>&1 && grep "^iip3 $$corner: iip3_dbm=" $$log \
 	    || { cat $$log; exit 1; }; \
 	done
+
+# VIEWS
+# Touchstone files and the plots in doc/plots, from fresh runs on the extracted core
+.PHONY: touchstone plots
+PLOT_RUNS := build/plots/runs
+PLOT_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+touchstone: deps gds
+	python scripts/touchstone.py
+
+# The wake run goes in the background while the others run one at a time, so at most two
+# simulations share the machine
+plots: deps rtl gds
+	@rm -rf $(PLOT_RUNS) && mkdir -p $(PLOT_RUNS)
+	@sim() { echo "signoff sim $(CONFIG) $$1 --corner $$2"; \
+	  signoff sim $(CONFIG) $$1 --corner $$2 --samples 0 -j 1 --out $(PLOT_RUNS)/$$1_$$2 > $(PLOT_RUNS)/$$1_$$2.log 2>&1 \
+	    || { cat $(PLOT_RUNS)/$$1_$$2.log; return 1; }; }; \
+	sim wake tt & wake=$$!; \
+	for run in iip3:tt $(foreach corner,$(PLOT_CORNERS),ac:$(corner) noise:$(corner) sp:$(corner) sp_package:$(corner)); do \
+	  sim $${run%:*} $${run#*:} || { wait $$wake; exit 1; }; \
+	done; \
+	wait $$wake
+	python scripts/plots.py $(PLOT_RUNS) doc/plots
 
 # TESTS AND SIGN-OFF
 test: deps rtl

@@ -40,5 +40,11 @@ meas ac stage1_db find stage1 at=921meg
 meas ac cc2_divider_db find cc2_divider at=921meg
 meas ac stage2_db find stage2 at=921meg
 meas ac follower_db find follower at=921meg
+
+* GAIN CURVE
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata ac_gain.txt gain
 .endc
 .end

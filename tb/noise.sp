@@ -9,9 +9,11 @@ vdd vdd 0 {vdd}
 vdig vdd_dig 0 {vdd_dig}
 
 * SOURCE
-* The source resistor is held at 290 K at every corner, so NF is referred to the standard source
+* The source resistor is noiseless, and its noise at 290 K enters by the definition of F below.
+* ngspice-45 takes a resistor's noise temperature as its temp value plus 300.15 K, so an
+* instance temp of 16.85 put the source at 317 K and read NF low.
 vs src 0 dc 0 ac 1
-rs src port 50 temp=16.85
+rs src port 50 noisy=0
 xboard port rf_in rf_src 0 lna_board
 
 * CORE AND LOAD
@@ -29,12 +31,18 @@ noise v(rf_out) vs lin 52 915meg 927.75meg 1
 setplot noise1
 set filetype=ascii
 write noise_spectra.raw
-* F is the inverse of the share of the output noise that the source resistor makes
-let f_factor = onoise_spectrum^2 / onoise_rs^2
+* F = 1 + v_n^2 / (4 k T0 Rs), with v_n the noise referred to the source's open-circuit voltage
+let f_factor = 1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50)
 let nf = 10*log10(f_factor)
 let nf_max = vecmax(nf)
 let nf_min = vecmin(nf)
 echo "nf_max_db = $&nf_max"
 echo "nf_min_db = $&nf_min"
+
+* NF CURVE
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata noise_nf.txt nf
 .endc
 .end

@@ -9,6 +9,9 @@ from wrdata import MeasureError
 
 F0_HZ = 921e6
 SOURCE = "rs"
+SOURCE_OHMS = 50.0
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
 
 
 def read_ascii_raw(path):
@@ -36,22 +39,30 @@ def read_ascii_raw(path):
 
 
 def device_shares(vectors, f0=F0_HZ):
-    """F - 1 for each noisy device: its output noise power over the source resistor's, at the point nearest f0."""
-    if "frequency" not in vectors or f"onoise.{SOURCE}" not in vectors and f"onoise_{SOURCE}" not in vectors:
-        raise MeasureError("the spectra hold no frequency or no source resistor contribution")
+    """F - 1 for each noisy device at the point nearest f0: its output noise power over that of the
+    source resistor at 290 K. The bench's source is noiseless, so the source's share is its thermal
+    noise 4 k T0 Rs carried by the gain, the ratio of the output and input-referred spectra."""
+    needed = ("frequency", "onoise_spectrum", "inoise_spectrum")
+    if any(name not in vectors for name in needed):
+        raise MeasureError("the spectra lack frequency, onoise_spectrum or inoise_spectrum")
     frequency = vectors["frequency"]
     index = int(np.argmin(np.abs(frequency - f0)))
     if abs(frequency[index] - f0) > 0.01 * f0:
         raise MeasureError(f"no point within 1% of {f0 / 1e6:.0f} MHz")
-    source = vectors.get(f"onoise.{SOURCE}", vectors.get(f"onoise_{SOURCE}"))[index] ** 2
-    if not source > 0:
-        raise MeasureError("the source resistor makes no noise")
+    output, referred = vectors["onoise_spectrum"][index], vectors["inoise_spectrum"][index]
+    if not (output > 0 and referred > 0):
+        raise MeasureError("the spectra hold no noise at the source")
+    source = 4 * BOLTZMANN * T0 * SOURCE_OHMS * (output / referred) ** 2
     shares = {}
     for name, values in vectors.items():
         match = re.fullmatch(r"onoise[._](.+)", name)
-        if not match or name.endswith("_spectrum") or match.group(1) == SOURCE:
+        if not match or name.endswith("_spectrum"):
             continue
         device = match.group(1)
+        if device == SOURCE or device.startswith(SOURCE + "_"):
+            if values[index] > 0:
+                raise MeasureError("the source resistor makes noise; it must be noiseless here")
+            continue
         if re.search(r"(\.(1overf|id|ig[bds]|rb\w\w|rd|rg|rs)|_thermal|_flicker)$", device):
             continue
         instance = instance_of(device)

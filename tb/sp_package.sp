@@ -20,9 +20,10 @@ cblock rf_out p2 1u
 vp2 p2 vss dc 0 ac 0 portnum 2 z0 50
 
 * NOISE COPY
-* The source resistor is held at 290 K at every corner
+* The source resistor is noiseless and its noise at 290 K enters by the definition of F, as in
+* the noise bench
 vs src 0 dc 0 ac 1
-rs src port_n 50 temp=16.85
+rs src port_n 50 noisy=0
 xboard_n port_n pin_n rf_src_n 0 lna_board lbond={lbond_rf}
 xpackage_n pin_n rf_in_n vdd_board vdd_n vss_n lna_package
 xdut_n vdd_n vss_n rf_in_n rf_src_n rf_out_n en fc fogwake_core
@@ -42,7 +43,7 @@ option numdgt=12
 * NOISE FIGURE
 noise v(rf_out_n, vss_n) vs lin 52 915meg 927.75meg 1
 setplot noise1
-let nf = 10*log10(onoise_spectrum^2 / onoise_rs^2)
+let nf = 10*log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
 let nf_max = vecmax(nf)
 echo "nf_max_db = $&nf_max"
 

@@ -33,6 +33,12 @@ DRIFT_WINDOW = 0.9e-6
 GAIN_WINDOW = 1.9e-6
 RESIDUE_PERIODS = 8  # g1 and gf carry the tone, so their offsets are means over whole periods
 
+# WAKE-UP ENVELOPE
+# wake_1db_us is the end of a window, so it is known to one window length, 16 periods (17.4 ns)
+ENVELOPE_PERIODS = 16
+ENVELOPE_STEP_PERIODS = 4
+SETTLED_DB = 1.0
+
 
 def read_waves(path):
     table = read_table(path, ["time", *COLUMNS.values()])
@@ -99,6 +105,48 @@ def gain_db(waves, output, tone, start):
     return 20 * np.log10(tone_amplitude(waves["time"], waves[output], start) / (source / 2))
 
 
+def period_phasors(time, wave, start):
+    """921 MHz phasor of each whole period from start to the end of the data, unscaled."""
+    count = int((time[-1] - start) / PERIOD)
+    if time[0] > start or count < ENVELOPE_PERIODS:
+        raise MeasureError(f"the data ({time[0] * 1e6:.4g} to {time[-1] * 1e6:.4g} us) do not hold "
+                           f"{ENVELOPE_PERIODS} periods from {start * 1e6:.4g} us")
+    first = max(int(np.searchsorted(time, start)) - 2, 0)
+    steps = np.diff(time[first:])
+    if steps.max() > LONGEST_STEP:
+        raise MeasureError(f"a time step of {steps.max() * 1e12:.0f} ps after {start * 1e6:.4g} us "
+                           f"is too coarse for a {TONE_HZ / 1e6:.0f} MHz tone")
+
+    spline = CubicSpline(time[first:], wave[first:])
+    grid = start + np.arange(count * SAMPLES_PER_PERIOD) * (PERIOD / SAMPLES_PER_PERIOD)
+    phase = np.exp(-2j * np.pi * TONE_HZ * (grid - start))
+    return (spline(grid) * phase).reshape(count, SAMPLES_PER_PERIOD).sum(axis=1)
+
+
+def wake_envelope(waves, enable):
+    """End times and gains in dB of the sliding windows on the waking copy, from enable on."""
+    output = period_phasors(waves["time"], waves["out_wake"], enable)
+    source = period_phasors(waves["time"], waves["tone_steady"], enable)
+    starts = np.arange(0, output.size - ENVELOPE_PERIODS + 1, ENVELOPE_STEP_PERIODS)
+
+    def window_sums(phasors):
+        running = np.concatenate(([0], np.cumsum(phasors)))
+        return np.abs(running[starts + ENVELOPE_PERIODS] - running[starts])
+
+    output_sums, source_sums = window_sums(output), window_sums(source)
+    if np.any(source_sums <= 0):
+        raise MeasureError(f"no tone on {COLUMNS['tone_steady']} in a window after enable")
+    with np.errstate(divide="ignore"):
+        gain = 20 * np.log10(output_sums / (source_sums / 2))
+    return enable + (starts + ENVELOPE_PERIODS) * PERIOD, gain
+
+
+def settle_time(ends, gain, steady, enable):
+    """End of the last window whose gain lies more than SETTLED_DB from steady, after enable; 0 if none does."""
+    outside = np.flatnonzero(~(np.abs(gain - steady) <= SETTLED_DB))
+    return 0.0 if outside.size == 0 else float(ends[outside[-1]] - enable)
+
+
 def figures(waves):
     time = waves["time"]
     high = waves["en"].max()
@@ -116,6 +164,7 @@ def figures(waves):
     steady = gain_db(waves, "out_steady", "tone_steady", enable + GAIN_WINDOW)
     steady_early = gain_db(waves, "out_steady", "tone_steady", enable + DRIFT_WINDOW)
     window = gain_db(waves, "out_wake", "tone_wake", enable + GAIN_WINDOW)
+    ends, envelope = wake_envelope(waves, enable)
 
     # BIAS RESIDUES
     # vb1 has no capacitor, so the edge of en_b can kick it below ground for a few ns
@@ -130,6 +179,7 @@ def figures(waves):
         "fc_rise_us": (fc_rise - enable) * 1e6,
         "fc_fall_us": (fc_fall - enable) * 1e6,
         "ready_us": (ready - enable) * 1e6,
+        "wake_1db_us": settle_time(ends, envelope, steady, enable) * 1e6,
         "g1_vb1_fc_fall_mv": residue_mv(time, g1_short, fc_fall),
         "g1_vb1_1p9us_mv": residue_mv(time, g1_short, enable + GAIN_WINDOW),
         "gf_vbf_fc_fall_mv": residue_mv(time, gf_short, fc_fall),

@@ -22,8 +22,8 @@ FC_FALL = 0.87e-6
 READY = 1.93e-6
 
 NAMES = ["gain_steady_db", "gain_window_db", "gain_error_db", "steady_drift_db", "fc_rise_us", "fc_fall_us",
-         "ready_us", "g1_vb1_fc_fall_mv", "g1_vb1_1p9us_mv", "gf_vbf_fc_fall_mv", "gf_vbf_ready_mv",
-         "vb1_min_v"]
+         "ready_us", "wake_1db_us", "g1_vb1_fc_fall_mv", "g1_vb1_1p9us_mv", "gf_vbf_fc_fall_mv",
+         "gf_vbf_ready_mv", "vb1_min_v"]
 
 
 def logic(time, *edges):
@@ -118,6 +118,91 @@ def test_gain_does_not_depend_on_phase_or_offset(tmp_path, phase):
     results = measure(write_wake(tmp_path, columns))
     assert results["gain_steady_db"] == pytest.approx(GAIN, abs=1e-3)
     assert results["gain_window_db"] == pytest.approx(GAIN, abs=1e-3)
+
+
+# SETTLING TO WITHIN 1 DB
+
+WINDOW_US = wake_post.ENVELOPE_PERIODS / wake_post.TONE_HZ * 1e6  # 0.0174 us
+
+
+def excursion(time, start, stop, step_db):
+    return np.where((time >= start) & (time < stop), 10 ** (step_db / 20), 1.0)
+
+
+def test_settled_from_enable_gives_zero(plain_run):
+    assert measure(plain_run)["wake_1db_us"] == 0.0
+
+
+@pytest.mark.parametrize("step_at", [0.4e-6, 0.9e-6])
+def test_step_from_a_tenth_is_found_from_enable(tmp_path, step_at):
+    columns = wake_columns()
+    time = columns["time"]
+    columns["v(rfw_out)"] *= np.where(time >= step_at, 1.0, 0.1)
+    figure = measure(write_wake(tmp_path, columns))["wake_1db_us"]
+    assert (step_at - EN) * 1e6 <= figure <= (step_at - EN) * 1e6 + WINDOW_US
+
+
+@pytest.mark.parametrize("step_db", [-1.5, 1.5])
+def test_late_excursion_below_or_above_is_found(tmp_path, step_db):
+    columns = wake_columns()
+    time = columns["time"]
+    columns["v(rfw_out)"] *= excursion(time, 1.4e-6, 1.45e-6, step_db)
+    figure = measure(write_wake(tmp_path, columns))["wake_1db_us"]
+    assert 1.35 <= figure <= 1.35 + WINDOW_US
+
+
+@pytest.mark.parametrize("step_db", [-0.8, 0.8])
+def test_excursion_inside_the_band_is_ignored(tmp_path, step_db):
+    columns = wake_columns()
+    time = columns["time"]
+    columns["v(rfw_out)"] *= excursion(time, 1.4e-6, 1.45e-6, step_db)
+    assert measure(write_wake(tmp_path, columns))["wake_1db_us"] == 0.0
+
+
+@pytest.mark.parametrize("early_db, late_db", [(-6.0, 1.5), (1.5, -6.0)])
+def test_later_of_two_unequal_excursions_sets_the_figure(tmp_path, early_db, late_db):
+    columns = wake_columns()
+    time = columns["time"]
+    columns["v(rfw_out)"] *= excursion(time, 0.5e-6, 0.55e-6, early_db) * excursion(time, 1.2e-6, 1.25e-6, late_db)
+    figure = measure(write_wake(tmp_path, columns))["wake_1db_us"]
+    assert 1.15 <= figure <= 1.15 + WINDOW_US
+
+
+def test_never_settling_runs_to_the_end_of_the_data(tmp_path):
+    columns = wake_columns()
+    columns["v(rfw_out)"] *= 10 ** (-3 / 20)
+    figure = measure(write_wake(tmp_path, columns))["wake_1db_us"]
+    assert 2.0 - wake_post.ENVELOPE_STEP_PERIODS / wake_post.TONE_HZ * 1e6 <= figure <= 2.0
+
+
+def test_envelope_reads_the_gain_of_each_window():
+    columns = wake_columns(stop=0.3e-6)
+    time = columns["time"]
+    waves = {"time": time, "out_wake": columns["v(rfw_out)"] * excursion(time, 0.2e-6, 1.0, 6.0),
+             "tone_steady": columns["v(tone_s)"]}
+    ends, gain = wake_post.wake_envelope(waves, EN)
+    assert ends[0] == pytest.approx(EN + WINDOW_US * 1e-6, rel=1e-9)
+    assert np.diff(ends) == pytest.approx(wake_post.ENVELOPE_STEP_PERIODS / wake_post.TONE_HZ, rel=1e-9)
+    assert gain[ends <= 0.2e-6] == pytest.approx(GAIN, abs=0.01)
+    assert gain[ends - WINDOW_US * 1e-6 >= 0.2e-6] == pytest.approx(GAIN + 6.0, abs=0.01)
+
+
+@pytest.mark.parametrize("garble", ["no waking output", "no running source", "short record"])
+def test_garbled_wake_record_fails(tmp_path, garble):
+    columns = wake_columns(stop=1.5e-6 if garble == "short record" else 2.1e-6)
+    if garble == "no waking output":
+        del columns["v(rfw_out)"]
+    if garble == "no running source":
+        del columns["v(tone_s)"]
+    with pytest.raises(wake_post.MeasureError):
+        measure(write_wake(tmp_path, columns))
+
+
+def test_envelope_on_too_short_a_record_fails():
+    columns = wake_columns(stop=EN + 10e-9)
+    waves = {"time": columns["time"], "out_wake": columns["v(rfw_out)"], "tone_steady": columns["v(tone_s)"]}
+    with pytest.raises(wake_post.MeasureError):
+        wake_post.wake_envelope(waves, EN)
 
 
 # EDGES AND BIAS RESIDUES

@@ -1,0 +1,171 @@
+import importlib.util
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RUN = ROOT / "tb" / "logic" / "run.py"
+RTL = ROOT / "rtl" / "fogwake_seq.sv"
+FAULT = ROOT / "tests" / "faults" / "seq_count_off_by_one.patch"
+
+SPEC = importlib.util.spec_from_file_location("logic_run", RUN)
+run = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(run)
+
+FIGURE = re.compile(r"(\w+) = (\S+)")
+
+
+def bench_log(times=(), cycles=run.BENCH_CYCLES, events=run.BENCH_EVENTS, count=None):
+    lines = [f"mismatch at {time:.3f} ns (cycle): fc 1 expected 0, ready 0 expected 0" for time in times]
+    count = len(times) if count is None else count
+    lines.append(f"logic bench done: {cycles} cycles, {events} event checks, {count} mismatches")
+    return "\n".join(lines) + "\n"
+
+
+def reset_log(listed=0, count=0, samples=run.RESET_SAMPLES):
+    lines = [f"unknown at {3 + 10 * index:.3f} ns: case 2, fc 0, ready x" for index in range(listed)]
+    lines.append(f"reset test done: {samples} samples, {count} unknown outputs")
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, rtl=RTL, path=None):
+    env = dict(os.environ)
+    if path is not None:
+        env["PATH"] = path
+    result = subprocess.run([sys.executable, str(RUN), "--rtl", str(rtl), "--out", str(folder / "out")],
+                            capture_output=True, text=True, env=env)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.fullmatch(line)
+        if match:
+            figures[match[1]] = int(match[2])
+    return result, figures
+
+
+def mutant(folder, old, new):
+    text = RTL.read_text()
+    assert text.count(old) == 1
+    path = folder / "fogwake_seq.sv"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def fake_tool(folder, name, body):
+    folder.mkdir(exist_ok=True)
+    tool = folder / name
+    tool.write_text("#!/bin/sh\n" + body + "\n")
+    tool.chmod(0o755)
+    return f"{folder}{os.pathsep}{os.environ['PATH']}"
+
+
+# PARSING
+
+def test_good_logs_give_zero():
+    assert run.parse_bench(bench_log()) == 0
+    assert run.parse_reset(reset_log()) == 0
+
+
+def test_three_mismatches_give_three():
+    assert run.parse_bench(bench_log([812.5, 1937.5, 2000.0])) == 3
+
+
+def test_unknowns_are_counted_beyond_the_listed_ones():
+    assert run.parse_reset(reset_log(listed=2, count=7)) == 7
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    bench_log([812.5]).splitlines()[0] + "\n",
+    bench_log()[:30],
+    bench_log([812.5], count=2),
+    bench_log([812.5], count=0),
+    bench_log(cycles=0),
+    bench_log(cycles=run.BENCH_CYCLES - 1),
+    bench_log(events=0),
+    bench_log() + bench_log(),
+    bench_log().replace("7369", "73x9"),
+    "Segmentation fault\n" + bench_log(),
+    bench_log() + "logic bench timed out at 5000000.000 ns\n",
+    bench_log([812.5]).replace("fc 1", "fc 1 = 1"),
+], ids=["empty", "no_count", "cut", "count_high", "count_low", "no_cycles", "short_run", "no_events",
+        "twice", "garbled_number", "stray_line", "line_after_count", "garbled_mismatch"])
+def test_bad_bench_logs_fail(text):
+    with pytest.raises(run.BenchError):
+        run.parse_bench(text)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    reset_log(listed=1, count=1).splitlines()[0] + "\n",
+    reset_log(listed=3, count=2),
+    reset_log(listed=0, count=0, samples=999),
+    reset_log().replace("1000", "1,000"),
+], ids=["empty", "no_count", "count_low", "short_run", "garbled_number"])
+def test_bad_reset_logs_fail(text):
+    with pytest.raises(run.BenchError):
+        run.parse_reset(text)
+
+
+# WHOLE COMMAND
+
+def test_sequencer_passes(tmp_path):
+    result, figures = simulate(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures == {"failures": 0, "unknown_outputs": 0}
+
+
+def test_fault_patch_is_caught(tmp_path):
+    (tmp_path / "rtl").mkdir()
+    shutil.copy(RTL, tmp_path / "rtl")
+    subprocess.run(["patch", "-s", "-F0", "-p1", "-i", str(FAULT)], cwd=tmp_path, check=True)
+    result, figures = simulate(tmp_path, tmp_path / "rtl" / "fogwake_seq.sv")
+    assert result.returncode == 0, result.stderr
+    assert figures["failures"] > 0
+
+
+def test_synchronous_clear_is_caught(tmp_path):
+    rtl = mutant(tmp_path, "  // OUTPUT FLOPS\n  always_ff @(posedge clk or negedge clear_n)",
+                 "  // OUTPUT FLOPS\n  always_ff @(posedge clk)")
+    result, figures = simulate(tmp_path, rtl)
+    assert result.returncode == 0, result.stderr
+    assert figures["failures"] > 0
+
+
+def test_output_flop_without_reset_gives_unknowns(tmp_path):
+    rtl = mutant(tmp_path, "      ready_q <= 1'b0;\n", "")
+    result, figures = simulate(tmp_path, rtl)
+    assert result.returncode == 0, result.stderr
+    assert figures["unknown_outputs"] > 0
+
+
+def test_output_going_unknown_late_is_counted(tmp_path):
+    rtl = mutant(tmp_path, "assign ready = ready_q;", "assign ready = count == 5'(READY_CYCLES) ? 1'bx : ready_q;")
+    result, figures = simulate(tmp_path, rtl)
+    assert result.returncode == 0, result.stderr
+    assert figures["unknown_outputs"] > 0
+
+
+@pytest.mark.parametrize("body", ["exit 0", "kill -SEGV $$", "exit 1"], ids=["silent", "crash", "error"])
+def test_broken_vvp_fails(tmp_path, body):
+    result, figures = simulate(tmp_path, path=fake_tool(tmp_path / "bin", "vvp", body))
+    assert result.returncode != 0
+    assert figures == {}
+
+
+def test_compile_error_fails(tmp_path):
+    rtl = mutant(tmp_path, "endmodule", "")
+    result, figures = simulate(tmp_path, rtl)
+    assert result.returncode != 0
+    assert figures == {}
+
+
+def test_missing_iverilog_fails(tmp_path):
+    (tmp_path / "empty").mkdir()
+    result, figures = simulate(tmp_path, path=str(tmp_path / "empty"))
+    assert result.returncode != 0
+    assert figures == {}
