@@ -89,6 +89,19 @@ plots: deps rtl gds
 	wait $$wake
 	python scripts/plots.py $(PLOT_RUNS) doc/plots
 
+# DATASHEET
+# The tables come from the last make signoff; the schematic column is run here
+.PHONY: datasheet
+datasheet: deps rtl gds
+	@test -f build/signoff/fogwake/spec/values.csv || { echo "datasheet: run make signoff first" >&2; exit 1; }
+	@mkdir -p build/datasheet
+	@for bench in ac noise sp sp_package; do \
+	  log=build/datasheet/$$bench.log; \
+	  signoff sim $(CONFIG) $$bench --corner tt --schematic --samples 0 -j 1 \
+	    --out build/datasheet/schematic/$$bench > $$log 2>&1 || { cat $$log; exit 1; }; \
+	done
+	python scripts/datasheet.py
+
 # TESTS AND SIGN-OFF
 test: deps rtl
 	python -m pytest -q -p no:cacheprovider tests

@@ -74,3 +74,18 @@ Input match moved by the drawn gate wiring
 ------------------------------------------
 
 On the first extracted core S11 was -13.2 dB at tt and -8.3 dB at ss_cold, against -20.3 dB and -13.7 dB on the schematic, and NF at ss_hot rose from 3.36 dB to 4.07 dB. The extraction puts about 37 fF from g1 to ground and 55 fF from g1 to rf_src (36.6 fF of it the plate-to-plate term beside Cex) on the gate, so C_t grew by 8 percent and the resonance fell below the band. We swept Cex on the extracted core at ff_cold, ss_cold and ss_hot: 18.0 um gave a worst S11 of -12.5 dB, 17.5 um -13.0 dB and 17.0 um -11.8 dB. Cex is now 17.5 um. The schematic alone is therefore no longer centred, and its figures are not the ones signed off.
+
+Noise source read at 317 K
+--------------------------
+
+Lg's loss, 3.69 ohm at 300 K in series with the 50 ohm source at 290 K, is 0.0764 of F - 1 by definition, and the model gave that, while the noise bench at tt on the schematic gave 0.0699. The bench held the source resistor at 290 K with ``temp=16.85`` on the instance. A two-resistor deck showed that ngspice-45 takes a resistor's noise temperature as its instance temp plus 300.15 K, whatever the circuit temperature, so the source sat at 317 K at every corner and every NF read low by the ratio 317/290 on F - 1. The noise, sp_package and model benches now make the source noiseless and take F = 1 + v_n^2 / (4 k T0 Rs), with v_n the noise referred to the source's open-circuit voltage (ngspice's inoise_spectrum) and T0 290 K. noise_post.py takes each device's share against that same 290 K source. On the extracted core NF at ss_hot is now 3.48 dB where it read 3.27 dB, and 2.52 dB at tt where it read 2.36 dB. Earlier NF figures in this folder (R5, R13, R14 and R22 of the review table, and the notes above) were read with the 317 K source.
+
+Model gain 0.5 dB high at tt
+----------------------------
+
+The first model, with each device as gm, gds, gmb and its capacitances, read 21.45 dB at tt against 20.92 dB on the extracted core. Against the schematic's own stage figures, stage 2 was 0.23 dB high because the degenerated drain current left out gds3 times the source's swing, and stage 1 was high because x1 swings by 1.5 V, so M1's gds feeds back about 9 percent of its current, and BSIM4's charge partition gives a source current that a plain Cgs does not. Stage 2 now carries the gds3 term, and M1, M2 and M3 enter as their terminal admittances measured over the band at their operating points (tb/model/device_noise.sp). The schematic model then agrees with the schematic's ac run within 0.01 dB at tt and 0.02 dB at ss_cold.
+
+Model and extraction apart at the slow corners
+----------------------------------------------
+
+With those admittances the model stays within 0.11 dB of the extracted core at tt and the fast corners but 0.39 dB at ss_cold. The stage 1 gain drops 0.69 dB from schematic to extraction at ss_cold and only 0.10 dB at tt. The extraction draws M1 as 100 devices of 3 um, while the schematic has one device of 300 um with nf=100, and the kit's card scales its corner threshold shift with the instance width (a 7/w term in delvto). At a fixed bias at ss_cold the 100 single fingers carry 10 percent less current than the one device of nf=100 (0.345 against 0.382 mA with 0.75 V on the gate and 0.25 V on the drain), and they are the same at tt. The model takes its device data from the schematic, as it must once the core is flat, so this difference stays in its error. It is inside the 0.5 dB of model_gain at every corner.

@@ -16,7 +16,7 @@ The plan was reviewed before design work by working concrete cases through it. E
      - A wake error that settles from below prints a negative figure, and a row with only a maximum fails a figure met by being negative. The same holds for the model's gain error.
      - blocks wake and model_gain
      - gain_error_db is the magnitude of window minus steady gain
-     - tests/test_wake_measure.py steps a synthetic 921 MHz tone by +0.5 dB and by -0.5 dB. Both print 0.5 dB (pass). The model's error is not built yet and is listed in signoff/pending.
+     - tests/test_wake_measure.py steps a synthetic 921 MHz tone by +0.5 dB and by -0.5 dB. Both print 0.5 dB (pass). The model bench's gain_error_db is the largest magnitude of model less transistors across the band; tests/test_model.py checks it with the larger difference of either sign in either order (pass).
    * - R2
      - g1 is charged through the fc switch by the vb1 branch current. With a capacitor on vb1 and N = 120 it is 46 mV short at 1.9 us at ss_cold.
      - blocks wake at ss_cold
@@ -31,17 +31,17 @@ The plan was reviewed before design work by working concrete cases through it. E
      - The gain budget left out the Cc2 and Ccf dividers, the Lg and Ls losses and the follower's body effect.
      - costs margin, blocks model_gain if the model uses the budget
      - Cc2 and Ccf sized against their gate loads, R1 at 90 ohm, the model to take each transfer from block runs
-     - ac bench: v(g2)/v(out1) is -0.64 dB at tt and -0.77 dB at ff_cold; v(rf_out)/v(out2) is -0.95 dB at tt and -0.92 dB at ff_cold, because M4 now has its body on its source. Gain 23.71 dB at tt. The model bench is not built yet.
+     - ac bench: v(g2)/v(out1) is -0.64 dB at tt and -0.77 dB at ff_cold; v(rf_out)/v(out2) is -0.95 dB at tt and -0.92 dB at ff_cold, because M4 now has its body on its source. Gain 23.71 dB at tt. The model bench computes each transfer from block runs: at tt on the extracted core (``make signoff``) stage 1 18.49 dB, Cc2 divider -0.61 dB, stage 2 4.37 dB, Ccf divider and follower -1.17 dB, against 18.40, -0.63, 4.39 and -1.19 dB from the ac bench.
    * - R5
      - The M1 noise term carried a factor of 2, and the stage-2 term left out the Cc2 divider and the load's own noise.
      - wrong terms for the model
      - both terms corrected in the plan
-     - noise bench at tt, F - 1 at 921 MHz per device: M1 0.141 (plan 0.08; this is channel noise only, see R15), M3 and R3 0.136 (plan 0.13), Lg and Ls losses 0.089 (plan 0.11), R1 0.096 (plan 0.07), M4 and M5 0.055 (plan 0.03), M2 0.010 (plan 0.03), Rb1 0.003 (plan 0.005). Total 0.533, NF 1.86 dB (plan 0.51, 1.8 dB). Cdc, wire and gate resistance make no noise in simulation. The model's terms are not built yet.
+     - noise bench at tt, F - 1 at 921 MHz per device: M1 0.141 (plan 0.08; this is channel noise only, see R15), M3 and R3 0.136 (plan 0.13), Lg and Ls losses 0.089 (plan 0.11), R1 0.096 (plan 0.07), M4 and M5 0.055 (plan 0.03), M2 0.010 (plan 0.03), Rb1 0.003 (plan 0.005). Total 0.533, NF 1.86 dB (plan 0.51, 1.8 dB). Cdc, wire and gate resistance make no noise in simulation. These shares were read with the source at 317 K; the model's terms against the shares with the source at 290 K are under R15.
    * - R6
      - M1 with long fingers contacted at one end has about 9 ohm of gate resistance, which no simulation sees.
      - costs margin on silicon
      - fingers of 3 um contacted at both ends
-     - M1 is 100 fingers of 3 um in spice/lna_input_stage.spice. The model term and the drawn finger count are not built yet.
+     - M1 is 100 fingers of 3 um in spice/lna_input_stage.spice, drawn contacted at both ends. The model bench counts M1's fingers in the extracted core (100 of 3 um) and takes the poly sheet resistance from the kit's Magic tech file (48.2 ohm/sq): 0.80 ohm, F - 1 of 0.0125 at tt, 0.05 dB of NF. ``make signoff``: the model's NF is 2.50 dB at tt and 3.33 dB at ss_hot with the term, held by the own row nf_model (at most 4.5 dB, pass). The planted fault r3_decimal_slip is caught by that row. A finger-count slip on M1 itself (nf=10, 80 ohm) was tried first and could not be drawn: the input stage's floorplan assumes M1 longer than M2, and the drawing with ten fingers of 30 um shorted g1 to rf_in in LVS.
    * - R7
      - The extracted wake bench over 5.1 us of tone is close to the CI time-out.
      - risks CI
@@ -87,7 +87,7 @@ The plan was reviewed before design work by working concrete cases through it. E
      - This table said that M1's 0.141 share of F - 1 holds the card's induced gate noise. The cards use tnoimod = 1, which has no gate current noise rising with frequency.
      - wrong claim
      - R5 now says channel noise only
-     - Nothing in the simulated NF shows induced gate noise. The model that computes it, with NF with and without it, is not built yet and is listed in signoff/pending.
+     - Nothing in the simulated NF shows induced gate noise. The model bench computes it with delta = 2 gamma, gamma measured from M1's drain noise at its operating point (1.82 against gd0 at tt), and c = -0.395j in its current directions, a sign that tests/test_model.py pins by the optimum source admittance of van der Ziel's model. ``make signoff``: NF with and without the term is 2.50 and 2.46 dB at tt, 3.33 and 3.27 dB at ss_hot, 1.83 and 1.81 dB at ff_cold. The term is small because Cex makes most of C_t, so the source's Q is set by more than M1's own Cgs. Against the noise bench's per-device shares at tt on the schematic (F - 1 at 921 MHz, source at 290 K, the schematic noise run of ``make datasheet``), model first: M1 channel 0.147 and 0.145, M3 0.126 and 0.122, R1 0.099 and 0.098, R3 0.092 and 0.086, Rs3 0.086 and 0.080, Lg 0.076 and 0.076, M4 0.042 and 0.062, M5 0.030 and 0.044, Ls 0.025 and 0.025, M2 0.008 and 0.009, Rb1 0.004 and 0.003, Rb2 0.002 and 0.001; in all 0.738 and 0.755. The model's follower terms are a third low, and it adds gate resistance 0.016 and induced gate noise 0.002, which the bench cannot see.
    * - R16
      - vb1 has no capacitor, and the edge of en_b kicks it below ground when en rises.
      - cosmetic on the schematic
@@ -107,12 +107,12 @@ The plan was reviewed before design work by working concrete cases through it. E
      - Once the core is drawn, every row runs one flat extracted netlist, so a model built on the leaf schematics misses the layout's losses.
      - blocks model_gain after layout
      - device data from the leaf schematics, which stay listed as cells, and each RF net's capacitance from the extracted netlist
-     - The leaf blocks stay listed in signoff/fogwake.toml beside the drawn core. The model bench is not built yet and is listed in signoff/pending.
+     - model bench in ``make signoff``: device data and terminal admittances from op, noise and ac runs of the leaf schematics, wiring capacitance of g1, rf_in, rf_src, x1, out1, g2, s3, out2, gf and rf_out from the extracted core in $SIGNOFF_NETLIST (couplings across Cdc, Cex, Cc2, Ccf and M4's gate-source added to those parts), and the whole amplifier's ac and noise on the extracted core. The bench names each source on its log. model_gain: 0.11 dB at tt, 0.39 dB at ss_cold, 0.32 dB at ss_hot, 0.11 dB at ff_cold and 0.09 dB at ff_hot (pass). The slow corners carry most of the error, see the note on the model and extraction.
    * - R20
      - A circuit fault that patches spice/ leaves the drawing unchanged, so it would not be caught on the extracted core.
      - blocks CI after layout
      - layout/fogwake_core.py takes every size from spice/ by instance name, and each circuit fault has build = "make gds"
-     - ``make signoff``: cc2_decimal_slip is caught on the extracted core by spec:gain, 2.76 dB at ff_cold and at most 4.63 dB at the five corners (pass). The second circuit fault comes with the model and is listed in signoff/pending.
+     - ``make signoff``: cc2_decimal_slip is caught on the extracted core by spec:gain, 2.76 dB at ff_cold and at most 4.63 dB at the five corners (pass). ``make signoff`` also catches r3_decimal_slip (R3's segments a factor of ten short) on the extracted core by the own row nf_model: the model's NF reads 4.63 to 7.99 dB at the five corners (pass).
    * - R21
      - Under a layout fault only nets labelled in the top cell can be probed, and a crash is no catch.
      - blocks the layout fault on those rows
@@ -122,11 +122,11 @@ The plan was reviewed before design work by working concrete cases through it. E
      - The linearity trade was guarded by NF at tt, while ss_hot reads higher.
      - costs margin on nf
      - the trade is guarded by NF at ss_hot at most 3.5 dB on the schematic, and gain came from M3's degeneration first
-     - noise bench at ss_hot after the trade: 3.36 dB on the schematic with wire estimates (pass), 3.27 dB on the extracted core after the match was recentred.
+     - noise bench at ss_hot after the trade: 3.36 dB on the schematic with wire estimates (pass), 3.27 dB on the extracted core after the match was recentred. Both were read with the source at 317 K. With the source at 290 K by definition (``make signoff``), the extracted core gives 3.48 dB at ss_hot, 1.02 dB inside the row.
    * - R23
      - Extraction does not see the isolated wells' junctions to deep n-well.
      - cosmetic
      - estimate from the drawn areas with the kit's p-well to deep n-well diode at each node's bias, less the 0.12 fF/um2 overlap capacitance that Magic already extracts
      - ngspice at tt with sky130_fd_pr__model__parasitic__diode_pw2dn: the M4 well (235 um2, 89 um perimeter, rf_out at 0.65 V against vdd) gives 87.7 fF, of which Magic holds 28 fF, so 60 fF is missing between rf_out and vdd. The wells of the Rb1 gate (19.4 um2, vb1) and of the M4 copy (16.4 um2, vtc) miss 8.4 fF and 6.8 fF on DC nodes. With 59.5 fF added from rf_out to vdd on the extracted core at tt, gain moves from 20.918 to 20.905 dB and mu from 2.04 to 1.91; no row is held with the estimate.
 
-Cases worked and found to hold in the first review: stack headroom at ss_cold outside the crossing, S11 over the corners, mu, power-down current, charge injection when fc opens, and the sequencer under short en pulses, toggling, reset and a missing clock. Of these, the power-down current (0.128 uA at ff_hot), S11 and mu have been simulated. The sequencer cases have not been run, because its bench is not built yet.
+Cases worked and found to hold in the first review: stack headroom at ss_cold outside the crossing, S11 over the corners, mu, power-down current, charge injection when fc opens, and the sequencer under short en pulses, toggling, reset and a missing clock. Of these, the power-down current (0.128 uA at ff_hot), S11 and mu have been simulated. The sequencer cases are run by the logic bench (tb/logic/fogwake_seq_tb.sv against a cycle model inside the testbench: en pulses shorter than a clock, en toggling during the count, reset during the count, a stopped clock and long enables, 7369 cycles and 1897 checks at asynchronous events): no mismatch in ``make signoff``, and the planted off-by-one count is caught with 109 mismatches.

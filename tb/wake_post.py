@@ -126,7 +126,7 @@ def period_phasors(time, wave, start):
 def wake_envelope(waves, enable):
     """End times and gains in dB of the sliding windows on the waking copy, from enable on."""
     output = period_phasors(waves["time"], waves["out_wake"], enable)
-    source = period_phasors(waves["time"], waves["tone_steady"], enable)
+    source = period_phasors(waves["time"], waves["tone_wake"], enable)
     starts = np.arange(0, output.size - ENVELOPE_PERIODS + 1, ENVELOPE_STEP_PERIODS)
 
     def window_sums(phasors):
@@ -135,7 +135,7 @@ def wake_envelope(waves, enable):
 
     output_sums, source_sums = window_sums(output), window_sums(source)
     if np.any(source_sums <= 0):
-        raise MeasureError(f"no tone on {COLUMNS['tone_steady']} in a window after enable")
+        raise MeasureError(f"no tone on {COLUMNS['tone_wake']} in a window after enable")
     with np.errstate(divide="ignore"):
         gain = 20 * np.log10(output_sums / (source_sums / 2))
     return enable + (starts + ENVELOPE_PERIODS) * PERIOD, gain

@@ -179,7 +179,7 @@ def test_envelope_reads_the_gain_of_each_window():
     columns = wake_columns(stop=0.3e-6)
     time = columns["time"]
     waves = {"time": time, "out_wake": columns["v(rfw_out)"] * excursion(time, 0.2e-6, 1.0, 6.0),
-             "tone_steady": columns["v(tone_s)"]}
+             "tone_wake": columns["v(tone_w)"]}
     ends, gain = wake_post.wake_envelope(waves, EN)
     assert ends[0] == pytest.approx(EN + WINDOW_US * 1e-6, rel=1e-9)
     assert np.diff(ends) == pytest.approx(wake_post.ENVELOPE_STEP_PERIODS / wake_post.TONE_HZ, rel=1e-9)
@@ -200,7 +200,7 @@ def test_garbled_wake_record_fails(tmp_path, garble):
 
 def test_envelope_on_too_short_a_record_fails():
     columns = wake_columns(stop=EN + 10e-9)
-    waves = {"time": columns["time"], "out_wake": columns["v(rfw_out)"], "tone_steady": columns["v(tone_s)"]}
+    waves = {"time": columns["time"], "out_wake": columns["v(rfw_out)"], "tone_wake": columns["v(tone_w)"]}
     with pytest.raises(wake_post.MeasureError):
         wake_post.wake_envelope(waves, EN)
 

@@ -1,0 +1,221 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPLATE = Path(__file__).with_name("datasheet_template.md")
+LIMITS = ROOT / "signoff" / "fogwake.limits.toml"
+CONFIG = ROOT / "signoff" / "fogwake.toml"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+OP_CURRENT = re.compile(r"^op: idd ([-+0-9.eE]+) mA")
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# READING THE RUNS
+
+def read_rows(values_csv):
+    """{row: {where: value}} from signoff's values.csv."""
+    if not values_csv.is_file():
+        raise DatasheetError(f"{values_csv} is missing; run make signoff first")
+    rows = {}
+    with open(values_csv, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise DatasheetError(f"{values_csv} has no row, where and value columns")
+        for record in reader:
+            try:
+                value = float(record["value"])
+            except ValueError:
+                raise DatasheetError(f"{values_csv}: {record['row']} at {record['where']} is {record['value']!r}")
+            rows.setdefault(record["row"], {})[record["where"]] = value
+    return rows
+
+
+def bench_figures(spec_folder, bench, corner):
+    """Every 'name = number' line that a bench printed at one corner, from its logs."""
+    folder = spec_folder / bench / corner
+    logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).is_file()]
+    if not logs:
+        raise DatasheetError(f"{folder} holds no run of {bench} at {corner}")
+    figures = {}
+    for log in logs:
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+            current = OP_CURRENT.match(line)
+            if current:
+                figures["op_idd_ma"] = float(current.group(1))
+    return figures
+
+
+def needed(figures, names, where):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise DatasheetError(f"{where} lacks {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def specification_rows():
+    rows = tomllib.loads(LIMITS.read_text())["spec"]
+    rows += tomllib.loads(CONFIG.read_text()).get("spec", [])
+    return rows
+
+
+# TABLES
+
+def number(value, digits=4):
+    return f"{value:.{digits}g}"
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
+
+
+def holds(row, value):
+    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+
+
+def rows_table(rows, values):
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Worst | Status |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    for row in rows:
+        name = row["name"]
+        found = values.get(name)
+        if not found:
+            raise DatasheetError(f"the run holds no value of the row {name}")
+        if row.get("samples"):
+            cells = [""] * len(CORNERS)
+            worst_where = min(found, key=lambda where: margin(row, found[where]))
+            cells[0] = f"{len(found)} samples, {number(min(found.values()))} to {number(max(found.values()))}"
+        else:
+            cells = [number(found[corner]) if corner in found else "" for corner in CORNERS]
+            worst_where = min(found, key=lambda where: margin(row, found[where]))
+        worst = found[worst_where]
+        kind = " (stretch)" if row.get("stretch") else ""
+        status = ("met" if all(holds(row, value) for value in found.values()) else "missed") + kind
+        label = f"{name}{' (own)' if row.get('own') else ''}"
+        lines.append(f"| {label} | {limit_text(row)} | " + " | ".join(cells)
+                     + f" | {number(worst)} ({worst_where}) | {status} |")
+    return "\n".join(lines)
+
+
+def margin(row, value):
+    """Distance inside the limit; the least is the worst."""
+    margins = []
+    if "min" in row:
+        margins.append(value - row["min"])
+    if "max" in row:
+        margins.append(row["max"] - value)
+    return min(margins)
+
+
+def corner_table(spec_folder, bench, columns):
+    """One line per corner of chosen figures of a bench: columns is [(figure, heading, digits)]."""
+    lines = ["| Corner | " + " | ".join(heading for _, heading, _ in columns) + " |",
+             "|---|" + "---|" * len(columns)]
+    for corner in CORNERS:
+        figures = bench_figures(spec_folder, bench, corner)
+        values = needed(figures, [name for name, _, _ in columns], f"{bench} at {corner}")
+        lines.append(f"| {corner} | " + " | ".join(number(value, digits) for value, (_, _, digits)
+                                                   in zip(values, columns)) + " |")
+    return "\n".join(lines)
+
+
+def schematic_table(spec_folder, schematic_folder):
+    entries = [("ac", "gain_min_db", "Gain, least in band (dB)"), ("ac", "stage1_db", "Stage 1 at 921 MHz (dB)"),
+               ("ac", "cc2_divider_db", "Cc2 divider (dB)"), ("ac", "stage2_db", "Stage 2 (dB)"),
+               ("ac", "follower_db", "Ccf and follower (dB)"), ("noise", "nf_max_db", "NF, worst in band (dB)"),
+               ("sp", "s11_max_db", "S11, worst in band (dB)"), ("sp", "mu_min", "mu, least"),
+               ("sp_package", "mu_min", "mu behind the package, least")]
+    lines = ["| Figure | Schematic | Extracted |", "|---|---|---|"]
+    for bench, name, heading in entries:
+        schematic = bench_figures(schematic_folder / bench / "spec", bench, "tt")
+        extracted = bench_figures(spec_folder, bench, "tt")
+        lines.append(f"| {heading} | {number(needed(schematic, [name], f'{bench} schematic')[0])} | "
+                     f"{number(needed(extracted, [name], f'{bench} extracted')[0])} |")
+    return "\n".join(lines)
+
+
+def current_table(spec_folder, values):
+    lines = ["| Corner | Operating point (mA) | Transient average, idd bench (mA) |", "|---|---|---|"]
+    for corner in CORNERS:
+        op = needed(bench_figures(spec_folder, "ac", corner), ["op_idd_ma"], f"ac at {corner}")[0]
+        average = values.get("idd_active", {}).get(corner)
+        lines.append(f"| {corner} | {number(op)} | {number(average) if average is not None else 'not run'} |")
+    return "\n".join(lines)
+
+
+def iip3_table(figures):
+    names = [("iip3_dbm", "IIP3, worse side (dBm)"), ("iip3_lower_dbm", "IIP3 from 918 MHz (dBm)"),
+             ("iip3_upper_dbm", "IIP3 from 924 MHz (dBm)"), ("im3_slope", "IM3 slope"),
+             ("gain_db", "Gain at the lower level (dB)"), ("p1db_margin_db", "Upper level below P1dB, taken as IIP3 - 9.6 dB (dB)")]
+    values = needed(figures, [name for name, _ in names], "iip3 at tt")
+    return "\n".join(["| Figure | tt |", "|---|---|"] + [f"| {heading} | {number(value)} |"
+                                                          for (_, heading), value in zip(names, values)])
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "fogwake")
+    parser.add_argument("--schematic", type=Path, default=ROOT / "build" / "datasheet" / "schematic")
+    parser.add_argument("--output", type=Path, default=ROOT / "doc" / "datasheet.md")
+    options = parser.parse_args(arguments)
+    spec_folder = options.run / "spec"
+    try:
+        values = read_rows(spec_folder / "values.csv")
+        rows = specification_rows()
+        own = {row["name"] for row in tomllib.loads(CONFIG.read_text()).get("spec", [])}
+        for row in rows:
+            row["own"] = row["name"] in own
+        iip3 = bench_figures(spec_folder, "iip3", "tt")
+        tables = {
+            "rows": rows_table(rows, values),
+            "schematic": schematic_table(spec_folder, options.schematic),
+            "model": corner_table(spec_folder, "model", [
+                ("gain_model_db", "Gain, model (dB)", 4), ("gain_transistors_db", "Gain, transistors (dB)", 4),
+                ("gain_error_db", "Largest difference in band (dB)", 3), ("nf_db", "NF, model (dB)", 3),
+                ("nf_no_gate_noise_db", "NF, model without induced gate noise (dB)", 3),
+                ("nf_transistors_db", "NF, transistors (dB)", 3)]),
+            "wake_model": corner_table(spec_folder, "model", [
+                ("wake_error_model_db", "Predicted (dB)", 3), ("wake_error_schematic_db", "Simulated, leaf schematics (dB)", 3)]),
+            "package": corner_table(spec_folder, "sp_package", [
+                ("s11_max_db", "S11, worst in band (dB)", 3), ("s21_band_db", "S21 in band (dB)", 3),
+                ("nf_max_db", "NF (dB)", 3), ("mu_min", "mu, least", 3)]),
+            "wake": corner_table(spec_folder, "wake", [
+                ("fc_rise_us", "fc rises (us)", 3), ("fc_fall_us", "fc falls (us)", 3), ("ready_us", "ready rises (us)", 3),
+                ("wake_1db_us", "Within 1 dB from (us)", 3), ("gain_error_db", "Gain error at 2 us (dB)", 2)]),
+            "current": current_table(spec_folder, values),
+            "iip3": iip3_table(iip3),
+        }
+        text = TEMPLATE.read_text()
+        for key, table in tables.items():
+            text = text.replace("{{" + key + "}}", table)
+        leftover = re.findall(r"\{\{\w+\}\}", text)
+        if leftover:
+            raise DatasheetError(f"the template names {', '.join(leftover)}, which nothing fills")
+    except (DatasheetError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    header = ("<!-- Generated by scripts/datasheet.py from scripts/datasheet_template.md and the runs of "
+              "make signoff and make datasheet; edit the template, not this file. -->\n\n")
+    options.output.write_text(header + text)
+    print(f"datasheet: wrote {options.output.relative_to(ROOT) if options.output.is_relative_to(ROOT) else options.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,124 @@
+# fogwake datasheet
+
+fogwake is a 921 MHz low-noise amplifier macro on sky130A 1.8 V devices for the receiver of a sensor node that listens in short OOK windows across 915 to 927.75 MHz. It has three stages on a constant-gm bias, keeps both matching inductors off chip, and powers down to a fraction of a microampere between windows. A small sequencer (fogwake_seq) shorts the large bias resistors while their capacitors charge, so the amplifier is back at full gain 2 us after enable.
+
+Every figure below comes from the extracted core (fogwake_core, extracted by Magic, capacitance only) with the schematic replica load, in the whole run of `make signoff`, unless a table names another run. The model figures come from the model bench of that run.
+
+## Block diagram
+
+```
+ source 50R -- Lg (Q 40) -- rf_in -|Cdc|- g1 - M1 -+          +- R1 - vdd
+                                                   M2 - out1 -|Cc2|- g2 - M3 - out2 -|Ccf|- gf - M4 - rf_out -- mixer transconductors
+               Ls (Q 8) to ground -- rf_src -- source of M1      (R3 load)       (sink M5)
+ lna_bias: vb1 vbc vb2 vbf vbn -- through Rb1 Rb2 Rbf to g1 g2 gf;  fc shorts Rb1 Rb2 Rbf;  en low pulls every gate off
+ fogwake_seq: clk 16 MHz, rst_n, en -- fc, ready
+```
+
+![layout](plots/layout.png)
+
+The drawn core is 320 x 315 um. rf_in and rf_src leave at the left edge, rf_out at the right edge.
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | analog supply and ground |
+| rf_in | input | RF | pad side of the 8 pF DC block, Lg connects here |
+| rf_src | inout | RF | source of the input device, Ls to ground connects here |
+| rf_out | output | RF | follower output, DC-coupled to the mixer transconductors, which it biases |
+| en | input | vdd_dig | 1 active, 0 power-down |
+| fc | input | vdd_dig | 1 shorts the bias resistors, from fogwake_seq |
+
+| fogwake_seq pin | Direction | Function |
+|---|---|---|
+| clk | input | 16 MHz clock |
+| rst_n | input | asynchronous reset, active low |
+| en | input | enable, asynchronous; low clears fc and ready at once |
+| fc | output | high for 12 clock cycles from the synchronised rising edge of en |
+| ready | output | high from 28 cycles after the synchronised edge while en stays high |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| vdd | 1.62 to 1.98 V |
+| vdd_dig (en, fc, sequencer) | equal to vdd at each corner in the benches |
+| Temperature | -40 to 85 C |
+| Clock of fogwake_seq | 16 MHz; without a clock fc and ready stay low and the bias settles through its resistors (about 4 us) |
+| Source | 50 ohm |
+| Load | the gates of two 48/0.15 um transconductors, drains at 0.9 V |
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors), ss_hot (1.62 V, 85 C, high), ff_cold (1.98 V, -40 C, low) and ff_hot (1.98 V, 85 C, low). Gain is the voltage at the transconductors' gate over half the source's open-circuit voltage. NF is referred to a 50 ohm source at 290 K.
+
+## Board parts and package
+
+| Part | Value |
+|---|---|
+| Lg | 25.5 nH, 0402 class, Q 40 at 921 MHz, from the source to rf_in |
+| Ls | 1.8 nH, Q 8, from rf_src to ground |
+| Bond wires assumed | 2 nH and 0.1 ohm on each of vdd and vss, 1 nH on rf_in (Lg is then 24.5 nH) |
+| Pad | the kit's analog pad, 29 fF to its isolated deep n-well, no ESD |
+
+The pad has no ESD protection, so the SoC must give rf_in its own protection and keep its capacitance in the match. Behind the assumed package the fast corners sit above -8 dB of S11 (table below), because the pad's 29 fF moves the match; the locked S11 row is held without the package. The supply bypass on the die is ten 2 pF units, each behind its own 240 ohm, which damps the bond wires' resonance.
+
+## Every row at every corner
+
+{{rows}}
+
+Rows marked own are the project's, beside the specification's. The stretch row iip3 stays unmet; the attempts that traded gain for linearity are recorded under R14 in doc/design_review.rst.
+
+## Schematic against extracted at tt
+
+The schematic column is the same sources without the drawn wiring (`signoff sim signoff/fogwake.toml BENCH --corner tt --schematic`, run by `make datasheet`). Cex is sized for the drawn gate wiring, so the schematic's match is off centre on purpose.
+
+{{schematic}}
+
+## Model against transistors
+
+The model (model/fogwake_model.py) takes device data from op, noise and ac runs of the leaf blocks' schematics and each RF net's wiring capacitance from the extracted core, and the transistor columns come from the whole amplifier's ac and noise runs on the extracted core in the same bench. The model's NF carries M1's gate resistance from the drawn finger count (100 fingers of 3 um, 0.80 ohm with both ends contacted) and M1's induced gate noise with its correlation to the drain noise, which the kit's cards do not hold.
+
+{{model}}
+
+Predicted and simulated wake-up error at 2 us. The prediction takes the charge rule while fc is high and each gate's Rb C decay after it, and leaves out charge injection. The simulation is the wake deck on the leaf schematics with the sequencer.
+
+{{wake_model}}
+
+## Behind the package
+
+sp_package bench: the bond wires, the pad and the board's Lg less 1 nH, at every corner. The own row mu_package holds mu above 1.
+
+{{package}}
+
+## Linearity
+
+Two tones at 920 and 922 MHz, -50 and -40 dBm each, IM3 read at 918 and 924 MHz (iip3 bench, tt):
+
+{{iip3}}
+
+Over the corners, from a run of `make iip3-corners` on the extracted core outside CI: -14.37 dBm at tt, -16.10 at ss_cold, -14.13 at ss_hot, -14.78 at ff_cold and -12.31 at ff_hot.
+
+## Supply current
+
+The operating-point column is the ac bench's operating point at each corner. The idd rows hold the transient average at tt (active) and at ff_hot (power-down); `make idd-corners` gives the average at every corner outside CI.
+
+{{current}}
+
+Power-down current with the sequencer idle is the idd_pd row above, at ff_hot.
+
+## Wake-up
+
+wake bench: en rises at 0.1 us just after a clock edge, a -50 dBm 921 MHz tone runs throughout, and the sequencer runs in ngspice's d_cosim. Times are from the enable edge. The 1 dB time comes from sliding windows of 16 tone periods (17.4 ns) against the running copy's steady gain.
+
+{{wake}}
+
+![wake-up](plots/wake_envelope.png)
+
+## Curves
+
+![gain and NF](plots/gain_nf.png)
+
+![S11 and mu](plots/s11_mu.png)
+
+![two tones](plots/two_tone.png)
+
+The plots are made by `make plots` from fresh runs; each names its runs in its caption.
