@@ -326,14 +326,19 @@ def bias_networks(amp, nodes, frequency):
 def simulated_wake(folder):
     """The wake deck on the leaf schematics, whose posting gives the gain error at 2 us."""
     text = (ROOT / "tb" / "wake.sp").read_text()
-    lines = []
+    lines, retargeted = [], 0
     for line in text.splitlines():
         if line.startswith(".include spice/"):
             continue
         line = line.replace(".include tb/", f".include {ROOT}/tb/").replace("$ROOT", str(ROOT))
-        if line.startswith(("xwake ", "xsteady ")):
-            line = line.replace(" fogwake_core", " core_schematic")
+        if line.startswith(("xwake ", "xsteady ")) and line.endswith(" fogwake_core"):
+            line = line[:-len("fogwake_core")] + "core_schematic"
+            retargeted += 1
         lines.append(line)
+    # Anything but both copies on the leaf schematics would simulate the extracted core under this name
+    others = [line for line in lines if line.lower().endswith(" fogwake_core")]
+    if retargeted != 2 or others:
+        raise BenchError("tb/wake.sp no longer has the two copies xwake and xsteady of fogwake_core alone")
     lines[1:1] = [".include header.spice", ".include cells.spice", ".include core_schematic.spice"]
     run_deck(folder, "wake", "\n".join(lines) + "\n")
     result = subprocess.run([sys.executable, str(ROOT / "tb" / "wake_post.py"), str(folder)],

@@ -11,7 +11,7 @@ vdig vdd_dig 0 {vdd_dig}
 * SOURCE
 * Vs is the open-circuit source voltage, 1 V in ac, so the gain to the replica gate over Vs/2 is 2*v(rf_out)
 vs src 0 dc 0 ac 1
-rs src port 50 temp=16.85
+rs src port 50
 xboard port rf_in rf_src 0 lna_board
 
 * CORE AND LOAD

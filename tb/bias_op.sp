@@ -8,7 +8,7 @@ fogwake bias headroom at the operating point
 vdd vdd 0 {vdd}
 vdig vdd_dig 0 {vdd_dig}
 vs src 0 0
-rs src port 50 temp=16.85
+rs src port 50
 xboard port rf_in rf_src 0 lna_board
 xdut vdd 0 rf_in rf_src rf_out en fc fogwake_core
 xload rf_out 0 mixer_load

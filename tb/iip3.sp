@@ -23,7 +23,7 @@ vdig vdd_dig 0 {vdd_dig}
 * LOWER LEVEL
 vtone1_l tone_l 0 sin(0 {vs_low} {f1})
 vtone2_l src_l tone_l sin(0 {vs_low} {f2})
-rsrc_l src_l port_l 50 temp=16.85
+rsrc_l src_l port_l 50
 xboard_l port_l rfl_in rfl_src 0 lna_board
 xlow vdd 0 rfl_in rfl_src rfl_out enl fcl fogwake_core
 xload_l rfl_out 0 mixer_load
@@ -33,7 +33,7 @@ xdrv_fcl fc_pad fcl vdd_dig 0 dig_buffer
 * UPPER LEVEL
 vtone1_h tone_h 0 sin(0 {vs_high} {f1})
 vtone2_h src_h tone_h sin(0 {vs_high} {f2})
-rsrc_h src_h port_h 50 temp=16.85
+rsrc_h src_h port_h 50
 xboard_h port_h rfh_in rfh_src 0 lna_board
 xhigh vdd 0 rfh_in rfh_src rfh_out enh fch fogwake_core
 xload_h rfh_out 0 mixer_load

@@ -11,7 +11,7 @@ vdig vdd_dig 0 dc {vdd_dig} pwl(0 0 1u {vdd_dig})
 
 * SOURCE, CORE AND LOAD
 vs src 0 0
-rs src port 50 temp=16.85
+rs src port 50
 xboard port rf_in rf_src 0 lna_board
 xdut vdd 0 rf_in rf_src rf_out en fc fogwake_core
 xload rf_out 0 mixer_load

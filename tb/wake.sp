@@ -39,7 +39,7 @@ xready ready ready_rx vdd_dig 0 dig_buffer
 xdrv_enw en enw vdd_dig 0 dig_buffer
 xdrv_fcw fc fcw vdd_dig 0 dig_buffer
 vtone_w tone_w 0 sin(0 {vs} {f0})
-rsrc_w tone_w src_w 50 temp=16.85
+rsrc_w tone_w src_w 50
 xboard_w src_w rfw_in rfw_src 0 lna_board
 xwake vdd 0 rfw_in rfw_src rfw_out enw fcw fogwake_core
 xload_w rfw_out 0 mixer_load
@@ -49,7 +49,7 @@ xload_w rfw_out 0 mixer_load
 xdrv_ens vdd_dig ens vdd_dig 0 dig_buffer
 xdrv_fcs 0 fcs vdd_dig 0 dig_buffer
 vtone_s tone_s 0 sin(0 {vs} {f0})
-rsrc_s tone_s src_s 50 temp=16.85
+rsrc_s tone_s src_s 50
 xboard_s src_s rfs_in rfs_src 0 lna_board
 xsteady vdd 0 rfs_in rfs_src rfs_out ens fcs fogwake_core
 xload_s rfs_out 0 mixer_load
