@@ -1068,47 +1068,51 @@ def draw_bias(cell, x, y):
     return {"box": outline, "vdd": rail, "vss": vss, **pins}
 
 
-# SUPPLY BYPASS
-BYPASS_RAIL = 2.0
+# SIGNAL RAIL
+RAIL_BAR = 2.0
 
 
-def draw_bypass(cell, x, y, columns=5):
-    """Supply bypass units, each MIM in series with its own damping resistor, in rows of columns.
+def draw_rail(cell, x, y, columns=8):
+    """vdd_rf's MIM units in rows of columns, with the feed resistors at the start of the last row.
 
-    Returns "box", "vdd" (met4 bars above each row) and "vss" (met2 rails below each row)."""
-    units = sorted((name for name in schematic()["fogwake_core"] if name.startswith("xcbyp")),
-                   key=lambda name: int(name[5:]))
-    cap = sizes("fogwake_core", units[0])
-    resistor = sizes("fogwake_core", "xrbyp" + units[0][5:])
-    res_length = resistor["l"] + 4.16
-    pitch_x = cap["w"] + 2 * MIM_PLATE + 1.0 + 2.0 + resistor["w"] + 2.0
-    pitch_y = cap["l"] + 2 * MIM_PLATE + 2 * BYPASS_RAIL + 6.0
-    rows = -(-len(units) // columns)
-    vdd, vss = [], []
+    Returns "box", "vdd_rf" (met4 bars above each row), "vss" (met3 bars below each row) and
+    "vdd" (the met4 landing of the resistors' supply end)."""
+    core = schematic()["fogwake_core"]
+    units = sorted((name for name in core if name.startswith("xcrf")), key=lambda name: int(name[4:]))
+    feeds = sorted((name for name in core if name.startswith("xrrf")), key=lambda name: int(name[4:]))
+    cap = array_sizes("fogwake_core", units)
+    feed = array_sizes("fogwake_core", feeds)
+    pitch_x = cap["w"] + 3 * MIM_PLATE + MIM_TAB + MIM_SPACE + 0.5
+    pitch_y = cap["l"] + 2 * MIM_PLATE + 2 * RAIL_BAR + 6.0
+    feed_width = len(feeds) * (feed["w"] + RES_SPACE) + 4.0
+    last = int((columns * pitch_x - feed_width) // pitch_x)
+    rows = 1 + max(0, -(-(len(units) - last) // columns))
+    width = columns * pitch_x
+    bars, rails, placed = [], [], 0
     for row in range(rows):
-        base = y + BYPASS_RAIL + 2.0 + row * pitch_y
-        width = columns * pitch_x
-        vss.append(draw(cell, "met2", db.DBox(x, base - 2.0 - BYPASS_RAIL, x + width, base - 2.0)))
+        base = y + RAIL_BAR + 2.0 + row * pitch_y
+        rails.append(draw(cell, "met3", db.DBox(x, base - MIM_PLATE - RAIL_BAR, x + width, base - MIM_PLATE)))
         bar_bottom = base + cap["l"] + MIM_PLATE + 1.5
-        vdd.append(draw(cell, "met4", db.DBox(x, bar_bottom, x + width, bar_bottom + BYPASS_RAIL)))
-        for column, name in enumerate(units[row * columns:(row + 1) * columns]):
-            unit = sizes("fogwake_core", name)
-            res = sizes("fogwake_core", "xrbyp" + name[5:])
-            left = x + column * pitch_x + MIM_PLATE
-            top, strip = mim_unit(cell, left, base, unit["w"], unit["l"])
+        bars.append(draw(cell, "met4", db.DBox(x, bar_bottom, x + width, bar_bottom + RAIL_BAR)))
+        start = x
+        if row == rows - 1:
+            # FEED RESISTORS
+            segments = res_high_po(cell, x + 2.0, base + 1.0, feed["w"], feed["l"], len(feeds))
+            low = via_stack(cell, joined(cell, [head for head, _ in segments]), "met1", "met4")
+            high = via_stack(cell, joined(cell, [head for _, head in segments]), "met1", "met4")
+            draw(cell, "met4", db.DBox(high.left, high.bottom, high.right, bar_bottom))
+            supply = draw(cell, "met4", db.DBox(x - 1.0, low.bottom, low.right, low.top))
+            start = x + feed_width
+        for column in range(int((x + width - start) // pitch_x)):
+            if placed == len(units):
+                break
+            top, _ = mim_unit(cell, start + column * pitch_x + MIM_PLATE, base, cap["w"], cap["l"])
             draw(cell, "met4", db.DBox(top.left, top.bottom, top.right, bar_bottom))
-
-            # DAMPING RESISTOR
-            res_x = strip.right + 2.0
-            (low, high), = res_high_po(cell, res_x, base, res["w"], res["l"])
-            landing = db.DBox(strip.left, high.bottom, strip.right, high.top)
-            via_stack(cell, landing, "met1", "met3")
-            draw(cell, "met1", db.DBox(landing.left, high.bottom, high.right, high.top))
-            drop = db.DBox(low.left, base - 2.0 - BYPASS_RAIL, low.right, low.top)
-            draw(cell, "met1", drop)
-            via_stack(cell, db.DBox(low.left, base - 2.0 - BYPASS_RAIL, low.right, base - 2.0), "met1", "met2")
-    box = db.DBox(x, y, x + columns * pitch_x, vdd[-1].top)
-    return {"box": box, "vdd": vdd, "vss": vss}
+            placed += 1
+    if placed != len(units):
+        raise ValueError(f"vdd_rf: {placed} of {len(units)} MIM units placed in {rows} rows")
+    box = db.DBox(x, y, x + width, bars[-1].top)
+    return {"box": box, "vdd_rf": bars, "vss": rails, "vdd": supply}
 
 
 # FLOORPLAN
@@ -1190,7 +1194,7 @@ def draw_core(cell):
         join(cell, "met3", this["vdd"], after["vdd"])
         join(cell, "met3", this["vss"], after["vss"])
     bias = draw_bias(cell, 0, BIAS_Y)
-    bypass = draw_bypass(cell, 0, bias["box"].top + 4)
+    rail = draw_rail(cell, 0, bias["box"].top + 4)
 
     # CHANNEL
     pairs = [(first["g1"], bias["g1"]), (first["vbc"], bias["vbc"]), (gain["g2"], bias["g2"]),
@@ -1200,21 +1204,25 @@ def draw_core(cell):
         channel(cell, lower, upper, order[index])
 
     # SUPPLY STRAPS
-    # The input stage's g1 pin sits at its top left corner, so the row's vdd joins the right strap only
-    height = bypass["box"].top
+    # The left vdd strap feeds the bias and the rail's resistors. The right one is vdd_rf, which
+    # joins the signal row's supply bars to the rail's MIM; the input stage's g1 pin sits at its
+    # top left corner, so the row reaches it through the follower.
+    height = rail["box"].top
     for left in (LEFT_VDD, RIGHT_VDD, LEFT_VSS, RIGHT_VSS):
         strap(cell, left, rows[0]["vss"].bottom, height)
     to_strap(cell, "met3", rows[-1]["vdd"], RIGHT_VDD)
     to_strap(cell, "met3", rows[0]["vss"], LEFT_VSS)
     to_strap(cell, "met3", rows[-1]["vss"], RIGHT_VSS)
-    for left in (LEFT_VDD, RIGHT_VDD):
-        to_strap(cell, "met3", bias["vdd"], left)
+    to_strap(cell, "met3", bias["vdd"], LEFT_VDD)
     for left in (LEFT_VSS, RIGHT_VSS):
         to_strap(cell, "met3", bias["vss"], left)
-    for bar in bypass["vdd"]:
-        rect(cell, "met4", LEFT_VDD, bar.bottom, bar.left, bar.top)
-    for rail in bypass["vss"]:
-        to_strap(cell, "met2", rail, LEFT_VSS)
+    for bar in rail["vdd_rf"]:
+        rect(cell, "met4", bar.right, bar.bottom, RIGHT_VDD, bar.top)
+    for bar in rail["vss"]:
+        to_strap(cell, "met3", bar, LEFT_VSS)
+    supply = rail["vdd"]
+    rect(cell, "met4", LEFT_VDD, supply.bottom, supply.left, supply.top)
+    label(cell, "vdd_rf", rows[-1]["vdd"], "met3", pin=False)
 
     # PORTS
     label(cell, "vdd", rect(cell, "met4", LEFT_VDD, height - 4, LEFT_VDD + STRAP, height), "met4")

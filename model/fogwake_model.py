@@ -65,6 +65,8 @@ class Amplifier:
     m4: Device
     m5: Device
     c_load: float                               # gate capacitance of the mixer transconductors
+    rail_r: float = 0.0                         # vdd_rf's feed from vdd; 0 puts the loads on vdd
+    rail_c: float = 0.0                         # vdd_rf's MIM to vss
     nets: dict = field(default_factory=dict)
     bias: dict = field(default_factory=dict)    # admittance into the bias block by net, per frequency
 
@@ -287,11 +289,47 @@ def stage_gains(amp, f):
     }
 
 
+# SIGNAL RAIL
+# R1, R3 and M4's drain hang from vdd_rf, which rail_c holds and rail_r feeds from vdd. Every stage
+# draws its signal current through it, so its voltage is solved once for the whole chain:
+#   v_rail = -Z_rail (A + B v_rail)
+# with A the current drawn per volt of source and B per volt on the rail.
+
+def rail_impedance(amp, f):
+    return amp.rail_r / (1 + jw(f) * amp.rail_r * (amp.rail_c + net(amp, "vdd_rf")))
+
+
+def rail_response(amp, f):
+    """out1, out2 and rf_out per volt on vdd_rf, with the source at rest."""
+    _, z_th = source_thevenin(amp, f)
+    out1 = input_stage(amp, f, 0, z_th, i_out1=1 / amp.r1)[:, 3]
+    _, out2_direct = stage2_response(amp, f, i_drain=-1 / amp.r3, i_source=1 / amp.r3)
+    out2 = out1 * cc2_divider(amp, f) * stage2_gain(amp, f) + out2_direct
+    drain = amp.m4.gds / (follower_source_admittance(amp, f) + rf_out_admittance(amp, f))
+    rf_out = out2 * ccf_divider(amp, f) * follower_gain(amp, f) + drain
+    return out1, out2, rf_out
+
+
+def rail_factor(amp, f):
+    """Gain with vdd_rf's response over the gain with vdd_rf held."""
+    gains = stage_gains(amp, f)
+    out1 = gains["stage1"] / 2
+    out2 = out1 * gains["cc2_divider"] * gains["stage2"]
+    rf_out = out2 * gains["ccf_divider"] * gains["follower"]
+    out1_rail, out2_rail, rf_out_rail = rail_response(amp, f)
+    y_rf_out = rf_out_admittance(amp, f)
+    drawn = -out1 / amp.r1 - out2 / amp.r3 + y_rf_out * rf_out
+    drawn_per_volt = (1 - out1_rail) / amp.r1 + (1 - out2_rail) / amp.r3 + y_rf_out * rf_out_rail
+    z_rail = rail_impedance(amp, f)
+    v_rail = -z_rail * drawn / (1 + z_rail * drawn_per_volt)
+    return 1 + v_rail * rf_out_rail / rf_out
+
+
 def gain(amp, f):
     total = np.ones(np.shape(f), dtype=complex)
     for transfer in stage_gains(amp, f).values():
         total = total * transfer
-    return total
+    return total * rail_factor(amp, f)
 
 
 def gain_db(amp, f):

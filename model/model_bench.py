@@ -37,11 +37,12 @@ CAPACITORS = {
     "cex": ["xdut.xinput.xcex"],
     "cc2": ["xdut.xgain.xcc2a", "xdut.xgain.xcc2b"],
     "ccf": ["xdut.xfollow.xccf"],
+    "rail": [f"xdut.xcrf{unit}" for unit in range(1, 21)],
 }
 
 # Nets of the extracted core that the model carries, by their extracted names
 RF_NETS = {"rf_in": "rf_in", "rf_src": "rf_src", "g1": "g1", "x1": "xinput_x1", "out1": "out1",
-           "g2": "g2", "s3": "xgain_s3", "out2": "out2", "gf": "gf", "rf_out": "rf_out"}
+           "g2": "g2", "s3": "xgain_s3", "out2": "out2", "gf": "gf", "rf_out": "rf_out", "vdd_rf": "vdd_rf"}
 # Wiring between two nets that already share a part adds to that part, not to ground
 PAIRED = {("g1", "rf_in"), ("g1", "rf_src"), ("g2", "out1"), ("gf", "out2"), ("gf", "rf_out")}
 
@@ -190,7 +191,7 @@ def parse_operating_point(text):
                                   "capbd", "capbs", "id", "vgs", "vds", "vbs")]
     missing = [key for key in expected if key not in devices]
     missing += [(path,) for paths in CAPACITORS.values() for path in paths if (path,) not in capacitors]
-    missing += [(node,) for node in ("xdut.out1", "xdut.xgain.s3", "xdut.out2", "vdd", "rf_out", "xdut.g1",
+    missing += [(node,) for node in ("xdut.out1", "xdut.xgain.s3", "xdut.out2", "vdd", "xdut.vdd_rf", "rf_out", "xdut.g1",
                                      "xdut.g2", "xdut.gf", *BRANCHES.values())
                 if (node,) not in nodes]
     if missing:
@@ -282,17 +283,19 @@ def board_parts():
 
 def build_amplifier(devices, capacitors, nodes, data, bias, nets, gate_resistance, temperature):
     cap = {name: sum(capacitors[(path,)] for path in paths) for name, paths in CAPACITORS.items()}
-    vdd = nodes[("vdd",)]
+    rail = nodes[("xdut.vdd_rf",)]
     current2 = devices[(DEVICES["m2"][2], "id")]
     current3 = devices[(DEVICES["m3"][2], "id")]
+    current4 = devices[(DEVICES["m4"][2], "id")]
     replica = sum(-devices[(path, "cgs")] + devices[(path, "cgso")] - devices[(path, "cgd")] + devices[(path, "cgdo")]
                   - devices[(path, "cgb")] + devices[(path, "cgbo")] for path in REPLICA)
     return model.Amplifier(
         temperature=temperature, rs=50.0, **board_parts(),
         cdc=cap["cdc"], cex=cap["cex"], cc2=cap["cc2"], ccf=cap["ccf"],
-        r1=(vdd - nodes[("xdut.out1",)]) / current2,
-        r3=(vdd - nodes[("xdut.out2",)]) / current3,
+        r1=(rail - nodes[("xdut.out1",)]) / current2,
+        r3=(rail - nodes[("xdut.out2",)]) / current3,
         rs3=nodes[("xdut.xgain.s3",)] / current3,
+        rail_r=(nodes[("vdd",)] - rail) / (current2 + current3 + current4), rail_c=cap["rail"],
         rg1=gate_resistance, c_load=replica,
         nets=nets, bias=bias, **data)
 

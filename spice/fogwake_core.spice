@@ -6,36 +6,47 @@
 .subckt fogwake_core vdd vss rf_in rf_src rf_out en fc
 
 * SIGNAL PATH
-xinput vdd vss rf_in rf_src g1 vbc out1 lna_input_stage
-xgain vdd vss out1 g2 out2 lna_gain_stage
-xfollow vdd vss out2 gf vbn rf_out lna_follower
+xinput vdd_rf vss rf_in rf_src g1 vbc out1 lna_input_stage
+xgain vdd_rf vss out1 g2 out2 lna_gain_stage
+xfollow vdd_rf vss out2 gf vbn rf_out lna_follower
 
 * BIAS
 xbias vdd vss en fc g1 vbc g2 gf vbn rf_out lna_bias
 
-* SUPPLY BYPASS
-* Ten 2 pF units across the supply, each behind its own 240 ohm, so the bypass is one 20 pF leg
-* with 24 ohm in series. Plain MIM rang with 2 nH bond wires near 560 MHz, and because the
-* resistive loads make vdd a signal node, stages 1 and 2 closed a loop through it (mu 0.01).
-xcbyp1 vdd byp1 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xrbyp1 byp1 vss vss sky130_fd_pr__res_high_po w=5.73 l=3
-xcbyp2 vdd byp2 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xrbyp2 byp2 vss vss sky130_fd_pr__res_high_po w=5.73 l=3
-xcbyp3 vdd byp3 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xrbyp3 byp3 vss vss sky130_fd_pr__res_high_po w=5.73 l=3
-xcbyp4 vdd byp4 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xrbyp4 byp4 vss vss sky130_fd_pr__res_high_po w=5.73 l=3
-xcbyp5 vdd byp5 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xrbyp5 byp5 vss vss sky130_fd_pr__res_high_po w=5.73 l=3
-xcbyp6 vdd byp6 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xrbyp6 byp6 vss vss sky130_fd_pr__res_high_po w=5.73 l=3
-xcbyp7 vdd byp7 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xrbyp7 byp7 vss vss sky130_fd_pr__res_high_po w=5.73 l=3
-xcbyp8 vdd byp8 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xrbyp8 byp8 vss vss sky130_fd_pr__res_high_po w=5.73 l=3
-xcbyp9 vdd byp9 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xrbyp9 byp9 vss vss sky130_fd_pr__res_high_po w=5.73 l=3
-xcbyp10 vdd byp10 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xrbyp10 byp10 vss vss sky130_fd_pr__res_high_po w=5.73 l=3
+* SIGNAL RAIL
+* The loads and the follower's drain sit on vdd_rf, which hangs from vdd through 23 ohm and is held
+* by 40 pF of MIM to vss. Each stage's signal current then circulates through that MIM on the die, and
+* the bond wires carry only stage 1's, so they close no loop around the amplifier. With the loads on vdd
+* and a damped bypass across it, 3 nH on each supply bond gave mu 0.82 at ff_cold.
+* Eight 186 ohm segments in parallel; 4.8 mA at tt drops 0.11 V
+xrrf1 vdd vdd_rf vss sky130_fd_pr__res_high_po w=5.73 l=2
+xrrf2 vdd vdd_rf vss sky130_fd_pr__res_high_po w=5.73 l=2
+xrrf3 vdd vdd_rf vss sky130_fd_pr__res_high_po w=5.73 l=2
+xrrf4 vdd vdd_rf vss sky130_fd_pr__res_high_po w=5.73 l=2
+xrrf5 vdd vdd_rf vss sky130_fd_pr__res_high_po w=5.73 l=2
+xrrf6 vdd vdd_rf vss sky130_fd_pr__res_high_po w=5.73 l=2
+xrrf7 vdd vdd_rf vss sky130_fd_pr__res_high_po w=5.73 l=2
+xrrf8 vdd vdd_rf vss sky130_fd_pr__res_high_po w=5.73 l=2
+* Twenty 2 pF units, top plates on vdd_rf
+xcrf1 vdd_rf vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xcrf2 vdd_rf vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xcrf3 vdd_rf vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xcrf4 vdd_rf vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xcrf5 vdd_rf vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xcrf6 vdd_rf vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xcrf7 vdd_rf vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xcrf8 vdd_rf vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xcrf9 vdd_rf vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xcrf10 vdd_rf vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xcrf11 vdd_rf vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xcrf12 vdd_rf vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xcrf13 vdd_rf vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xcrf14 vdd_rf vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xcrf15 vdd_rf vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xcrf16 vdd_rf vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xcrf17 vdd_rf vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xcrf18 vdd_rf vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xcrf19 vdd_rf vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xcrf20 vdd_rf vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 .ends fogwake_core

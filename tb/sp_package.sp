@@ -71,5 +71,49 @@ let s22r = real(s_2_2)
 let s22i = imag(s_2_2)
 wrdata sparams_band.txt s11r s11i s12r s12i s21r s21i s22r s22i
 
+* NEAR-ZERO SUPPLY BONDS
+* The same band with 0.01 nH on each supply, so the gain that the bonds add by feedback shows
+alterparam lbond_vdd=0.01n
+alterparam lbond_vss=0.01n
+reset
+sp lin 52 915meg 927.75meg
+let s11r = real(s_1_1)
+let s11i = imag(s_1_1)
+let s12r = real(s_1_2)
+let s12i = imag(s_1_2)
+let s21r = real(s_2_1)
+let s21i = imag(s_2_1)
+let s22r = real(s_2_2)
+let s22i = imag(s_2_2)
+wrdata sparams_band_short.txt s11r s11i s12r s12i s21r s21i s22r s22i
+
+* 3 NH ON VSS ALONE
+alterparam lbond_vss=3n
+reset
+sp dec 100 10meg 5.1g
+let s11r = real(s_1_1)
+let s11i = imag(s_1_1)
+let s12r = real(s_1_2)
+let s12i = imag(s_1_2)
+let s21r = real(s_2_1)
+let s21i = imag(s_2_1)
+let s22r = real(s_2_2)
+let s22i = imag(s_2_2)
+wrdata sparams_wide_vss.txt s11r s11i s12r s12i s21r s21i s22r s22i
+
+* 3 NH ON BOTH SUPPLIES
+alterparam lbond_vdd=3n
+reset
+sp dec 100 10meg 5.1g
+let s11r = real(s_1_1)
+let s11i = imag(s_1_1)
+let s12r = real(s_1_2)
+let s12i = imag(s_1_2)
+let s21r = real(s_2_1)
+let s21i = imag(s_2_1)
+let s22r = real(s_2_2)
+let s22i = imag(s_2_2)
+wrdata sparams_wide_3nh.txt s11r s11i s12r s12i s21r s21i s22r s22i
+
 .endc
 .end

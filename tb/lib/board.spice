@@ -26,12 +26,12 @@ vdrain drain vss 0.9
 * Bond wires of 2 nH and 0.1 ohm on each supply and 1 nH on rf_in, with the 29 fF of the
 * analog pad to its deep n-well, taken here to the die's ground. The board's Lg is given as
 * lna_board with lbond = lbond_rf, so the loop inductance stays as in the unpackaged benches.
-.param lbond_rf=1n lbond_supply=2n rbond_supply=0.1
+.param lbond_rf=1n lbond_vdd=2n lbond_vss=2n rbond_supply=0.1
 .subckt lna_package pin rf_in vdd_board vdd vss
 lbond_rf pin rf_in {lbond_rf}
 cpad rf_in vss 29f
-lbond_vdd vdd_board vdd_wire {lbond_supply}
+lbond_vdd vdd_board vdd_wire {lbond_vdd}
 rbond_vdd vdd_wire vdd {rbond_supply}
-lbond_vss vss vss_wire {lbond_supply}
+lbond_vss vss vss_wire {lbond_vss}
 rbond_vss vss_wire 0 {rbond_supply}
 .ends lna_package

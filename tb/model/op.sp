@@ -33,11 +33,11 @@ foreach device xdut.xbias.xpb1 xdut.xbias.xpb2 xdut.xbias.xpbf
   let value = @m.{$device}.msky130_fd_pr__pfet_01v8[id]
   echo "branch $device $&value"
 end
-foreach capacitor xdut.xinput.xcdc1 xdut.xinput.xcdc2 xdut.xinput.xcdc3 xdut.xinput.xcdc4 xdut.xinput.xcex xdut.xgain.xcc2a xdut.xgain.xcc2b xdut.xfollow.xccf
+foreach capacitor xdut.xinput.xcdc1 xdut.xinput.xcdc2 xdut.xinput.xcdc3 xdut.xinput.xcdc4 xdut.xinput.xcex xdut.xgain.xcc2a xdut.xgain.xcc2b xdut.xfollow.xccf xdut.xcrf1 xdut.xcrf2 xdut.xcrf3 xdut.xcrf4 xdut.xcrf5 xdut.xcrf6 xdut.xcrf7 xdut.xcrf8 xdut.xcrf9 xdut.xcrf10 xdut.xcrf11 xdut.xcrf12 xdut.xcrf13 xdut.xcrf14 xdut.xcrf15 xdut.xcrf16 xdut.xcrf17 xdut.xcrf18 xdut.xcrf19 xdut.xcrf20
   let value = @c.{$capacitor}.c1[capacitance]
   echo "capacitor $capacitor $&value"
 end
-foreach node xdut.g1 xdut.out1 xdut.g2 xdut.xgain.s3 xdut.out2 xdut.gf rf_out rf_src vdd
+foreach node xdut.g1 xdut.out1 xdut.g2 xdut.xgain.s3 xdut.out2 xdut.gf rf_out rf_src vdd xdut.vdd_rf
   let value = v({$node})
   echo "node $node $&value"
 end
