@@ -41,6 +41,8 @@ module fogwake_seq (
     else count_next = count + 5'd1;
 
   // OUTPUT FLOPS
+  // The outputs take en_sync, never en_meta, so that en_meta drives one flop alone and has
+  // the whole period to resolve. This puts fc and ready one cycle after the synchronised edge.
   always_ff @(posedge clk or negedge clear_n)
     if (!clear_n) begin
       count   <= '0;
@@ -48,8 +50,8 @@ module fogwake_seq (
       ready_q <= 1'b0;
     end else begin
       count   <= count_next;
-      fc_q    <= en_meta && (count_next < 5'(FC_CYCLES));
-      ready_q <= en_meta && (count_next == 5'(READY_CYCLES));
+      fc_q    <= en_sync && (count < 5'(FC_CYCLES));
+      ready_q <= en_sync && (count == 5'(READY_CYCLES));
     end
 
   assign fc = fc_q;

@@ -88,7 +88,7 @@ def test_unknowns_are_counted_beyond_the_listed_ones():
     bench_log(cycles=run.BENCH_CYCLES - 1),
     bench_log(events=0),
     bench_log() + bench_log(),
-    bench_log().replace("7369", "73x9"),
+    bench_log().replace(f" {run.BENCH_CYCLES} cycles", " 74x2 cycles"),
     "Segmentation fault\n" + bench_log(),
     bench_log() + "logic bench timed out at 5000000.000 ns\n",
     bench_log([812.5]).replace("fc 1", "fc 1 = 1"),
@@ -129,8 +129,8 @@ def test_fault_patch_is_caught(tmp_path):
 
 
 def test_synchronous_clear_is_caught(tmp_path):
-    rtl = mutant(tmp_path, "  // OUTPUT FLOPS\n  always_ff @(posedge clk or negedge clear_n)",
-                 "  // OUTPUT FLOPS\n  always_ff @(posedge clk)")
+    rtl = mutant(tmp_path, "always_ff @(posedge clk or negedge clear_n)\n    if (!clear_n) begin\n      count",
+                 "always_ff @(posedge clk)\n    if (!clear_n) begin\n      count")
     result, figures = simulate(tmp_path, rtl)
     assert result.returncode == 0, result.stderr
     assert figures["failures"] > 0

@@ -3,7 +3,7 @@
 module fogwake_seq_tb;
 
   localparam real PERIOD = 62.5;  // 16 MHz
-  localparam int SYNC_EDGES = 2;
+  localparam int LATENCY = 3;  // edges from en to fc: two synchroniser flops, then the output flop
   localparam int FC_CYCLES = 12;
   localparam int READY_CYCLES = 28;
   localparam int SEED = 7;
@@ -22,7 +22,7 @@ module fogwake_seq_tb;
   int   mismatches = 0;
 
   real  phases[6] = '{0.02, 2.0, 15.6, 30.0, 47.0, 62.44};  // en rise after a clock edge, ns
-  int   drops[6] = '{6, 12, 13, 21, 29, 30};  // en drops for 15 ns in the cycle after this edge
+  int   drops[6] = '{7, 13, 14, 22, 30, 31};  // en drops for 15 ns in the cycle after this edge
 
   fogwake_seq dut (.clk(clk), .rst_n(rst_n), .en(en), .fc(fc), .ready(ready));
 
@@ -39,10 +39,10 @@ module fogwake_seq_tb;
 
   always @(posedge clk or negedge rst_n or negedge en)
     if (!rst_n || !en) edges <= 0;
-    else if (edges < SYNC_EDGES + READY_CYCLES) edges <= edges + 1;
+    else if (edges < LATENCY + READY_CYCLES) edges <= edges + 1;
 
-  wire model_fc = edges >= SYNC_EDGES && edges < SYNC_EDGES + FC_CYCLES;
-  wire model_ready = edges >= SYNC_EDGES + READY_CYCLES;
+  wire model_fc = edges >= LATENCY && edges < LATENCY + FC_CYCLES;
+  wire model_ready = edges >= LATENCY + READY_CYCLES;
 
   // CHECKS
   task automatic check(input string where);
@@ -254,7 +254,7 @@ module fogwake_seq_tb;
         5: begin
           at_phase(2.0 + draw(5900) / 100.0);
           en = 1'b1;
-          wait_cycles(SYNC_EDGES + READY_CYCLES + draw(6));
+          wait_cycles(LATENCY + READY_CYCLES + draw(6));
         end
         6: begin
           at_phase(2.0 + draw(5900) / 100.0);

@@ -15,7 +15,7 @@ RESET = "fogwake_seq_reset_tb"
 
 # COMPLETE RUN
 # A run that stops early checks fewer; these are the counts of the whole sequences
-BENCH_CYCLES = 7369
+BENCH_CYCLES = 7422
 BENCH_EVENTS = 1897
 RESET_SAMPLES = 1000
 
