@@ -42,7 +42,7 @@ module fogwake_seq (
 
   // OUTPUT FLOPS
   // The outputs take en_sync, never en_meta, so that en_meta drives one flop alone and has
-  // the whole period to resolve. This puts fc and ready one cycle after the synchronised edge.
+  // the whole period to resolve. fc therefore rises on the edge after en_sync does.
   always_ff @(posedge clk or negedge clear_n)
     if (!clear_n) begin
       count   <= '0;
