@@ -11,7 +11,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 include mk/rtl.mk
 
-.PHONY: all typical test signoff pending deps gds crossing idd-corners iip3-corners flow-only $(BENCHES)
+.PHONY: all typical test signoff pending deps gds crossing idd-corners iip3-corners package-envelope flow-only $(BENCHES)
 
 all: typical
 
@@ -65,6 +65,11 @@ iip3-corners: deps rtl gds
 	  signoff sim $(CONFIG) iip3 --corner $$corner > $$log 2>&1 && grep "^iip3 $$corner: iip3_dbm=" $$log \
 	    || { cat $$log; exit 1; }; \
 	done
+
+# Largest bond on each supply, alone and with the other, for which mu stays above 1 and S11 at
+# most -8 dB, at every corner, from the sp_package deck with its bonds swept
+package-envelope: deps gds
+	python scripts/package_envelope.py --out build/package-envelope
 
 # VIEWS
 # Touchstone files and the plots in doc/plots, from fresh runs on the extracted core
