@@ -32,11 +32,16 @@ gds: | $(STAMP)
 	python layout/fogwake_core.py $(GDS)
 
 # WHOLE AMPLIFIER AT TYPICAL
+# Every bench at once, each on one core, so the table comes in about the time of the longest bench
+TYPICAL_RUNS := $(addprefix typical-,$(BENCHES))
+.PHONY: $(TYPICAL_RUNS)
+
 typical: deps rtl gds
-	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+	@$(MAKE) --no-print-directory -j $(words $(BENCHES)) --output-sync=target $(TYPICAL_RUNS)
 	python scripts/results_table.py $(BENCHES)
+
+$(TYPICAL_RUNS): typical-%:
+	signoff sim $(CONFIG) $* --corner tt -j 1
 
 # ONE BENCH AT TYPICAL
 $(BENCHES): deps rtl gds

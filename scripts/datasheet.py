@@ -168,10 +168,35 @@ def iip3_table(figures):
                                                           for (_, heading), value in zip(names, values)])
 
 
+def envelope_table(folder):
+    """Largest bond by corner and case, from make package-envelope's envelope.csv."""
+    path = folder / "envelope.csv"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; run make package-envelope first")
+    cases = {"vdd": "vdd alone (vss 0.01 nH)", "vss": "vss alone (vdd 0.01 nH)", "both": "vdd and vss together"}
+    largest = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ["corner", "case", "largest_bond_nh"]:
+            raise DatasheetError(f"{path} has columns {reader.fieldnames}")
+        for record in reader:
+            if record["corner"] not in CORNERS or record["case"] not in cases:
+                raise DatasheetError(f"{path}: unknown corner or case in {record}")
+            largest[record["corner"], record["case"]] = record["largest_bond_nh"]
+    lines = ["| Bonds | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for case, heading in cases.items():
+        missing = [corner for corner in CORNERS if (corner, case) not in largest]
+        if missing:
+            raise DatasheetError(f"{path} has no {case} case at {', '.join(missing)}")
+        lines.append(f"| {heading} | " + " | ".join(f"{largest[corner, case]} nH" for corner in CORNERS) + " |")
+    return "\n".join(lines)
+
+
 def main(arguments):
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "fogwake")
     parser.add_argument("--schematic", type=Path, default=ROOT / "build" / "datasheet" / "schematic")
+    parser.add_argument("--envelope", type=Path, default=ROOT / "build" / "package-envelope")
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "datasheet.md")
     options = parser.parse_args(arguments)
     spec_folder = options.run / "spec"
@@ -193,8 +218,11 @@ def main(arguments):
             "wake_model": corner_table(spec_folder, "model", [
                 ("wake_error_model_db", "Predicted (dB)", 3), ("wake_error_schematic_db", "Simulated, leaf schematics (dB)", 3)]),
             "package": corner_table(spec_folder, "sp_package", [
-                ("s11_max_db", "S11, worst in band (dB)", 3), ("s21_band_db", "S21 in band (dB)", 3),
-                ("nf_max_db", "NF (dB)", 3), ("mu_min", "mu, least", 3)]),
+                ("s11_max_db", "S11, worst in band (dB)", 3), ("nf_max_db", "NF (dB)", 3),
+                ("s21_band_db", "S21, 2 nH bonds (dB)", 3), ("s21_short_db", "S21, 0.01 nH bonds (dB)", 3),
+                ("peaking_db", "Largest S21 change (dB)", 3), ("mu_min", "mu, 2 nH", 3),
+                ("mu_vss_min", "mu, 3 nH on vss", 3), ("mu_3nh_min", "mu, 3 nH on both", 3)]),
+            "envelope": envelope_table(options.envelope),
             "wake": corner_table(spec_folder, "wake", [
                 ("fc_rise_us", "fc rises (us)", 3), ("fc_fall_us", "fc falls (us)", 3), ("ready_us", "ready rises (us)", 3),
                 ("wake_1db_us", "Within 1 dB from (us)", 3), ("gain_error_db", "Gain error at 2 us (dB)", 2)]),

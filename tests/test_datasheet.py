@@ -59,3 +59,29 @@ def test_figures_come_from_the_logs_and_a_missing_run_fails(tmp_path):
     assert figures == {"s11_max_db": -16.97, "mu_min": 2.04, "op_idd_ma": 4.76477}
     with pytest.raises(datasheet.DatasheetError):
         datasheet.bench_figures(tmp_path, "sp", "ss_cold")
+
+
+def write_envelope(folder, lines):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "envelope.csv").write_text("corner,case,largest_bond_nh\n" + "\n".join(lines) + "\n")
+
+
+def test_envelope_puts_each_case_under_its_corner(tmp_path):
+    lines = [f"{corner},{case},{index}.{number}" for index, corner in enumerate(datasheet.CORNERS)
+             for number, case in enumerate(("vdd", "vss", "both"))]
+    write_envelope(tmp_path, lines)
+    table = datasheet.envelope_table(tmp_path).splitlines()
+    vss = [cell.strip() for cell in table[3].split("|")[1:-1]]
+    assert vss[0].startswith("vss alone")
+    assert vss[1:] == [f"{index}.1 nH" for index in range(5)]
+
+
+def test_envelope_missing_or_short_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.envelope_table(tmp_path)
+    write_envelope(tmp_path, ["tt,vdd,10", "tt,vss,3", "tt,both,3"])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.envelope_table(tmp_path)
+    write_envelope(tmp_path, ["unknown,vdd,10"])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.envelope_table(tmp_path)

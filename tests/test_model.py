@@ -188,3 +188,23 @@ def test_extracted_nets_pair_and_ground(tmp_path):
     assert nets["g1"] == pytest.approx(4e-14 + 1e-16)
     assert nets["out1"] == pytest.approx(2e-14 + 1e-16)
     assert bench.drawn_m1_fingers(netlist) == (2, 3.0)
+
+
+# SIGNAL RAIL
+
+def test_rail_held_at_vdd_leaves_the_gain_alone():
+    amp = matched_amplifier(40e-3)
+    f = np.array([F0])
+    product = np.prod([transfer for transfer in model.stage_gains(amp, f).values()], axis=0)
+    assert model.gain(amp, f) == pytest.approx(product, rel=1e-12)
+
+
+def test_rail_moves_the_gain_only_through_its_impedance():
+    # A rail with a large MIM is as good as vdd; one fed through 1 kohm with no MIM is not
+    amp = matched_amplifier(40e-3)
+    f = np.array([F0])
+    held = abs(model.gain(amp, f))[0]
+    stiff = abs(model.gain(replace(amp, rail_r=23.0, rail_c=1e-6), f))[0]
+    soft = abs(model.gain(replace(amp, rail_r=1e3, rail_c=0.0), f))[0]
+    assert stiff == pytest.approx(held, rel=1e-4)
+    assert abs(20 * np.log10(soft / held)) > 0.5

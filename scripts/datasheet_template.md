@@ -7,16 +7,17 @@ Every figure below comes from the extracted core (fogwake_core, extracted by Mag
 ## Block diagram
 
 ```
- source 50R -- Lg (Q 40) -- rf_in -|Cdc|- g1 - M1 -+          +- R1 - vdd
+ source 50R -- Lg (Q 40) -- rf_in -|Cdc|- g1 - M1 -+          +- R1 - vdd_rf
                                                    M2 - out1 -|Cc2|- g2 - M3 - out2 -|Ccf|- gf - M4 - rf_out -- mixer transconductors
                Ls (Q 8) to ground -- rf_src -- source of M1      (R3 load)       (sink M5)
  lna_bias: vb1 vbc vb2 vbf vbn -- through Rb1 Rb2 Rbf to g1 g2 gf;  fc shorts Rb1 Rb2 Rbf;  en low pulls every gate off
  fogwake_seq: clk 16 MHz, rst_n, en -- fc, ready
+ vdd_rf: R1, R3 and M4's drain, fed from vdd through 23 ohm and held by 40 pF of MIM to vss
 ```
 
 ![layout](plots/layout.png)
 
-The drawn core is 320 x 315 um. rf_in and rf_src leave at the left edge, rf_out at the right edge.
+The drawn core is 320 x 357 um. rf_in and rf_src leave at the left edge, rf_out at the right edge.
 
 ## Pins
 
@@ -34,8 +35,8 @@ The drawn core is 320 x 315 um. rf_in and rf_src leave at the left edge, rf_out 
 | clk | input | 16 MHz clock |
 | rst_n | input | asynchronous reset, active low |
 | en | input | enable, asynchronous; low clears fc and ready at once |
-| fc | output | high for 12 clock cycles from the synchronised rising edge of en |
-| ready | output | high from 28 cycles after the synchronised edge while en stays high |
+| fc | output | high for 12 clock cycles, from the third rising clock edge after en rises |
+| ready | output | high from 28 cycles after fc rises while en stays high |
 
 ## Operating conditions
 
@@ -56,10 +57,11 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and cap
 |---|---|
 | Lg | 25.5 nH, 0402 class, Q 40 at 921 MHz, from the source to rf_in |
 | Ls | 1.8 nH, Q 8, from rf_src to ground |
-| Bond wires assumed | 2 nH and 0.1 ohm on each of vdd and vss, 1 nH on rf_in (Lg is then 24.5 nH) |
+| Bond wires assumed | 2 nH and 0.1 ohm on each of vdd and vss, 1 nH on rf_in |
+| Lg behind that package | 24.5 nH, so the bond on rf_in completes it |
 | Pad | the kit's analog pad, 29 fF to its isolated deep n-well, no ESD |
 
-The pad has no ESD protection, so the SoC must give rf_in its own protection and keep its capacitance in the match. Behind the assumed package the fast corners sit above -8 dB of S11 (table below), because the pad's 29 fF moves the match; the locked S11 row is held without the package. The supply bypass on the die is ten 2 pF units, each behind its own 240 ohm, which damps the bond wires' resonance.
+The pad has no ESD protection, so the SoC must give rf_in its own protection and keep its capacitance in the match. The resistive loads and the follower's drain sit on an inner rail, vdd_rf, which is fed from vdd through 23 ohm and held to vss by 40 pF of MIM on the die. Each stage's signal current then returns through that MIM, and only stage 1's, which leaves through Ls, crosses the bond wires. vdd_rf sits about 0.11 V below vdd at tt.
 
 ## Every row at every corner
 
@@ -85,9 +87,13 @@ Predicted and simulated wake-up error at 2 us. The prediction takes the charge r
 
 ## Behind the package
 
-sp_package bench: the bond wires, the pad and the board's Lg less 1 nH, at every corner. The own row mu_package holds mu above 1.
+sp_package bench: the bond wires, the pad and the board's Lg less 1 nH, at every corner. The same bench runs the band again with 0.01 nH on both supplies, then 3 nH on vss with 0.01 nH on vdd, then 3 nH on both. The own rows hold mu above 1 in each case (mu_package, mu_package_vss, mu_package_3nh), S11 at most -8 dB behind the assumed package (s11_package), and the change of S21 that the 2 nH bonds make at most 1 dB (package_peaking).
 
 {{package}}
+
+Envelope from `make package-envelope` (outside CI): the largest bond up to which mu stays above 1 from 10 MHz to 5 GHz and S11 at most -8 dB in band, with the other supply bond at 0.01 nH or at the same value, swept over 0.01, 0.5, 1, 1.5, 2, 3, 4, 5, 6, 8 and 10 nH with the rest of the package as above.
+
+{{envelope}}
 
 ## Linearity
 
