@@ -58,6 +58,15 @@ The sp_package bench puts 2 nH and 0.1 ohm on each supply. With the plain 20 pF 
 
 We swept an ideal series leg first (R from 5 to 25 ohm, C from 20 to 60 pF, with and without plain MIM beside it). Any plain MIM left in parallel brought the ring back, and a single leg of 20 pF with 20 to 25 ohm gave mu of 1.66 or more. Each bypass unit now has its own 240 ohm res_high_po in series, so the area is unchanged. mu_package is 1.86 or more at every corner on the schematic.
 
+Supply loop through the ground bond
+-----------------------------------
+
+The damped bypass kept mu_package above 1.6 with 2 nH bonds, but the loop was still there. On the extracted core with 3 nH on both supplies mu fell to 0.82 near 600 MHz at ff_cold, with 3 nH on vss alone to 1.13, and 2 nH on both lifted S21 by 2.2 dB at tt against 0.01 nH bonds. We found the path with a scratch copy of the sp_package deck on the extracted netlist, taking one part of stage 1 at a time off the die's vss and onto the board's ground, with 3 nH on both supplies at ff_cold. M1's body alone raised mu to 1.34, vbc's MIM alone to 1.34, the pad's 29 fF to 1.00, and the wiring of g1, rf_src, x1, rf_in and out1 to the substrate to 1.71. All four together gave 2.46. So stage 1 sees the die's vss through every capacitance it has to the substrate, and the later stages' signal currents, which return through the vss bond, move that vss.
+
+A separate ground pin for stage 1 did not help in the same deck: with its own 3 nH bond and no current of its own, mu went negative near 3 GHz, because M1's body and the cascode's gate then sit on an inductor. Filtering only R1's rail or only the later stages' rail left 0.8 to 1.7 dB of S21 peaking with 2 nH bonds.
+
+The loads and the follower's drain now share one inner rail, vdd_rf, fed from vdd through eight 186 ohm res_high_po segments (23 ohm) and held to vss by twenty 2 pF MIM units in place of the damped bypass. Each stage's signal current circulates through that MIM on the die, and only stage 1's current, which leaves through Ls, crosses a bond. The feed resistor also damps the MIM against the bonds, so it needs no leg of its own. In the scratch deck at ff_cold, 12 ohm of feed gave mu 0.75 with 3 nH on both supplies, 15 ohm 1.22 and 23 ohm 2.16. The rail drops 0.11 V at tt, which lowers M3's drain voltage and costs 0.27 dB of gain at tt (the same deck with the feed at 1 mohm gave back S21 to within 0.01 dB). The rows behind the package are in the datasheet.
+
 IIP3 held by the beat of the two tones
 --------------------------------------
 

@@ -5,11 +5,12 @@ fogwake is a 921 MHz low-noise amplifier macro on SKY130 (sky130A, 1.8 V devices
 The amplifier has three stages on a constant-gm bias and keeps every inductor off chip. Its loads are res_high_po resistors, and its coupling and bypass capacitors are MIM. A small sequencer shorts the large bias resistors with transmission gates while their capacitors charge. That lets the resistors be large enough to add almost no noise and still settle within the wake-up time.
 
 ```
- source 50R -- Lg (Q 40) -- rf_in -|Cdc|- g1 - M1 -+          +- R1 - vdd
+ source 50R -- Lg (Q 40) -- rf_in -|Cdc|- g1 - M1 -+          +- R1 - vdd_rf
                                                    M2 - out1 -|Cc2|- g2 - M3 - out2 -|Ccf|- gf - M4 - rf_out -- lna_replica
                Ls (Q 8) to ground -- rf_src -- source of M1      (R3 load)       (sink M5)
  lna_bias: vb1 vbc vb2 vbf vbn -- through Rb1 Rb2 Rbf to g1 g2 gf;  fc shorts Rb1 Rb2 Rbf;  en low pulls every gate off
  fogwake_seq: clk 16 MHz, rst_n, en -- fc, ready
+ vdd_rf: R1, R3 and M4's drain, fed from vdd through 23 ohm and held by 40 pF of MIM to vss
 ```
 
 ## Blocks
@@ -21,7 +22,7 @@ The amplifier has three stages on a constant-gm bias and keeps every inductor of
 | spice/lna_follower.spice | AC-coupled NMOS follower M4 (body on its source) with sink M5 |
 | spice/lna_bias.spice | beta multiplier with start-up, the bias copies, the fast-charge gates and the power-down switches |
 | spice/lna_replica.spice | the two mixer transconductors that load rf_out, schematic only |
-| spice/fogwake_core.spice | the core, with 20 pF of supply bypass in ten units, each behind its own 240 ohm |
+| spice/fogwake_core.spice | the core, with the signal rail vdd_rf (eight 186 ohm segments from vdd, twenty 2 pF MIM units to vss) |
 | layout/fogwake_core.py | the drawn core, a klayout.db script that takes every size from spice/ |
 | rtl/fogwake_seq.sv | wake-up sequencer (fc for 12 cycles, ready at 28) |
 | model/fogwake_model.py | the model of gain, noise and wake-up settling; model/model_bench.py runs it against the transistors |
@@ -43,7 +44,7 @@ The board parts are Lg = 25.5 nH (0402 class, Q 40) and Ls = 1.8 nH (Q 8), in tb
 
 ## Layout
 
-`make gds` runs layout/fogwake_core.py, which writes build/gds/fogwake_core.gds (never committed). The core is one cell of 320 x 315 um. rf_in and rf_src leave at the left edge, with Cdc and M1 right behind the pad, and the signal runs left to right through the input stage, the gain stage and the follower, with rf_out at the right edge. A routing channel above the signal row carries g1, vbc, g2, gf, vbn and rf_out up to the bias, which sits behind its own substrate-tap ring. The ten bypass units and their resistors lie along the top, and met4 straps on both sides carry vdd and vss. M4, the copy of M4 in the bias and the NMOS of the gate across Rb1 sit in isolated p-wells in deep n-well. mn1 is interdigitated with the four mn2 units in one row with dummies, and every PMOS mirror unit sits in one row, in one orientation, with dummies. M1 has 100 fingers of 3 um contacted at both ends. The ports and the probed inner nets (g1, out1, g2, out2, gf, nrb, vb1, vbf) are labelled on metal.
+`make gds` runs layout/fogwake_core.py, which writes build/gds/fogwake_core.gds (never committed). The core is one cell of 320 x 357 um. rf_in and rf_src leave at the left edge, with Cdc and M1 right behind the pad, and the signal runs left to right through the input stage, the gain stage and the follower, with rf_out at the right edge. A routing channel above the signal row carries g1, vbc, g2, gf, vbn and rf_out up to the bias, which sits behind its own substrate-tap ring. The twenty MIM units of vdd_rf and its feed resistors lie along the top. met4 straps carry vss on both sides, vdd on the left (to the bias and the feed resistors) and vdd_rf on the right (from the rail's MIM down to the signal row's supply bars). M4, the copy of M4 in the bias and the NMOS of the gate across Rb1 sit in isolated p-wells in deep n-well. mn1 is interdigitated with the four mn2 units in one row with dummies, and every PMOS mirror unit sits in one row, in one orientation, with dummies. M1 has 100 fingers of 3 um contacted at both ends. The ports and the probed inner nets (g1, out1, g2, out2, gf, nrb, vb1, vbf) are labelled on metal.
 
 signoff/fogwake_core.toml checks the drawn cell alone: Magic's and the kit's KLayout DRC, LVS, extraction and the core's gain at tt, ss_cold and ff_hot. It ends in SIGNOFF PASS, with the layout fault vdd_via_left_off caught by LVS. signoff/fogwake.toml lists fogwake_core with its layout, so every locked and own row runs on the extracted core. The leaf blocks stay listed as schematic cells, and lna_replica stays a schematic.
 
