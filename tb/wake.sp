@@ -55,14 +55,24 @@ xsteady vdd 0 rfs_in rfs_src rfs_out ens fcs fogwake_core
 xload_s rfs_out 0 mixer_load
 
 * TRANSIENT
-* The step is held under a 29th of a 921 MHz period. A step that divides the 2 ns from a
-* clock crossing to the sequencer's output event exactly (40 ps does) lands a hair before
-* that event and aborts the run with a timestep too small, so 37 ps is used.
-.tran 37p {t_stop} 0 37p
+* KLU factors the two extracted copies about twice as fast as Sparse 1.3. It breaks .noise,
+* which this deck does not run.
+.options klu
+* Newton's current tolerance is 100 pA in place of 1 pA. This cuts the iterations from 2.6 to
+* 2.3 a time point at tt, and moves gain_steady_db by 0.002 dB.
+.options abstol=100p
+* 43 ps is the longest whole-picosecond step within a 25th of a 921 MHz period (43.4 ps). A step
+* that divides the 2 ns from a clock crossing to the sequencer's output event exactly (40 ps
+* does) lands a hair before that event and aborts the run with a timestep too small.
+.tran 43p {t_stop} 0 43p
 .save v(en) v(fc) v(ready) v(tone_w) v(tone_s) v(rfw_out) v(rfs_out)
 .save v(xwake.g1) v(xwake.xbias.vb1) v(xwake.gf) v(xwake.xbias.vbf)
 
 .control
+* ngspice drops trtol from 7 to 1 whenever an XSPICE device is present. Here those are the
+* bridges and the sequencer, whose edges set breakpoints of their own, so 7 is restored.
+* At 1 the run rejects about five times as many steps.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

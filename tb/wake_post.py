@@ -11,7 +11,7 @@ PERIOD = 1 / TONE_HZ
 WINDOW = 100e-9
 PERIODS = int(WINDOW * TONE_HZ)  # 92 whole periods in each window
 SAMPLES_PER_PERIOD = 64
-LONGEST_STEP = PERIOD / 20  # the deck holds 37 ps, a 29th of a period
+LONGEST_STEP = PERIOD / 25  # 43.4 ps, and the deck holds 43 ps
 
 DATA_FILE = "wake.txt"
 COLUMNS = {

@@ -303,10 +303,16 @@ def test_missing_edge_or_tone_fails(tmp_path, spoil):
         measure(write_wake(tmp_path, columns))
 
 
-@pytest.mark.parametrize("step, stop", [(40e-12, 2.05e-6), (200e-12, 2.1e-6)])
+@pytest.mark.parametrize("step, stop", [(40e-12, 2.05e-6), (200e-12, 2.1e-6), (50e-12, 2.1e-6)])
 def test_data_short_or_coarse_fail(tmp_path, step, stop):
+    # 50 ps is a 22nd of a period
     with pytest.raises(wake_post.MeasureError):
         measure(write_wake(tmp_path, wake_columns(step, stop)))
+
+
+def test_deck_step_is_fine_enough(tmp_path):
+    results = measure(write_wake(tmp_path, wake_columns(step=43e-12)))
+    assert results["gain_steady_db"] == pytest.approx(GAIN, abs=0.01)
 
 
 # WHOLE SCRIPT
