@@ -51,14 +51,15 @@ vfc fc_pad 0 0
 * floor near -110 dBc.
 .options reltol=1e-4 vntol=1e-10 abstol=1e-16
 .tran 20p {t_stop} 0 20p
-.save v(src_l) v(src_h) v(rfl_out) v(rfh_out)
+* The lower copy's out1 and out2 give the intercept referred to the input at each stage
+.save v(src_l) v(src_h) v(rfl_out) v(rfh_out) v(xlow.out1) v(xlow.out2)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 run
-wrdata iip3.txt v(src_l) v(src_h) v(rfl_out) v(rfh_out)
+wrdata iip3.txt v(src_l) v(src_h) v(rfl_out) v(rfh_out) v(xlow.out1) v(xlow.out2)
 .endc
 
 .end

@@ -36,16 +36,26 @@ COPIES = {
     "lower": {"source": "v(src_l)", "output": "v(rfl_out)"},
     "upper": {"source": "v(src_h)", "output": "v(rfh_out)"},
 }
+
+# Stage outputs of the lower copy in signal order. rf_out is the whole amplifier's output, so its
+# intercept is the total.
+NODES = {
+    "out1": "v(xlow.out1)",
+    "out2": "v(xlow.out2)",
+    "rf_out": COPIES["lower"]["output"],
+}
 SIDES = {
     "lower": {"im3": LOWER_IM3_HZ, "tone": LOWER_TONE_HZ},
     "upper": {"im3": UPPER_IM3_HZ, "tone": UPPER_TONE_HZ},
 }
 
-FIGURES = ["iip3_dbm", "iip3_lower_dbm", "iip3_upper_dbm", "im3_slope", "fund_slope", "gain_db", "p1db_margin_db"]
+FIGURES = ["iip3_dbm", "iip3_lower_dbm", "iip3_upper_dbm", *(f"iip3_{node}_dbm" for node in NODES),
+           "im3_slope", "fund_slope", "gain_db", "p1db_margin_db"]
 
 
 def read_waves(path):
     names = [name for copy in COPIES.values() for name in copy.values()]
+    names += [name for name in NODES.values() if name not in names]
     table = read_table(path, ["time", *names])
     time = table["time"]
     if np.any(np.diff(time) < 0):
@@ -87,12 +97,12 @@ def db(amplitude):
     return 20 * np.log10(amplitude)
 
 
-def spectrum(waves, copy, start):
-    """Available power per tone, and the output tones and products, for one copy."""
+def spectrum(waves, copy, start, probe=None):
+    """Available power per tone, and the tones and products at the output or at the probe given, for one copy."""
     time = waves["time"]
     tones = [LOWER_TONE_HZ, UPPER_TONE_HZ]
     source = amplitudes(time, waves[COPIES[copy]["source"]], start, tones)
-    output = amplitudes(time, waves[COPIES[copy]["output"]], start, [LOWER_IM3_HZ, *tones, UPPER_IM3_HZ])
+    output = amplitudes(time, waves[probe or COPIES[copy]["output"]], start, [LOWER_IM3_HZ, *tones, UPPER_IM3_HZ])
     power = {tone: db(source[tone]) - 10 * np.log10(8 * SOURCE_OHMS * 1e-3) for tone in tones}
     imbalance = abs(power[LOWER_TONE_HZ] - power[UPPER_TONE_HZ])
     if imbalance > TONE_BALANCE_DB:
@@ -105,6 +115,12 @@ def spectrum(waves, copy, start):
     }
 
 
+def intercepts(measured):
+    """Input intercept from each IM3 side, P_in + (P_fund - P_im3) / 2 at the node measured."""
+    return {side: measured["level_dbm"] + (measured["db"][bins["tone"]] - measured["db"][bins["im3"]]) / 2
+            for side, bins in SIDES.items()}
+
+
 def figures(waves):
     final = waves["time"][-1] - WINDOW
     lower = spectrum(waves, "lower", final)
@@ -114,20 +130,24 @@ def figures(waves):
         raise MeasureError(f"the upper copy ({upper['level_dbm']:.2f} dBm) is not {LEAST_LEVEL_STEP_DB} dB "
                            f"above the lower ({lower['level_dbm']:.2f} dBm)")
 
+    stages = {node: spectrum(waves, "lower", final, probe) for node, probe in NODES.items()}
+
     # SETTLING
-    for copy, settled in (("lower", lower), ("upper", upper)):
-        early = spectrum(waves, copy, final - SETTLE_SHIFT)
+    checks = [("the lower copy", "lower", None, lower), ("the upper copy", "upper", None, upper)]
+    checks += [(node, "lower", probe, stages[node]) for node, probe in NODES.items() if probe != COPIES["lower"]["output"]]
+    for name, copy, probe, settled in checks:
+        early = spectrum(waves, copy, final - SETTLE_SHIFT, probe)
         for frequency in (LOWER_IM3_HZ, UPPER_IM3_HZ):
             moved = abs(early["db"][frequency] - settled["db"][frequency])
             if moved > SETTLE_DB:
-                raise MeasureError(f"IM3 at {frequency / 1e6:.0f} MHz of the {copy} copy moves {moved:.2f} dB "
+                raise MeasureError(f"IM3 at {frequency / 1e6:.0f} MHz of {name} moves {moved:.2f} dB "
                                    f"in the last {SETTLE_SHIFT * 1e9:.0f} ns")
 
     # INTERCEPT FROM THE LOWER LEVEL
-    intercept = {side: lower["level_dbm"] + (lower["db"][bins["tone"]] - lower["db"][bins["im3"]]) / 2
-                 for side, bins in SIDES.items()}
+    intercept = intercepts(lower)
     worse = min(intercept, key=intercept.get)
     bins = SIDES[worse]
+    by_stage = {node: min(intercepts(stage).values()) for node, stage in stages.items()}
 
     # SLOPES AND GAIN
     im3_slope = (upper["db"][bins["im3"]] - lower["db"][bins["im3"]]) / step
@@ -139,6 +159,7 @@ def figures(waves):
         "iip3_dbm": intercept[worse],
         "iip3_lower_dbm": intercept["lower"],
         "iip3_upper_dbm": intercept["upper"],
+        **{f"iip3_{node}_dbm": value for node, value in by_stage.items()},
         "im3_slope": im3_slope,
         "fund_slope": fund_slope,
         "gain_db": gain,
@@ -154,8 +175,15 @@ def judged(results):
         faults.append(f"IM3 slope {results['im3_slope']:.3f} dB/dB lies outside {SLOPE_RANGE[0]} to {SLOPE_RANGE[1]}")
     if results["p1db_margin_db"] < LEAST_MARGIN_DB:
         faults.append(f"the upper level sits {results['p1db_margin_db']:.2f} dB under P1dB, not {LEAST_MARGIN_DB}")
+
+    # An earlier stage that compresses, or a probe on a dead net, shows as an intercept too low at its node
+    lower, upper = results["levels_dbm"]
+    for node, probe in NODES.items():
+        margin = results[f"iip3_{node}_dbm"] - P1DB_UNDER_IIP3_DB - upper
+        if margin < LEAST_MARGIN_DB and probe != COPIES["lower"]["output"]:
+            faults.append(f"the upper level sits {margin:.2f} dB under P1dB at {node}, not {LEAST_MARGIN_DB}")
+
     if faults:
-        lower, upper = results["levels_dbm"]
         print(f"iip3_post: levels {lower:.2f} and {upper:.2f} dBm per tone", file=sys.stderr)
         for name in FIGURES:
             print(f"iip3_post: {name} {results[name]:.6g}", file=sys.stderr)

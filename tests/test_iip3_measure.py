@@ -7,7 +7,8 @@ STEP = 40e-12
 STOP = 1e-6
 LOWER_DBM = -50.0
 UPPER_DBM = -40.0
-COLUMNS = ["time", "v(src_l)", "v(src_h)", "v(rfl_out)", "v(rfh_out)"]
+COLUMNS = ["time", "v(src_l)", "v(src_h)", "v(rfl_out)", "v(rfh_out)", "v(xlow.out1)", "v(xlow.out2)"]
+NODE_COLUMNS = {"out1": "v(xlow.out1)", "out2": "v(xlow.out2)", "rf_out": "v(rfl_out)"}
 
 # CUBIC
 # y = 12 x - 900 x^3 at the port, which sees half the open-circuit voltage of a matched source.
@@ -54,12 +55,19 @@ def spectra(lower_side, upper_side, gain=10.0):
 
 
 def run_columns(respond, step=STEP, stop=STOP, time=None):
+    """Columns of a run; a response given as one wave stands for every node, as a dict for each node."""
     if time is None:
         time = np.arange(round(stop / step) + 1) * step
     columns = {"time": time}
-    for suffix, output, dbm in zip("lh", ("v(rfl_out)", "v(rfh_out)"), (LOWER_DBM, UPPER_DBM)):
+    for suffix, dbm in zip("lh", (LOWER_DBM, UPPER_DBM)):
         columns[f"v(src_{suffix})"] = source(time, dbm)
-        columns[output] = respond(time, columns[f"v(src_{suffix})"], dbm)
+        waves = respond(time, columns[f"v(src_{suffix})"], dbm)
+        if not isinstance(waves, dict):
+            waves = dict.fromkeys(NODE_COLUMNS, waves)
+        if suffix == "l":
+            columns.update({column: waves[node] for node, column in NODE_COLUMNS.items()})
+        else:
+            columns["v(rfh_out)"] = waves["rf_out"]
     return {name: columns[name] for name in COLUMNS}
 
 
@@ -90,6 +98,114 @@ def test_cubic_gives_its_intercept_and_gain(cubic_run):
     assert results["fund_slope"] == pytest.approx(1.0, abs=0.01)
     assert results["gain_db"] == pytest.approx(CUBIC_GAIN_DB, abs=0.01)
     assert results["p1db_margin_db"] == pytest.approx(CUBIC_IIP3_DBM - 9.6 - UPPER_DBM, abs=0.1)
+
+
+# BY STAGE
+# Three cascaded cubics, each on the AC part of the node before. To third order the cascade's
+# cubic term at stage n is c3 = b1 * c3_before + b3 * c1_before^3, and the intercept at the port is
+# sqrt(4/3 * c1 / |c3|), 2 V open-circuit for each port volt.
+STAGES = {"out1": (8.0, -100.0), "out2": (2.0, -0.5), "rf_out": (0.9, -0.02)}
+STAGE_DC = {"out1": 1.5, "out2": 1.55, "rf_out": 0.65}
+
+
+def cascade_intercepts():
+    intercepts, c1, c3 = {}, 1.0, 0.0
+    for node, (b1, b3) in STAGES.items():
+        c1, c3 = b1 * c1, b1 * c3 + b3 * c1 ** 3
+        amplitude = 2 * np.sqrt(4 / 3 * c1 / abs(c3))
+        intercepts[node] = 10 * np.log10(amplitude ** 2 / (8 * 50 * 1e-3))
+    return intercepts
+
+
+# out1 +0.28 dBm, out2 -3.30 dBm and rf_out -4.09 dBm, so the last node sets the total
+CASCADE_DBM = {"out1": 0.28, "out2": -3.30, "rf_out": -4.09}
+
+
+def cascade(time, open_voltage, dbm):
+    waves, wave = {}, open_voltage / 2
+    for node, (b1, b3) in STAGES.items():
+        wave = b1 * wave + b3 * wave ** 3
+        waves[node] = STAGE_DC[node] + wave
+    return waves
+
+
+def test_cascade_constants():
+    assert cascade_intercepts() == pytest.approx(CASCADE_DBM, abs=0.01)
+
+
+def test_cascade_gives_intercept_at_each_stage(tmp_path):
+    results = measure(write_run(tmp_path, run_columns(cascade)))
+    for node, dbm in CASCADE_DBM.items():
+        assert results[f"iip3_{node}_dbm"] == pytest.approx(dbm, abs=0.05), node
+    assert results["iip3_dbm"] == results["iip3_rf_out_dbm"]
+    assert results["gain_db"] == pytest.approx(20 * np.log10(8 * 2 * 0.9), abs=0.01)
+
+
+def stage_spectra(intercepts, gains={"out1": 8.0, "out2": 12.0, "rf_out": 10.0}):
+    """Each node's tones and its IM3 products, set by that node's (lower, upper) intercepts at slope 3."""
+    def respond(time, open_voltage, dbm):
+        return {node: spectra((lower, 3.0), (upper, 3.0), gains[node])(time, open_voltage, dbm)
+                for node, (lower, upper) in intercepts.items()}
+    return respond
+
+
+@pytest.mark.parametrize("intercepts, expected", [
+    ({"out1": (-4.0, -6.0), "out2": (-11.0, -8.0), "rf_out": (-12.5, -13.0)},
+     {"out1": -6.0, "out2": -11.0, "rf_out": -13.0}),
+    ({"out1": (-6.0, -4.0), "out2": (-8.0, -11.0), "rf_out": (-13.0, -12.5)},
+     {"out1": -6.0, "out2": -11.0, "rf_out": -13.0}),
+    ({"out1": (-13.0, -12.0), "out2": (-9.0, -9.5), "rf_out": (-7.0, -7.5)},
+     {"out1": -13.0, "out2": -9.5, "rf_out": -7.5}),
+], ids=["sides_one_way", "sides_other_way", "first_stage_worst"])
+def test_each_stage_gives_its_worse_side(tmp_path, intercepts, expected):
+    results = measure(write_run(tmp_path, run_columns(stage_spectra(intercepts))))
+    for node, dbm in expected.items():
+        assert results[f"iip3_{node}_dbm"] == pytest.approx(dbm, abs=0.01), node
+    assert results["iip3_dbm"] == pytest.approx(expected["rf_out"], abs=0.01)
+
+
+@pytest.mark.parametrize("column", ["v(xlow.out1)", "v(xlow.out2)"])
+def test_missing_stage_column_fails(tmp_path, column):
+    columns = run_columns(cascade, stop=0.05e-6)
+    del columns[column]
+    with pytest.raises(iip3_post.MeasureError, match=rf"lacks v\(xlow\.out[12]\)"):
+        iip3_post.read_waves(write_run(tmp_path, columns) / "iip3.txt")
+
+
+def test_dead_stage_fails(tmp_path):
+    columns = run_columns(cascade)
+    columns["v(xlow.out2)"][:] = 1.55
+    with pytest.raises(iip3_post.MeasureError, match="of out2 moves|under P1dB at out2"):
+        measure(write_run(tmp_path, columns))
+
+
+@pytest.mark.parametrize("node", ["out1", "out2"])
+def test_compressed_stage_fails(tmp_path, node):
+    intercepts = {"out1": (-6.0, -6.0), "out2": (-9.0, -9.0), "rf_out": (-12.0, -12.0)}
+    intercepts[node] = (-22.0, -21.0)
+    with pytest.raises(iip3_post.MeasureError, match=rf"sits 8\.40 dB under P1dB at {node}, not 10"):
+        measure(write_run(tmp_path, run_columns(stage_spectra(intercepts))))
+
+
+def test_unsettled_stage_fails(tmp_path):
+    columns = run_columns(cascade)
+    time = columns["time"]
+    port = columns["v(src_l)"] / 2
+    columns["v(xlow.out1)"] += -400 * np.exp(-time / 200e-9) * (8 * port) ** 3
+    with pytest.raises(iip3_post.MeasureError, match="of out1 moves"):
+        measure(write_run(tmp_path, columns))
+
+
+def test_garbled_stage_value_fails(tmp_path):
+    write_run(tmp_path, run_columns(cascade, stop=0.05e-6))
+    path = tmp_path / "iip3.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[200].split()
+    fields[COLUMNS.index("v(xlow.out2)")] = "nan"
+    lines[200] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(iip3_post.MeasureError, match="not finite"):
+        iip3_post.read_waves(path)
 
 
 # WORSE SIDE
@@ -216,3 +332,4 @@ def test_main_prints_every_figure(cubic_run, capsys):
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert list(figures) == iip3_post.FIGURES
     assert float(figures["iip3_dbm"]) == pytest.approx(CUBIC_IIP3_DBM, abs=0.1)
+    assert float(figures["iip3_out1_dbm"]) == pytest.approx(CUBIC_IIP3_DBM, abs=0.1)
