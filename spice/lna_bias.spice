@@ -49,9 +49,9 @@ xrc xc vss vss sky130_fd_pr__res_high_po w=1.41 l=22
 xcbc vbc vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * VB2
-* Eight units into a 1/20 copy of M3; two fingers rather than one halve the mismatch of stage 2
-xpb2 vb2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=8 ad=18.56 as=23.2 pd=2.32 ps=34.9
-xm3r vb2 vb2 s3r vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
+* Twenty-five units into a 1/20 copy of M3, one finger of M3's 2.4 um width so that the two match
+xpb2 vb2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=1 nf=25 ad=55.68 as=60.32 pd=6.96 ps=39.54
+xm3r vb2 vb2 s3r vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=2.98 ps=2.98
 * Five units of M3's degeneration in series, twenty times its resistance, so the copy keeps the 1:20 ratio
 xrs3ra s3r s3r1 vss sky130_fd_pr__res_high_po w=5.73 l=2
 xrs3rb s3r1 s3r2 vss sky130_fd_pr__res_high_po w=5.73 l=2

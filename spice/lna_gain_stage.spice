@@ -7,8 +7,8 @@ xcc2a g2 out1 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 xcc2b g2 out1 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 
 * GAIN DEVICE
-* M3 at 1.2 mA at tt for gm3 near 18 mS
-xm3 out2 g2 s3 vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=40 ad=17.4 as=18.27 pd=11.6 ps=17.7
+* M3 at 48 um carries about 2.2 mA at tt, so its overdrive is high and stage 2 is linear enough for the intercept
+xm3 out2 g2 s3 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=20 ad=6.96 as=7.656 pd=5.8 ps=11.18
 
 * DEGENERATION
 * Four 186 ohm units in parallel, about 47 ohm. Stage 2 sets the IIP3, so it gives up gain here.
