@@ -50,6 +50,8 @@ vfc fc_pad 0 0
 * vntol and abstol sit far under their defaults, because the 1 uV node tolerance alone left a
 * floor near -110 dBc.
 .options reltol=1e-4 vntol=1e-10 abstol=1e-16
+* KLU factors the two extracted copies faster than Sparse 1.3 and leaves the tolerances as they are
+.options klu
 .tran 20p {t_stop} 0 20p
 * The lower copy's out1 and out2 give the intercept referred to the input at each stage
 .save v(src_l) v(src_h) v(rfl_out) v(rfh_out) v(xlow.out1) v(xlow.out2)
