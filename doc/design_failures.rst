@@ -44,7 +44,7 @@ The first startup deck ran its transient with uic after the op analysis. ngspice
 Wake bench aborted at ready
 ---------------------------
 
-With a 40 ps step the wake bench stopped at 1.9755 us with a timestep too small. The sequencer's output event follows a clock crossing by exactly 2 ns (the input bridge and the cosimulation delay), which is 50 steps of 40 ps, so the analog step landed a hair before the event. The step is now 37 ps, which does not divide 2 ns.
+With a 40 ps step the wake bench stopped at 1.9755 us with a timestep too small. The sequencer's output event follows a clock crossing by exactly 2 ns (the input bridge and the cosimulation delay), which is 50 steps of 40 ps, so the analog step landed a hair before the event. The step was made 37 ps, which does not divide 2 ns, and is now 43 ps, which does not divide it either and is under a 25th of a period.
 
 Bias residues read as instants
 ------------------------------

@@ -9,16 +9,17 @@ Every figure below comes from the extracted core (fogwake_core, extracted by Mag
 ## Block diagram
 
 ```
- source 50R -- Lg (Q 40) -- rf_in -|Cdc|- g1 - M1 -+          +- R1 - vdd
+ source 50R -- Lg (Q 40) -- rf_in -|Cdc|- g1 - M1 -+          +- R1 - vdd_rf
                                                    M2 - out1 -|Cc2|- g2 - M3 - out2 -|Ccf|- gf - M4 - rf_out -- mixer transconductors
                Ls (Q 8) to ground -- rf_src -- source of M1      (R3 load)       (sink M5)
  lna_bias: vb1 vbc vb2 vbf vbn -- through Rb1 Rb2 Rbf to g1 g2 gf;  fc shorts Rb1 Rb2 Rbf;  en low pulls every gate off
  fogwake_seq: clk 16 MHz, rst_n, en -- fc, ready
+ vdd_rf: R1, R3 and M4's drain, fed from vdd through 23 ohm and held by 40 pF of MIM to vss
 ```
 
 ![layout](plots/layout.png)
 
-The drawn core is 320 x 315 um. rf_in and rf_src leave at the left edge, rf_out at the right edge.
+The drawn core is 320 x 357 um. rf_in and rf_src leave at the left edge, rf_out at the right edge.
 
 ## Pins
 
@@ -36,8 +37,8 @@ The drawn core is 320 x 315 um. rf_in and rf_src leave at the left edge, rf_out 
 | clk | input | 16 MHz clock |
 | rst_n | input | asynchronous reset, active low |
 | en | input | enable, asynchronous; low clears fc and ready at once |
-| fc | output | high for 12 clock cycles from the synchronised rising edge of en |
-| ready | output | high from 28 cycles after the synchronised edge while en stays high |
+| fc | output | high for 12 clock cycles, from the third rising clock edge after en rises |
+| ready | output | high from 28 cycles after fc rises while en stays high |
 
 ## Operating conditions
 
@@ -58,43 +59,49 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and cap
 |---|---|
 | Lg | 25.5 nH, 0402 class, Q 40 at 921 MHz, from the source to rf_in |
 | Ls | 1.8 nH, Q 8, from rf_src to ground |
-| Bond wires assumed | 2 nH and 0.1 ohm on each of vdd and vss, 1 nH on rf_in (Lg is then 24.5 nH) |
+| Bond wires assumed | 2 nH and 0.1 ohm on each of vdd and vss, 1 nH on rf_in |
+| Lg behind that package | 24.5 nH, so the bond on rf_in completes it |
 | Pad | the kit's analog pad, 29 fF to its isolated deep n-well, no ESD |
 
-The pad has no ESD protection, so the SoC must give rf_in its own protection and keep its capacitance in the match. Behind the assumed package the fast corners sit above -8 dB of S11 (table below), because the pad's 29 fF moves the match; the locked S11 row is held without the package. The supply bypass on the die is ten 2 pF units, each behind its own 240 ohm, which damps the bond wires' resonance.
+The pad has no ESD protection, so the SoC must give rf_in its own protection and keep its capacitance in the match. The resistive loads and the follower's drain sit on an inner rail, vdd_rf, which is fed from vdd through 23 ohm and held to vss by 40 pF of MIM on the die. Each stage's signal current then returns through that MIM, and only stage 1's, which leaves through Ls, crosses the bond wires. vdd_rf sits about 0.11 V below vdd at tt.
 
 ## Every row at every corner
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst | Status |
 |---|---|---|---|---|---|---|---|---|
-| nf | at most 4.5 dB | 2.525 | 2.657 | 3.479 | 1.794 | 2.491 | 3.479 (ss_hot) | met |
-| gain | at least 14 dB | 20.92 | 19.59 | 20.22 | 21.29 | 21.32 | 19.59 (ss_cold) | met |
-| gain_mismatch | at least 14 dB | 30 samples, 20.38 to 21.59 |  |  |  |  | 20.38 (tt sample 13) | met |
-| s11 | at most -8 dB | -16.97 | -13.62 | -14.52 | -13.03 | -13.38 | -13.03 (ff_cold) | met |
-| mu | at least 1 | 2.037 | 1.729 | 1.741 | 2.611 | 2.479 | 1.729 (ss_cold) | met |
-| idd_active | at most 7.5 mA | 4.765 |  |  |  |  | 4.765 (tt) | met |
-| idd_active_mismatch | at most 7.5 mA | 30 samples, 4.443 to 5.252 |  |  |  |  | 5.252 (tt sample 4) | met |
-| idd_pd | at most 1 uA |  |  |  |  | 0.1314 | 0.1314 (ff_hot) | met |
-| wake | at most 1 dB | 0.009958 | 0.009905 | 0.008436 | 0.01049 | 0.008728 | 0.01049 (ff_cold) | met |
-| function_tt | at least 14 dB | 20.94 |  |  |  |  | 20.94 (tt) | met |
-| function | at least 14 dB | 20.94 | 19.63 | 20.26 | 21.3 | 21.33 | 19.63 (ss_cold) | met |
-| bias_start | at most 2 us | 0.109 | 0.1361 | 0.131 | 0.08696 | 0.08996 | 0.1361 (ss_cold) | met |
-| bias_start_mismatch | at most 2 us | 30 samples, 0.1037 to 0.1138 |  |  |  |  | 0.1138 (tt sample 26) | met |
-| model_gain | at most 0.5 dB | 0.1106 | 0.3944 | 0.3248 | 0.1072 | 0.09151 | 0.3944 (ss_cold) | met |
+| nf | at most 4.5 dB | 2.553 | 2.574 | 3.377 | 1.931 | 2.587 | 3.377 (ss_hot) | met |
+| gain | at least 14 dB | 21.35 | 20.79 | 21.1 | 21.24 | 21.19 | 20.79 (ss_cold) | met |
+| gain_mismatch | at least 14 dB | 30 samples, 20.78 to 21.77 |  |  |  |  | 20.78 (tt sample 23) | met |
+| s11 | at most -8 dB | -17.05 | -13.57 | -14.47 | -13.17 | -13.52 | -13.17 (ff_cold) | met |
+| mu | at least 1 | 2.02 | 1.71 | 1.724 | 2.615 | 2.484 | 1.71 (ss_cold) | met |
+| idd_active | at most 7.5 mA | 6.142 |  |  |  |  | 6.142 (tt) | met |
+| idd_active_mismatch | at most 7.5 mA | 30 samples, 5.598 to 6.608 |  |  |  |  | 6.608 (tt sample 11) | met |
+| idd_pd | at most 1 uA |  |  |  |  | 0.1269 | 0.1269 (ff_hot) | met |
+| wake | at most 1 dB | 0.0088 | 0.0101 | 0.008076 | 0.009591 | 0.008047 | 0.0101 (ss_cold) | met |
+| function_tt | at least 14 dB | 21.36 |  |  |  |  | 21.36 (tt) | met |
+| function | at least 14 dB | 21.36 | 20.82 | 21.13 | 21.25 | 21.2 | 20.82 (ss_cold) | met |
+| bias_start | at most 2 us | 0.1287 | 0.1616 | 0.1477 | 0.1043 | 0.1043 | 0.1616 (ss_cold) | met |
+| bias_start_mismatch | at most 2 us | 30 samples, 0.1239 to 0.1325 |  |  |  |  | 0.1325 (tt sample 23) | met |
+| model_gain | at most 0.5 dB | 0.1243 | 0.3638 | 0.3029 | 0.01042 | 0.03006 | 0.3638 (ss_cold) | met |
 | logic_bench | at most 0 | 0 |  |  |  |  | 0 (tt) | met |
 | logic_reset | at most 0 | 0 |  |  |  |  | 0 (tt) | met |
 | flow_setup | at least 0 ns | 48.27 |  |  |  |  | 48.27 (tt) | met |
-| flow_hold | at least 0 ns | 0.2373 |  |  |  |  | 0.2373 (tt) | met |
+| flow_hold | at least 0 ns | 0.2047 |  |  |  |  | 0.2047 (tt) | met |
 | flow_route | at most 0 | 0 |  |  |  |  | 0 (tt) | met |
-| iip3 | at least -10 dBm | -14.37 |  |  |  |  | -14.37 (tt) | missed (stretch) |
-| nf_stretch | at most 3.5 dB | 2.525 |  |  |  |  | 2.525 (tt) | met (stretch) |
-| bias_running_state (own) | at least -2 and at most 2 % | -0.001808 | 0.0004037 | -0.0007856 | 4.861e-05 | -0.0001686 | -0.001808 (tt) | met |
-| bias_running_state_mismatch (own) | at least -2 and at most 2 % | 30 samples, -0.002175 to 0.0006658 |  |  |  |  | -0.002175 (tt sample 13) | met |
-| wake_steady_drift (own) | at most 0.1 dB | 0.0009563 | 0.0008704 | 0.001626 | 0.0001089 | 0.000639 | 0.001626 (ss_hot) | met |
-| mu_package (own) | at least 1 | 1.869 | 1.643 | 1.649 | 1.605 | 1.878 | 1.605 (ff_cold) | met |
-| nf_model (own) | at most 4.5 dB | 2.496 | 2.496 | 3.33 | 1.825 | 2.523 | 3.33 (ss_hot) | met |
+| iip3 | at least -10 dBm | -8.119 |  |  |  |  | -8.119 (tt) | met (stretch) |
+| nf_stretch | at most 3.5 dB | 2.553 |  |  |  |  | 2.553 (tt) | met (stretch) |
+| bias_running_state (own) | at least -2 and at most 2 % | -0.001075 | -6.015e-07 | 0.0007979 | -0.0005071 | -0.0002388 | -0.001075 (tt) | met |
+| bias_running_state_mismatch (own) | at least -2 and at most 2 % | 30 samples, -0.002092 to 0.0009633 |  |  |  |  | -0.002092 (tt sample 6) | met |
+| wake_steady_drift (own) | at most 0.1 dB | 0.0009671 | 0.002224 | 0.001897 | 0.0005479 | 0.0007208 | 0.002224 (ss_cold) | met |
+| mu_package (own) | at least 1 | 2.016 | 1.709 | 1.723 | 2.597 | 2.47 | 1.709 (ss_cold) | met |
+| mu_package_vss (own) | at least 1 | 2.015 | 1.708 | 1.722 | 1.968 | 2.201 | 1.708 (ss_cold) | met |
+| mu_package_3nh (own) | at least 1 | 2.016 | 1.709 | 1.723 | 1.766 | 2.065 | 1.709 (ss_cold) | met |
+| package_peaking (own) | at most 1 dB | 0.4482 | 0.2642 | 0.3121 | 0.5684 | 0.6232 | 0.6232 (ff_hot) | met |
+| s11_package (own) | at most -8 dB | -10.42 | -8.301 | -8.681 | -10.09 | -10.56 | -8.301 (ss_cold) | met |
+| nf_model (own) | at most 4.5 dB | 2.502 | 2.427 | 3.228 | 1.933 | 2.57 | 3.228 (ss_hot) | met |
+| flow_drc (own) | at most 0 | 0 |  |  |  |  | 0 (tt) | met |
 
-Rows marked own are the project's, beside the specification's. The stretch row iip3 stays unmet; the attempts that traded gain for linearity are recorded under R14 in doc/design_review.rst.
+Rows marked own are the project's, beside the specification's. The stretch rows iip3 and nf_stretch are met; the attempts that raised the intercept are recorded under R14 and R28 in doc/design_review.rst.
 
 ## Schematic against extracted at tt
 
@@ -102,15 +109,15 @@ The schematic column is the same sources without the drawn wiring (`signoff sim 
 
 | Figure | Schematic | Extracted |
 |---|---|---|
-| Gain, least in band (dB) | 21.62 | 20.92 |
-| Stage 1 at 921 MHz (dB) | 18.5 | 18.4 |
-| Cc2 divider (dB) | -0.4793 | -0.6316 |
-| Stage 2 (dB) | 4.488 | 4.386 |
-| Ccf and follower (dB) | -0.8821 | -1.188 |
-| NF, worst in band (dB) | 2.453 | 2.525 |
-| S11, worst in band (dB) | -8.663 | -16.97 |
-| mu, least | 2.518 | 2.037 |
-| mu behind the package, least | 2.218 | 1.869 |
+| Gain, least in band (dB) | 21.93 | 21.35 |
+| Stage 1 at 921 MHz (dB) | 18.59 | 18.54 |
+| Cc2 divider (dB) | -0.2234 | -0.3494 |
+| Stage 2 (dB) | 4.494 | 4.445 |
+| Ccf and follower (dB) | -0.9253 | -1.239 |
+| NF, worst in band (dB) | 2.489 | 2.553 |
+| S11, worst in band (dB) | -8.704 | -17.05 |
+| mu, least | 2.493 | 2.02 |
+| mu behind the package, least | 2.483 | 2.016 |
 
 ## Model against transistors
 
@@ -118,33 +125,41 @@ The model (model/fogwake_model.py) takes device data from op, noise and ac runs 
 
 | Corner | Gain, model (dB) | Gain, transistors (dB) | Largest difference in band (dB) | NF, model (dB) | NF, model without induced gate noise (dB) | NF, transistors (dB) |
 |---|---|---|---|---|---|---|
-| tt | 21.03 | 20.92 | 0.111 | 2.5 | 2.46 | 2.52 |
-| ss_cold | 19.99 | 19.59 | 0.394 | 2.5 | 2.45 | 2.66 |
-| ss_hot | 20.54 | 20.21 | 0.325 | 3.33 | 3.27 | 3.48 |
-| ff_cold | 21.19 | 21.28 | 0.107 | 1.83 | 1.81 | 1.79 |
-| ff_hot | 21.24 | 21.32 | 0.0915 | 2.52 | 2.5 | 2.49 |
+| tt | 21.47 | 21.34 | 0.124 | 2.5 | 2.46 | 2.55 |
+| ss_cold | 21.15 | 20.79 | 0.364 | 2.43 | 2.38 | 2.57 |
+| ss_hot | 21.4 | 21.1 | 0.303 | 3.23 | 3.17 | 3.38 |
+| ff_cold | 21.24 | 21.24 | 0.0104 | 1.93 | 1.92 | 1.93 |
+| ff_hot | 21.22 | 21.19 | 0.0301 | 2.57 | 2.55 | 2.59 |
 
 Predicted and simulated wake-up error at 2 us. The prediction takes the charge rule while fc is high and each gate's Rb C decay after it, and leaves out charge injection. The simulation is the wake deck on the leaf schematics with the sequencer.
 
 | Corner | Predicted (dB) | Simulated, leaf schematics (dB) |
 |---|---|---|
-| tt | 0 | 0.0083 |
-| ss_cold | 0 | 0.00752 |
-| ss_hot | 0 | 0.00703 |
-| ff_cold | 0 | 0.00883 |
-| ff_hot | 0 | 0.00744 |
+| tt | 0 | 0.00862 |
+| ss_cold | 0 | 0.00749 |
+| ss_hot | 0 | 0.00687 |
+| ff_cold | 0 | 0.0098 |
+| ff_hot | 0 | 0.00786 |
 
 ## Behind the package
 
-sp_package bench: the bond wires, the pad and the board's Lg less 1 nH, at every corner. The own row mu_package holds mu above 1.
+sp_package bench: the bond wires, the pad and the board's Lg less 1 nH, at every corner. The same bench runs the band again with 0.01 nH on both supplies, then 3 nH on vss with 0.01 nH on vdd, then 3 nH on both. The own rows hold mu above 1 in each case (mu_package, mu_package_vss, mu_package_3nh), S11 at most -8 dB behind the assumed package (s11_package), and the change of S21 that the 2 nH bonds make at most 1 dB (package_peaking).
 
-| Corner | S11, worst in band (dB) | S21 in band (dB) | NF (dB) | mu, least |
-|---|---|---|---|---|
-| tt | -9.94 | 15.1 | 2.25 | 1.87 |
-| ss_cold | -9.94 | 12.1 | 2.42 | 1.64 |
-| ss_hot | -10.4 | 12.9 | 3.19 | 1.65 |
-| ff_cold | -7.58 | 17 | 1.55 | 1.61 |
-| ff_hot | -7.9 | 16.7 | 2.18 | 1.88 |
+| Corner | S11, worst in band (dB) | NF (dB) | S21, 2 nH bonds (dB) | S21, 0.01 nH bonds (dB) | Largest S21 change (dB) | mu, 2 nH | mu, 3 nH on vss | mu, 3 nH on both |
+|---|---|---|---|---|---|---|---|---|
+| tt | -10.4 | 2.48 | 13.6 | 13.2 | 0.448 | 2.02 | 2.01 | 2.02 |
+| ss_cold | -8.3 | 2.57 | 11.6 | 11.4 | 0.264 | 1.71 | 1.71 | 1.71 |
+| ss_hot | -8.68 | 3.36 | 12.1 | 11.8 | 0.312 | 1.72 | 1.72 | 1.72 |
+| ff_cold | -10.1 | 1.82 | 14.9 | 14.4 | 0.568 | 2.6 | 1.97 | 1.77 |
+| ff_hot | -10.6 | 2.44 | 14.7 | 14.1 | 0.623 | 2.47 | 2.2 | 2.06 |
+
+Envelope from `make package-envelope` (outside CI): the largest bond up to which mu stays above 1 from 10 MHz to 5 GHz and S11 at most -8 dB in band, with the other supply bond at 0.01 nH or at the same value, swept over 0.01, 0.5, 1, 1.5, 2, 3, 4, 5, 6, 8 and 10 nH with the rest of the package as above.
+
+| Bonds | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| vdd alone (vss 0.01 nH) | 10 nH | 10 nH | 10 nH | 10 nH | 10 nH |
+| vss alone (vdd 0.01 nH) | 4 nH | 1.5 nH | 2 nH | 3 nH | 3 nH |
+| vdd and vss together | 4 nH | 2 nH | 2 nH | 3 nH | 3 nH |
 
 ## Linearity
 
@@ -152,14 +167,14 @@ Two tones at 920 and 922 MHz, -50 and -40 dBm each, IM3 read at 918 and 924 MHz 
 
 | Figure | tt |
 |---|---|
-| IIP3, worse side (dBm) | -14.37 |
-| IIP3 from 918 MHz (dBm) | -14.31 |
-| IIP3 from 924 MHz (dBm) | -14.37 |
-| IM3 slope | 2.999 |
-| Gain at the lower level (dB) | 20.96 |
-| Upper level below P1dB, taken as IIP3 - 9.6 dB (dB) | 16.03 |
+| IIP3, worse side (dBm) | -8.119 |
+| IIP3 from 918 MHz (dBm) | -7.916 |
+| IIP3 from 924 MHz (dBm) | -8.119 |
+| IM3 slope | 3.014 |
+| Gain at the lower level (dB) | 21.39 |
+| Upper level below P1dB, taken as IIP3 - 9.6 dB (dB) | 22.28 |
 
-Over the corners, from a run of `make iip3-corners` on the extracted core outside CI: -14.37 dBm at tt, -16.10 at ss_cold, -14.13 at ss_hot, -14.78 at ff_cold and -12.31 at ff_hot.
+Over the corners, from runs of the iip3 bench on the extracted core outside CI before the signal rail was added: -7.67 dBm at tt, -10.63 at ss_cold, -8.46 at ss_hot, -6.90 at ff_cold and -5.22 at ff_hot.
 
 ## Supply current
 
@@ -167,11 +182,11 @@ The operating-point column is the ac bench's operating point at each corner. The
 
 | Corner | Operating point (mA) | Transient average, idd bench (mA) |
 |---|---|---|
-| tt | 4.765 | 4.765 |
-| ss_cold | 3.141 | not run |
-| ss_hot | 4.309 | not run |
-| ff_cold | 5.135 | not run |
-| ff_hot | 7.05 | not run |
+| tt | 6.142 | 6.142 |
+| ss_cold | 4.073 | not run |
+| ss_hot | 5.552 | not run |
+| ff_cold | 6.661 | not run |
+| ff_hot | 9.001 | not run |
 
 Power-down current with the sequencer idle is the idd_pd row above, at ff_hot.
 
@@ -181,11 +196,11 @@ wake bench: en rises at 0.1 us just after a clock edge, a -50 dBm 921 MHz tone r
 
 | Corner | fc rises (us) | fc falls (us) | ready rises (us) | Within 1 dB from (us) | Gain error at 2 us (dB) |
 |---|---|---|---|---|---|
-| tt | 0.126 | 0.876 | 1.88 | 0.886 | 0.01 |
-| ss_cold | 0.126 | 0.876 | 1.88 | 0.877 | 0.0099 |
-| ss_hot | 0.126 | 0.876 | 1.88 | 0.882 | 0.0084 |
-| ff_cold | 0.126 | 0.876 | 1.88 | 0.886 | 0.01 |
-| ff_hot | 0.126 | 0.876 | 1.88 | 0.886 | 0.0087 |
+| tt | 0.189 | 0.939 | 1.94 | 0.947 | 0.0088 |
+| ss_cold | 0.189 | 0.939 | 1.94 | 0.942 | 0.01 |
+| ss_hot | 0.189 | 0.939 | 1.94 | 0.947 | 0.0081 |
+| ff_cold | 0.189 | 0.939 | 1.94 | 0.947 | 0.0096 |
+| ff_hot | 0.189 | 0.939 | 1.94 | 0.947 | 0.008 |
 
 ![wake-up](plots/wake_envelope.png)
 
