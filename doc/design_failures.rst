@@ -65,7 +65,7 @@ The damped bypass kept mu_package above 1.6 with 2 nH bonds, but the loop was st
 
 A separate ground pin for stage 1 did not help in the same deck: with its own 3 nH bond and no current of its own, mu went negative near 3 GHz, because M1's body and the cascode's gate then sit on an inductor. Filtering only R1's rail or only the later stages' rail left 0.8 to 1.7 dB of S21 peaking with 2 nH bonds.
 
-The loads and the follower's drain now share one inner rail, vdd_rf, fed from vdd through eight 186 ohm res_high_po segments (23 ohm) and held to vss by twenty 2 pF MIM units in place of the damped bypass. Each stage's signal current circulates through that MIM on the die, and only stage 1's current, which leaves through Ls, crosses a bond. The feed resistor also damps the MIM against the bonds, so it needs no leg of its own. In the scratch deck at ff_cold, 12 ohm of feed gave mu 0.75 with 3 nH on both supplies, 15 ohm 1.22 and 23 ohm 2.16. The rail drops 0.11 V at tt, which lowers M3's drain voltage and costs 0.27 dB of gain at tt (the same deck with the feed at 1 mohm gave back S21 to within 0.01 dB). The rows behind the package are in the datasheet.
+The loads and the follower's drain now share one inner rail, vdd_rf, fed from vdd through eight 186 ohm res_high_po segments (23 ohm) and held to vss by twenty 2 pF MIM units in place of the damped bypass. Each stage's signal current circulates through that MIM on the die, and only stage 1's current, which leaves through Ls, crosses a bond. The feed resistor also damps the MIM against the bonds, so it needs no leg of its own. In the scratch deck at ff_cold, 12 ohm of feed gave mu 0.75 with 3 nH on both supplies, 15 ohm 1.22 and 23 ohm 2.16. Before M3 was resized the rail dropped 0.11 V at tt and cost 0.27 dB of gain there, most of it in stage 2 (the ac bench's stage 2 went from 4.39 to 4.14 dB), and the same scratch deck with the feed at 1 mohm gave back S21 to within 0.01 dB. With M3 at 2.3 mA the drop is about 0.14 V. The rows behind the package are in the datasheet.
 
 IIP3 held by the beat of the two tones
 --------------------------------------

@@ -18,7 +18,7 @@ xbias vdd vss en fc g1 vbc g2 gf vbn rf_out lna_bias
 * by 40 pF of MIM to vss. Each stage's signal current then circulates through that MIM on the die, and
 * the bond wires carry only stage 1's, so they close no loop around the amplifier. With the loads on vdd
 * and a damped bypass across it, 3 nH on each supply bond gave mu 0.82 at ff_cold.
-* Eight 186 ohm segments in parallel; 4.8 mA at tt drops 0.11 V
+* Eight 186 ohm segments in parallel; the 5.9 mA of M1, M3 and M4 at tt drops about 0.14 V
 xrrf1 vdd vdd_rf vss sky130_fd_pr__res_high_po w=5.73 l=2
 xrrf2 vdd vdd_rf vss sky130_fd_pr__res_high_po w=5.73 l=2
 xrrf3 vdd vdd_rf vss sky130_fd_pr__res_high_po w=5.73 l=2
