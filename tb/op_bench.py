@@ -1,0 +1,224 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "tb" / "op.sp"
+CORE = "fogwake_core"
+CORE_NETS = {"vdd": "vdd", "vss": "0", "rf_in": "rf_in", "rf_src": "rf_src", "rf_out": "rf_out",
+             "en": "en", "fc": "fc"}  # the core's ports, as the deck's xdut connects them
+MOSFETS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
+NMOS = "sky130_fd_pr__nfet_01v8"
+
+# BRANCHES
+# Each is the set of fingers with this gate between these two nets, the first being the drain
+BRANCHES = {
+    "m1": ("g1", "xinput.x1", "rf_src"),
+    "m2": ("vbc", "out1", "xinput.x1"),
+    "m3": ("g2", "out2", "xgain.s3"),
+    "m4": ("gf", "vdd_rf", "rf_out"),
+    "m5": ("vbn", "rf_out", "vss"),
+}
+NODES = ["xbias.vb1", "vbc", "xbias.vb2", "xbias.vbf", "vbn", "out1", "out2", "rf_out", "vdd_rf"]
+PARAMETERS = ("id", "vds", "vdsat")
+
+
+class BenchError(Exception):
+    pass
+
+
+# NETLIST
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise BenchError(f"continuation with nothing before it: {raw}")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def read_subckts(text):
+    """{name: (ports, [(instance, nets, cell)])} of every .subckt, with x instances only."""
+    subckts, current = {}, None
+    for line in logical_lines(text):
+        words = [word for word in line.split() if "=" not in word]
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise BenchError(f"garbled line: {line}")
+            current = words[1].lower()
+            subckts[current] = ([word.lower() for word in words[2:]], [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            if len(words) < 3:
+                raise BenchError(f"garbled instance: {line}")
+            subckts[current][1].append((keyword, [word.lower() for word in words[1:-1]], words[-1].lower()))
+    return subckts
+
+
+def flatten(subckts, top=CORE):
+    """Transistors under top as (path, cell, nets), with inner nets spelt by their dotted path."""
+    if top not in subckts:
+        raise BenchError(f"the netlist has no subcircuit {top}")
+    devices = []
+
+    def walk(name, prefix, mapping, depth):
+        if depth > 8:
+            raise BenchError(f"{name} nests too deep")
+        for instance, nets, cell in subckts[name][1]:
+            outer = [mapping.get(net, f"{prefix}{net}") for net in nets]
+            path = f"{prefix}{instance}"
+            if cell in MOSFETS:
+                devices.append((path, cell, outer))
+            elif cell in subckts:
+                ports = subckts[cell][0]
+                if len(ports) != len(outer):
+                    raise BenchError(f"{path} has {len(outer)} nets for the {len(ports)} ports of {cell}")
+                walk(cell, f"{path}.", dict(zip(ports, outer)), depth + 1)
+
+    ports = subckts[top][0]
+    walk(top, "", {port: port for port in ports}, 0)
+    return devices
+
+
+def same_net(first, second):
+    """Extraction writes an inner net x1 of xinput as xinput_x1, the schematic as xinput.x1."""
+    return first.replace(".", "_") == second.replace(".", "_")
+
+
+def branch_fingers(devices, gate, drain, source):
+    """(path, sign) of each finger; sign is -1 where the netlist names the source end first."""
+    fingers = []
+    for path, cell, nets in devices:
+        if cell != NMOS or len(nets) != 4 or not same_net(nets[1], gate):
+            continue
+        if same_net(nets[0], drain) and same_net(nets[2], source):
+            fingers.append((path, 1))
+        elif same_net(nets[0], source) and same_net(nets[2], drain):
+            fingers.append((path, -1))
+    if not fingers:
+        raise BenchError(f"no transistor with its gate on {gate} between {drain} and {source}")
+    return fingers
+
+
+def node_probe(node, nets):
+    """v() name of an inner or port net of the core in the deck."""
+    if node in CORE_NETS:
+        return CORE_NETS[node]
+    spelt = [net for net in nets if same_net(net, node)]
+    if len(spelt) != 1:
+        raise BenchError(f"the core has {len(spelt)} nets named like {node}")
+    return f"xdut.{spelt[0]}"
+
+
+def plan(netlist_text):
+    devices = flatten(read_subckts(netlist_text))
+    branches = {name: branch_fingers(devices, *nets) for name, nets in BRANCHES.items()}
+    nets = {net for _, _, terminals in devices for net in terminals}
+    probes = {node: node_probe(node, nets) for node in NODES}
+    return branches, probes
+
+
+# RESULTS
+
+def parse_log(text):
+    supply, nodes, devices = None, {}, {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] not in ("supply", "node", "device"):
+            continue
+        expected = {"supply": 3, "node": 3, "device": 4}[words[0]]
+        if len(words) != expected:
+            raise BenchError(f"garbled line: {line}")
+        try:
+            value = float(words[-1])
+        except ValueError:
+            raise BenchError(f"garbled line: {line}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"value not finite: {line}")
+        if words[0] == "supply":
+            supply = value
+        elif words[0] == "node":
+            nodes[words[1]] = value
+        else:
+            devices[words[1], words[2]] = value
+    if supply is None:
+        raise BenchError("the run printed no supply current")
+    return supply, nodes, devices
+
+
+def figures(branches, probes, supply, nodes, devices):
+    def value(path, parameter):
+        key = (f"xdut.{path}", parameter)
+        if key not in devices:
+            raise BenchError(f"the run printed no {parameter} of xdut.{path}")
+        return devices[key]
+
+    results = {}
+    currents = {}
+    for name, fingers in branches.items():
+        # BSIM4 gives id in the direction it conducts, so a finger written source first reads positive too
+        currents[name] = sum(abs(value(path, "id")) for path, _ in fingers)
+        headroom = min(sign * value(path, "vds") - value(path, "vdsat") for path, sign in fingers)
+        results[f"i_{name}_ma"] = currents[name] * 1e3
+        results[f"{name}_headroom_mv"] = headroom * 1e3
+    # Every load on vdd_rf carries one of M2, M3 or M4, so the rest of the supply is the bias's
+    results["i_bias_ma"] = (supply - currents["m2"] - currents["m3"] - currents["m4"]) * 1e3
+    results["idd_ma"] = supply * 1e3
+    results["stack_headroom_mv"] = min(results["m1_headroom_mv"], results["m2_headroom_mv"])
+    for node, probe in probes.items():
+        if probe.lower() not in nodes:
+            raise BenchError(f"the run printed no v({probe})")
+        results[f"v_{node.rsplit('.', 1)[-1]}"] = nodes[probe.lower()]
+    return results
+
+
+def run(folder, netlist_text):
+    branches, probes = plan(netlist_text)
+    paths = sorted({path for fingers in branches.values() for path, _ in fingers})
+    deck = DECK.read_text().replace("$ROOT", str(ROOT))
+    deck = deck.replace("$NODES", " ".join(probes.values()))
+    deck = deck.replace("$DEVICES", " ".join(f"xdut.{path}" for path in paths))
+    (folder / "op.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "op.log").write_text(log)
+    if result.returncode or re.search(r"^\s*Error", log, re.MULTILINE):
+        raise BenchError(f"ngspice failed on op.sp, see {folder / 'op.log'}")
+    return figures(branches, probes, *parse_log(log))
+
+
+def main():
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+    if missing:
+        print(f"op: {', '.join(missing)} not set; run it as signoff's op bench", file=sys.stderr)
+        return 2
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        for name, variable in (("header.spice", "SIGNOFF_HEADER"), ("cells.spice", "SIGNOFF_NETLIST")):
+            source = Path(os.environ[variable])
+            if source.resolve() != (folder / name).resolve():
+                (folder / name).write_text(source.read_text())
+        results = run(folder, (folder / "cells.spice").read_text())
+    except (BenchError, OSError) as error:
+        print(f"op: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
