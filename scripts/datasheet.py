@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import json
 import re
 import sys
 import tomllib
@@ -10,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = Path(__file__).with_name("datasheet_template.md")
 LIMITS = ROOT / "signoff" / "fogwake.limits.toml"
 CONFIG = ROOT / "signoff" / "fogwake.toml"
+CORE_CONFIG = ROOT / "signoff" / "fogwake_core.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
 OP_CURRENT = re.compile(r"^op: idd ([-+0-9.eE]+) mA")
@@ -159,6 +161,55 @@ def current_table(spec_folder, values):
     return "\n".join(lines)
 
 
+OP_ROWS = [("i_m1_ma", "M1 and M2 (mA)", 4), ("i_m3_ma", "M3 (mA)", 4), ("i_m4_ma", "M4 (mA)", 4),
+           ("i_m5_ma", "M5 (mA)", 4), ("i_bias_ma", "Bias core, rest of vdd (mA)", 3), ("idd_ma", "vdd total (mA)", 4),
+           ("v_vb1", "vb1 (V)", 4), ("v_vbc", "vbc (V)", 4), ("v_vb2", "vb2 (V)", 4), ("v_vbf", "vbf (V)", 4),
+           ("v_vbn", "vbn (V)", 4), ("v_out1", "out1 (V)", 4), ("v_out2", "out2 (V)", 4), ("v_rf_out", "rf_out (V)", 4),
+           ("v_vdd_rf", "vdd_rf (V)", 4), ("m1_headroom_mv", "M1, V_DS - V_dsat (mV)", 3),
+           ("m2_headroom_mv", "M2, V_DS - V_dsat (mV)", 3)]
+
+
+def op_table(spec_folder):
+    """Operating point by corner, one column a run of the op bench."""
+    columns = {corner: bench_figures(spec_folder, "op", corner) for corner in CORNERS}
+    lines = ["| Quantity | " + " | ".join(f"{corner}, op bench" for corner in CORNERS) + " |",
+             "|---|" + "---|" * len(CORNERS)]
+    for name, heading, digits in OP_ROWS:
+        values = [needed(columns[corner], [name], f"op at {corner}")[0] for corner in CORNERS]
+        lines.append(f"| {heading} | " + " | ".join(number(value, digits) for value in values) + " |")
+    return "\n".join(lines)
+
+
+SIM_LINE = re.compile(r"^(\w+) (\w+): (\w+=\S+(?:, \w+=\S+)*)$")
+
+
+def sim_figures(log, bench, corner):
+    """Figures of the summary line that signoff sim prints for one bench at one corner."""
+    if not log.is_file():
+        raise DatasheetError(f"{log} is missing")
+    for line in log.read_text(errors="replace").splitlines():
+        match = SIM_LINE.match(line)
+        if match and match.group(1) == bench and match.group(2) == corner:
+            try:
+                return {key: float(value) for key, value in
+                        (pair.split("=", 1) for pair in match.group(3).split(", "))}
+            except ValueError:
+                raise DatasheetError(f"{log}: garbled figures in {line!r}") from None
+    raise DatasheetError(f"{log} holds no {bench} figures at {corner}")
+
+
+def iip3_corners_table(folder):
+    """IIP3 at every corner, from make iip3-corners' logs."""
+    names = [("iip3_dbm", "IIP3, worse side (dBm)"), ("iip3_out1_dbm", "at out1 (dBm)"),
+             ("iip3_out2_dbm", "at out2 (dBm)"), ("im3_slope", "IM3 slope"), ("gain_db", "Gain (dB)")]
+    lines = ["| Corner | " + " | ".join(heading for _, heading in names) + " |", "|---|" + "---|" * len(names)]
+    for corner in CORNERS:
+        figures = sim_figures(folder / f"{corner}.log", "iip3", corner)
+        values = needed(figures, [name for name, _ in names], f"iip3 at {corner}")
+        lines.append(f"| {corner} | " + " | ".join(number(value) for value in values) + " |")
+    return "\n".join(lines)
+
+
 def iip3_table(figures):
     names = [("iip3_dbm", "IIP3, worse side (dBm)"), ("iip3_lower_dbm", "IIP3 from 918 MHz (dBm)"),
              ("iip3_upper_dbm", "IIP3 from 924 MHz (dBm)"), ("im3_slope", "IM3 slope"),
@@ -192,12 +243,116 @@ def envelope_table(folder):
     return "\n".join(lines)
 
 
+# README TABLES
+
+def summary_table(rows, values):
+    """Each row at tt and at its worst corner, with the margin there."""
+    lines = ["| Row | Limit | tt | Worst corner | Margin |", "|---|---|---|---|---|"]
+    for row in rows:
+        found = values.get(row["name"])
+        if not found:
+            raise DatasheetError(f"the run holds no value of the row {row['name']}")
+        unit = f" {row['unit']}" if row.get("unit") else ""
+        where = min(found, key=lambda place: margin(row, found[place]))
+        worst = found[where]
+        if row.get("samples"):
+            typical, corner = f"{number(worst)}{unit} (worst of {len(found)})", ""
+        else:
+            typical = f"{number(found['tt'])}{unit}" if "tt" in found else ""
+            corner = f"{number(worst)}{unit} ({where})" if set(found) != {"tt"} else ""
+        least = margin(row, worst)
+        room = f"{number(least, 3)}{unit}" if least >= 0 else f"missed by {number(-least, 3)}{unit}"
+        label = row["name"] + (" (own)" if row.get("own") else "")
+        limit = limit_text(row) + (" (stretch)" if row.get("stretch") else "")
+        lines.append(f"| {label} | {limit} | {typical} | {corner} | {room} |")
+    return "\n".join(lines)
+
+
+def stage_table(spec_folder, schematic_folder):
+    """Gain of each stage at tt, schematic against extracted, from the ac bench."""
+    stages = [("out1", "stage 1", "stage1_db"), ("g2", "Cc2 divider", "cc2_divider_db"),
+              ("out2", "stage 2", "stage2_db"), ("rf_out", "Ccf and follower", "follower_db")]
+    schematic = bench_figures(schematic_folder / "ac" / "spec", "ac", "tt")
+    extracted = bench_figures(spec_folder, "ac", "tt")
+    lines = ["| Net | Stage | Schematic (dB) | Extracted (dB) | Loss (dB) |", "|---|---|---|---|---|"]
+    for net, stage, name in stages:
+        before = needed(schematic, [name], "ac schematic")[0]
+        after = needed(extracted, [name], "ac extracted")[0]
+        lines.append(f"| {net} | {stage} | {before:.2f} | {after:.2f} | {before - after:.2f} |")
+    return "\n".join(lines)
+
+
+CAUGHT = re.compile(r"^caught by (\S+?): (.*)$", re.DOTALL)
+SENTENCE = re.compile(r"^deliberate test bug: (.+?\.)(?:\s|$)", re.IGNORECASE | re.DOTALL)
+
+
+def patch_summary(path):
+    """The first sentence of a planted fault's description, after its opening words."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    head = path.read_text().split("\n---", 1)[0]
+    match = SENTENCE.match(" ".join(head.split()))
+    if not match:
+        raise DatasheetError(f"{path} does not open with the sentence of a deliberate test bug")
+    text = match.group(1)
+    return text[0].upper() + text[1:]
+
+
+def faults_table(runs):
+    """Each planted fault of the runs [(report.json, configuration)], with what caught it."""
+    lines = ["| Fault | What it does | Caught by |", "|---|---|---|"]
+    for report_path, config in runs:
+        if not report_path.is_file():
+            raise DatasheetError(f"{report_path} is missing; run make signoff first")
+        try:
+            items = json.loads(report_path.read_text())["checks"]["faults"]["items"]
+        except (json.JSONDecodeError, KeyError, TypeError):
+            raise DatasheetError(f"{report_path} has no faults check") from None
+        patches = {fault["name"]: ROOT / fault["patch"] for fault in tomllib.loads(config.read_text()).get("fault", [])}
+        if sorted(item.get("name", "") for item in items) != sorted(patches):
+            raise DatasheetError(f"{report_path} and {config.name} name different faults")
+        for item in items:
+            match = CAUGHT.match(item.get("text", ""))
+            if item.get("status") != "pass" or not match:
+                caught = f"not caught ({item.get('status')}): {item.get('text', '')}"
+            else:
+                caught = f"{match.group(1)}, {match.group(2).split(';')[0].strip()}"
+            lines.append(f"| {item['name']} | {patch_summary(patches[item['name']])} | {caught} |")
+    return "\n".join(lines)
+
+
+BLOCK = re.compile(r"(<!-- begin (\w+) [^\n]*-->\n)(.*?)(<!-- end \2 -->)", re.DOTALL)
+
+
+def fill_blocks(text, tables):
+    """Text with each marked block replaced by its table; every table must have a block."""
+    filled = set()
+
+    def replace(match):
+        name = match.group(2)
+        if name not in tables:
+            raise DatasheetError(f"a block names the table {name}, which nothing fills")
+        filled.add(name)
+        return match.group(1) + tables[name] + "\n" + match.group(4)
+
+    text = BLOCK.sub(replace, text)
+    unused = sorted(set(tables) - filled)
+    if unused:
+        raise DatasheetError(f"no block for the tables {', '.join(unused)}")
+    return text
+
+
 def main(arguments):
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "fogwake")
+    parser.add_argument("--core-run", type=Path, default=ROOT / "build" / "signoff" / "fogwake_core")
     parser.add_argument("--schematic", type=Path, default=ROOT / "build" / "datasheet" / "schematic")
     parser.add_argument("--envelope", type=Path, default=ROOT / "build" / "package-envelope")
+    parser.add_argument("--iip3-corners", type=Path, default=ROOT / "build" / "iip3-corners")
+    parser.add_argument("--run-name", default="the last `make signoff` of this checkout",
+                        help="how the documents name the run, such as `bash .ci/run` on a fresh clone")
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "datasheet.md")
+    parser.add_argument("--readme", type=Path, default=ROOT / "README.md")
     options = parser.parse_args(arguments)
     spec_folder = options.run / "spec"
     try:
@@ -207,14 +362,18 @@ def main(arguments):
         for row in rows:
             row["own"] = row["name"] in own
         iip3 = bench_figures(spec_folder, "iip3", "tt")
+        run = (f"Every figure here comes from {options.run_name}, on the extracted core with the schematic "
+               "replica load, unless a table names another run.")
+        model = corner_table(spec_folder, "model", [
+            ("gain_model_db", "Gain, model (dB)", 4), ("gain_transistors_db", "Gain, transistors (dB)", 4),
+            ("gain_error_db", "Largest difference in band (dB)", 3), ("nf_db", "NF, model (dB)", 3),
+            ("nf_no_gate_noise_db", "NF, model without induced gate noise (dB)", 3),
+            ("nf_transistors_db", "NF, transistors (dB)", 3)])
         tables = {
+            "run": run,
             "rows": rows_table(rows, values),
             "schematic": schematic_table(spec_folder, options.schematic),
-            "model": corner_table(spec_folder, "model", [
-                ("gain_model_db", "Gain, model (dB)", 4), ("gain_transistors_db", "Gain, transistors (dB)", 4),
-                ("gain_error_db", "Largest difference in band (dB)", 3), ("nf_db", "NF, model (dB)", 3),
-                ("nf_no_gate_noise_db", "NF, model without induced gate noise (dB)", 3),
-                ("nf_transistors_db", "NF, transistors (dB)", 3)]),
+            "model": model,
             "wake_model": corner_table(spec_folder, "model", [
                 ("wake_error_model_db", "Predicted (dB)", 3), ("wake_error_schematic_db", "Simulated, leaf schematics (dB)", 3)]),
             "package": corner_table(spec_folder, "sp_package", [
@@ -227,7 +386,9 @@ def main(arguments):
                 ("fc_rise_us", "fc rises (us)", 3), ("fc_fall_us", "fc falls (us)", 3), ("ready_us", "ready rises (us)", 3),
                 ("wake_1db_us", "Within 1 dB from (us)", 3), ("gain_error_db", "Gain error at 2 us (dB)", 2)]),
             "current": current_table(spec_folder, values),
+            "op": op_table(spec_folder),
             "iip3": iip3_table(iip3),
+            "iip3_corners": iip3_corners_table(options.iip3_corners),
         }
         text = TEMPLATE.read_text()
         for key, table in tables.items():
@@ -235,13 +396,23 @@ def main(arguments):
         leftover = re.findall(r"\{\{\w+\}\}", text)
         if leftover:
             raise DatasheetError(f"the template names {', '.join(leftover)}, which nothing fills")
+        readme = fill_blocks(options.readme.read_text(), {
+            "run": run,
+            "results": summary_table(rows, values),
+            "model": model,
+            "stages": stage_table(spec_folder, options.schematic),
+            "faults": faults_table([(options.run / "report.json", CONFIG),
+                                    (options.core_run / "report.json", CORE_CONFIG)]),
+        })
     except (DatasheetError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     header = ("<!-- Generated by scripts/datasheet.py from scripts/datasheet_template.md and the runs of "
               "make signoff and make datasheet; edit the template, not this file. -->\n\n")
     options.output.write_text(header + text)
-    print(f"datasheet: wrote {options.output.relative_to(ROOT) if options.output.is_relative_to(ROOT) else options.output}")
+    options.readme.write_text(readme)
+    for path in (options.output, options.readme):
+        print(f"datasheet: wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
     return 0
 
 

@@ -1,3 +1,4 @@
+import json
 import sys
 
 import pytest
@@ -85,3 +86,136 @@ def test_envelope_missing_or_short_fails(tmp_path):
     write_envelope(tmp_path, ["unknown,vdd,10"])
     with pytest.raises(datasheet.DatasheetError):
         datasheet.envelope_table(tmp_path)
+
+
+# README TABLES
+
+def summary_cells(rows, values):
+    return [[cell.strip() for cell in line.split("|")[1:-1]]
+            for line in datasheet.summary_table(rows, values).splitlines()[2:]]
+
+
+@pytest.mark.parametrize("values, worst", [
+    ({"tt": 20.9, "ss_cold": 19.6, "ff_hot": 21.3}, "19.6 dB (ss_cold)"),
+    ({"tt": 21.3, "ss_cold": 20.9, "ff_hot": 19.6}, "19.6 dB (ff_hot)"),
+])
+def test_summary_gives_tt_and_the_worst_corner_with_its_margin(values, worst):
+    cells = summary_cells([GAIN], {"gain": values})[0]
+    assert cells[2] == f"{values['tt']} dB"
+    assert cells[3] == worst
+    assert cells[4] == "5.6 dB"
+
+
+def test_summary_of_samples_gives_the_worst_sample():
+    row = dict(GAIN, name="gain_mismatch", samples=30)
+    values = {f"tt sample {index}": 20.0 + index / 100 for index in range(1, 31)}
+    cells = summary_cells([row], {"gain_mismatch": values})[0]
+    assert cells[2] == "20.01 dB (worst of 30)" and cells[3] == ""
+
+
+def test_summary_says_by_how_much_a_row_is_missed():
+    cells = summary_cells([dict(NF, stretch=True)], {"nf": {"tt": 4.75}})[0]
+    assert cells[1] == "at most 4.5 dB (stretch)"
+    assert cells[3] == "" and cells[4] == "missed by 0.25 dB"
+
+
+def write_log(folder, text, name="post.log"):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(text)
+
+
+def test_stage_loss_is_schematic_less_extracted(tmp_path):
+    write_log(tmp_path / "schematic" / "ac" / "spec" / "ac" / "tt",
+              "stage1_db = 18.5\ncc2_divider_db = -0.48\nstage2_db = 4.49\nfollower_db = -0.88\n", "run.log")
+    write_log(tmp_path / "run" / "ac" / "tt",
+              "stage1_db = 18.4\ncc2_divider_db = -0.63\nstage2_db = 4.39\nfollower_db = -1.19\n", "run.log")
+    lines = datasheet.stage_table(tmp_path / "run", tmp_path / "schematic").splitlines()
+    assert lines[2] == "| out1 | stage 1 | 18.50 | 18.40 | 0.10 |"
+    assert lines[5] == "| rf_out | Ccf and follower | -0.88 | -1.19 | 0.31 |"
+
+
+def write_fault(tmp_path, name, text):
+    patch = tmp_path / f"{name}.patch"
+    patch.write_text(text + "\n\n--- a/x\n+++ b/x\n")
+    return patch
+
+
+def test_patch_summary_is_its_first_sentence(tmp_path):
+    patch = write_fault(tmp_path, "slip", "Deliberate test bug: the cap is 2.724 um\nfor 27.24 um. It costs gain.")
+    assert datasheet.patch_summary(patch) == "The cap is 2.724 um for 27.24 um."
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.patch_summary(write_fault(tmp_path, "plain", "A change to x."))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.patch_summary(tmp_path / "missing.patch")
+
+
+def fault_run(tmp_path, items, names):
+    config = tmp_path / "config.toml"
+    config.write_text("".join(f'[[fault]]\nname = "{name}"\npatch = "{write_fault(tmp_path, name, "Deliberate test bug: a slip in " + name + ".")}"\n'
+                              for name in names))
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"checks": {"faults": {"items": items}}}))
+    return [(report, config)]
+
+
+def test_faults_name_what_caught_each(tmp_path):
+    runs = fault_run(tmp_path, [
+        {"name": "cc2", "status": "pass", "text": "caught by spec:gain: 2.76 dB (at least 14) at ff_cold; 5 values"},
+        {"name": "via", "status": "pass", "text": "caught by lvs:fogwake_core: 33 nets in the layout; unmatched"},
+    ], ["cc2", "via"])
+    lines = datasheet.faults_table(runs).splitlines()
+    assert lines[2] == "| cc2 | A slip in cc2. | spec:gain, 2.76 dB (at least 14) at ff_cold |"
+    assert lines[3].endswith("| lvs:fogwake_core, 33 nets in the layout |")
+
+
+def test_a_fault_not_caught_says_so(tmp_path):
+    runs = fault_run(tmp_path, [{"name": "cc2", "status": "fail", "text": "nothing failed"}], ["cc2"])
+    assert "not caught (fail)" in datasheet.faults_table(runs)
+
+
+def test_faults_of_a_report_and_its_configuration_must_agree(tmp_path):
+    runs = fault_run(tmp_path, [{"name": "cc2", "status": "pass", "text": "caught by spec:gain: 1 dB"}], ["cc2", "via"])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.faults_table(runs)
+    (tmp_path / "report.json").write_text("{}")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.faults_table(runs)
+
+
+def test_blocks_are_filled_and_every_table_needs_one():
+    text = "a\n<!-- begin results (generated) -->\nold\n<!-- end results -->\nb\n"
+    assert datasheet.fill_blocks(text, {"results": "new"}) == \
+        "a\n<!-- begin results (generated) -->\nnew\n<!-- end results -->\nb\n"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.fill_blocks(text, {"results": "new", "faults": "x"})
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.fill_blocks(text, {})
+
+
+# OPERATING POINT AND INTERCEPT OVER THE CORNERS
+
+def test_op_table_takes_a_column_from_each_corner(tmp_path):
+    for index, corner in enumerate(datasheet.CORNERS):
+        write_log(tmp_path / "op" / corner,
+                  "".join(f"{name} = {index + 1}\n" for name, _, _ in datasheet.OP_ROWS), "command.log")
+    lines = datasheet.op_table(tmp_path).splitlines()
+    assert lines[0].startswith("| Quantity | tt, op bench | ss_cold, op bench |")
+    assert lines[2] == "| M1 and M2 (mA) | 1 | 2 | 3 | 4 | 5 |"
+    (tmp_path / "op" / "ff_hot" / "command.log").write_text("i_m1_ma = 1\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.op_table(tmp_path)
+
+
+def test_iip3_corners_come_from_the_summary_lines(tmp_path):
+    for index, corner in enumerate(datasheet.CORNERS):
+        (tmp_path / f"{corner}.log").write_text(
+            f"signoff sim ...\niip3 {corner}: iip3_dbm=-{8 + index}, iip3_out1_dbm=-2.3, iip3_out2_dbm=-7.6, "
+            f"im3_slope=3.01, gain_db=21.4\nrow iip3, met\n")
+    lines = datasheet.iip3_corners_table(tmp_path).splitlines()
+    assert lines[2].startswith("| tt | -8 |") and lines[3].startswith("| ss_cold | -9 |")
+    (tmp_path / "ff_hot.log").write_text("iip3 ff_hot: iip3_dbm=oops, gain_db=1\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.iip3_corners_table(tmp_path)
+    (tmp_path / "ff_hot.log").write_text("iip3 ss_hot: iip3_dbm=-8, iip3_out1_dbm=1, iip3_out2_dbm=1, im3_slope=3, gain_db=1\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.iip3_corners_table(tmp_path)

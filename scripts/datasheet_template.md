@@ -2,7 +2,7 @@
 
 fogwake is a 921 MHz low-noise amplifier macro on sky130A 1.8 V devices for the receiver of a sensor node that listens in short OOK windows across 915 to 927.75 MHz. It has three stages on a constant-gm bias, keeps both matching inductors off chip, and powers down to a fraction of a microampere between windows. A small sequencer (fogwake_seq) shorts the large bias resistors while their capacitors charge, so the amplifier is back at full gain 2 us after enable.
 
-Every figure below comes from the extracted core (fogwake_core, extracted by Magic, capacitance only) with the schematic replica load, in the whole run of `make signoff`, unless a table names another run. The model figures come from the model bench of that run.
+{{run}} The core is extracted by Magic, capacitance only. The model figures come from the model bench of the same run.
 
 ## Block diagram
 
@@ -101,7 +101,9 @@ Two tones at 920 and 922 MHz, -50 and -40 dBm each, IM3 read at 918 and 924 MHz 
 
 {{iip3}}
 
-Over the corners, from runs of the iip3 bench on the extracted core outside CI before the signal rail was added: -7.67 dBm at tt, -10.63 at ss_cold, -8.46 at ss_hot, -6.90 at ff_cold and -5.22 at ff_hot.
+Over the corners, from `make iip3-corners` on the same core (outside CI; the stretch row holds tt only):
+
+{{iip3_corners}}
 
 ## Supply current
 
@@ -110,6 +112,12 @@ The operating-point column is the ac bench's operating point at each corner. The
 {{current}}
 
 Power-down current with the sequencer idle is the idd_pd row above, at ff_hot.
+
+## Operating point for bring-up
+
+op bench: the core at its operating point with the board, the load and en high, at every corner. Each branch is the sum over the drawn fingers of that device in the extracted core. The bias core is the rest of the vdd current, since every load on vdd_rf carries M2, M3 or M4. The headroom rows are the least V_DS - V_dsat over the fingers (own row stack_saturation holds it above 0).
+
+{{op}}
 
 ## Wake-up
 
