@@ -58,8 +58,12 @@ def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
 
+def box(x0, y0, x1, y1):
+    return db.DBox(snap(x0), snap(y0), snap(x1), snap(y1))
+
+
 def rect(cell, layer, x0, y0, x1, y1):
-    return draw(cell, layer, db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
+    return draw(cell, layer, box(x0, y0, x1, y1))
 
 
 def draw(cell, layer, box):
@@ -117,14 +121,6 @@ def tap_ring(cell, kind, inner, width=TAP):
         tap_strip(cell, kind, db.DBox(x0 - width, y0, x0, y1)),
         tap_strip(cell, kind, db.DBox(x1, y0, x1 + width, y1)),
     ]
-
-
-def nwell_ring(cell, inner, width=TAP):
-    """n-tap ring on an n-well that fills it, for pfets placed inside."""
-    sides = tap_ring(cell, "n", inner, width)
-    well = inner.enlarged(width + WELL, width + WELL)
-    rect(cell, "nwell", well.left, well.bottom, well.right, well.top)
-    return sides
 
 
 def isolated_pwell(cell, inner):

@@ -1,8 +1,6 @@
 import math
 
-import klayout.db as db
-
-from devices import (EDGE, MIM_PLATE, MIM_SPACE, draw, isolated_pwell, label, mim_cap, mos, res_high_po, snap,
+from devices import (EDGE, MIM_PLATE, MIM_SPACE, box, draw, isolated_pwell, label, mim_cap, mos, res_high_po, snap,
                      tap_ring, via_stack, wire)
 from spice_sizes import schematic, sizes
 
@@ -36,10 +34,6 @@ DROPS = {"xpb1": 51.66, "xmp2": 101.0}  # drain drops moved off their default pl
 VDD_DROPS = (38.5, 141.0, 255.0)
 RING_VIAS = (8.0, 30.0, 77.0, 128.0, 200.0, 290.0)
 PINS = {"g1": 57.0, "vbc": 72.0, "g2": 146.0, "gf": 243.0, "vbn": 256.0, "rf_out": 266.0}
-
-
-def box(x0, y0, x1, y1):
-    return db.DBox(snap(x0), snap(y0), snap(x1), snap(y1))
 
 
 def landing(cell, cx, cy, bottom, top):

@@ -1,7 +1,5 @@
-import klayout.db as db
-
-from devices import (EDGE, MIM_PLATE, MIM_SPACE, RES_HEAD, STRIP, draw, label, mim_cap, mim_unit, mos,
-                     res_high_po, snap, tap_ring, via_stack)
+from devices import (EDGE, MIM_PLATE, MIM_SPACE, RES_HEAD, STRIP, box, draw, label, mim_cap, mim_unit, mos,
+                     res_high_po, tap_ring, via_stack)
 from spice_sizes import array_sizes, sizes
 
 RAIL = 1.5  # vss and vdd bars
@@ -9,10 +7,6 @@ GATE_WIDTH = 0.5
 GATE_DEPTH = 0.16 + GATE_WIDTH  # diffusion edge to the outer edge of a gate bar
 RING_SPACE = 0.4
 CAPM_SPACE = 1.34  # unrelated met3 to capm
-
-
-def grid_box(x0, y0, x1, y1):
-    return db.DBox(snap(x0), snap(y0), snap(x1), snap(y1))
 
 
 def draw_input_stage(cell, x, y):
@@ -24,7 +18,7 @@ def draw_input_stage(cell, x, y):
 
     # CEX
     cex_top, cex_tab = mim_unit(cell, x + EDGE + MIM_PLATE, y + RAIL + MIM_SPACE + MIM_PLATE, cex["w"], cex["l"])
-    cex_plate = grid_box(x + EDGE, y + RAIL + MIM_SPACE, cex_tab.right, cex_tab.top)
+    cex_plate = box(x + EDGE, y + RAIL + MIM_SPACE, cex_tab.right, cex_tab.top)
 
     # M1 AND M2
     # M2 sits on the right end of M1, so g1 reaches both gate bars of M1 left of M2
@@ -34,7 +28,7 @@ def draw_input_stage(cell, x, y):
     m2_x = m1_x + m1_length - m2_length
     spine_left = min(m2_x - GATE_WIDTH - 0.125 - 0.5 - 2.0, cex_top.right - 2.0)
     g1_floor = cex_plate.top + max(MIM_SPACE, CAPM_SPACE - MIM_PLATE)
-    g1_drop = via_stack(cell, grid_box(spine_left, g1_floor, spine_left + 2.0, g1_floor + 1.0), "met2", "met4")
+    g1_drop = via_stack(cell, box(spine_left, g1_floor, spine_left + 2.0, g1_floor + 1.0), "met2", "met4")
 
     m1_y = g1_drop.top + 0.3 + 0.29 + RING_SPACE + GATE_DEPTH
     input_device = mos(cell, "n", m1["w"], m1["l"], m1["nf"], m1_x, m1_y, gate="both", body=False,
@@ -49,8 +43,8 @@ def draw_input_stage(cell, x, y):
         return sorted((bar for bar in device["gate"] if bar.width() > bar.height()), key=lambda bar: bar.bottom)
 
     g1_low, g1_high = (via_stack(cell, bar, "met1", "met2") for bar in bars(input_device))
-    draw(cell, "met2", grid_box(g1_drop.left, g1_drop.bottom, g1_drop.right, g1_low.top))
-    via_stack(cell, grid_box(spine_left, g1_high.bottom, spine_left + 2.0, g1_high.top), "met2", "met4")
+    draw(cell, "met2", box(g1_drop.left, g1_drop.bottom, g1_drop.right, g1_low.top))
+    via_stack(cell, box(spine_left, g1_high.bottom, spine_left + 2.0, g1_high.top), "met2", "met4")
     vbc_rail = via_stack(cell, bars(cascode)[1], "met1", "met2")
 
     # x1 is strapped in met3, because met2 carries the upper g1 rail between M1 and M2
@@ -59,22 +53,22 @@ def draw_input_stage(cell, x, y):
     step = (m2_length - 1.0) / (straps - 1)
     for index in range(straps):
         left = m2_x + index * step
-        via_stack(cell, grid_box(left, lower.bottom, left + 1.0, lower.top), "met2", "met3")
-        via_stack(cell, grid_box(left, upper.bottom, left + 1.0, upper.top), "met2", "met3")
-        draw(cell, "met3", grid_box(left, lower.top - 0.5, left + 1.0, upper.bottom + 0.5))
+        via_stack(cell, box(left, lower.bottom, left + 1.0, lower.top), "met2", "met3")
+        via_stack(cell, box(left, upper.bottom, left + 1.0, upper.top), "met2", "met3")
+        draw(cell, "met3", box(left, lower.top - 0.5, left + 1.0, upper.bottom + 0.5))
 
     # rf_src along M1's sources, out to the left edge and down to Cex
     source = via_stack(cell, input_device["source"], "met2", "met3")
-    rf_src = draw(cell, "met3", grid_box(x, source.top - 2.0, source.left + 1.0, source.top))
-    draw(cell, "met3", grid_box(cex_plate.left, cex_plate.top - 1.0, cex_plate.left + 2.5, source.top))
+    rf_src = draw(cell, "met3", box(x, source.top - 2.0, source.left + 1.0, source.top))
+    draw(cell, "met3", box(cex_plate.left, cex_plate.top - 1.0, cex_plate.left + 2.5, source.top))
 
     # R1
     drain = via_stack(cell, cascode["drain"], "met2", "met3")
     segments = res_high_po(cell, ring[3].right + 2.0, drain.top - r1["l"] - 2 * RES_HEAD, r1["w"], r1["l"], 4)
     (first_low, first_high), (last_low, last_high) = segments[0], segments[-1]
-    r1_out = via_stack(cell, grid_box(first_high.left, first_high.bottom, last_high.right, first_high.top),
+    r1_out = via_stack(cell, box(first_high.left, first_high.bottom, last_high.right, first_high.top),
                        "met1", "met3")
-    r1_vdd = via_stack(cell, grid_box(first_low.left, first_low.bottom, last_low.right, first_low.top),
+    r1_vdd = via_stack(cell, box(first_low.left, first_low.bottom, last_low.right, first_low.top),
                        "met1", "met4")
 
     # CDC
@@ -82,43 +76,43 @@ def draw_input_stage(cell, x, y):
     cdc_top, _ = mim_cap(cell, cdc_x, cdc_y, cdc["w"], cdc["l"], 2, 2)
     ceiling = cdc_top.bottom
     top = ceiling + MIM_SPACE + 1.0 + EDGE
-    rf_in = draw(cell, "met3", grid_box(x, cdc_y + cdc["l"] / 2 - 1.5, cdc_x, cdc_y + cdc["l"] / 2 + 1.5))
-    spine = draw(cell, "met4", grid_box(spine_left, cex_top.top - 1.0, spine_left + 2.0,
+    rf_in = draw(cell, "met3", box(x, cdc_y + cdc["l"] / 2 - 1.5, cdc_x, cdc_y + cdc["l"] / 2 + 1.5))
+    spine = draw(cell, "met4", box(spine_left, cex_top.top - 1.0, spine_left + 2.0,
                                         cdc_y + MIM_PLATE + 1.0))
 
     # RIGHT COLUMN
     riser_left = max(r1_vdd.right - 2.0, cdc_top.right + 0.5)
     vbc_x = max(r1_out.right, riser_left + 2.0) + 1.5
     right = vbc_x + 3.0
-    out1 = draw(cell, "met3", grid_box(drain.right - 1.0, drain.bottom, right, drain.top))
-    out1_pin = draw(cell, "met3", grid_box(right - 2.0, drain.top - 2.0, right, drain.top))
+    out1 = draw(cell, "met3", box(drain.right - 1.0, drain.bottom, right, drain.top))
+    out1_pin = draw(cell, "met3", box(right - 2.0, drain.top - 2.0, right, drain.top))
 
     # g1 and vbc to the top edge
     g1_floor = ceiling + MIM_SPACE
-    g1_top = via_stack(cell, grid_box(x + EDGE + 1.0, g1_floor, x + EDGE + 3.0, g1_floor + 1.0), "met2", "met4")
-    draw(cell, "met4", grid_box(g1_top.left, ceiling, g1_top.right, g1_top.top))
-    draw(cell, "met2", grid_box(g1_top.left, g1_top.bottom, g1_top.right, top))
-    draw(cell, "met2", grid_box(vbc_rail.left, vbc_rail.bottom, vbc_x + 2.0, vbc_rail.top))
-    draw(cell, "met2", grid_box(vbc_x, vbc_rail.bottom, vbc_x + 2.0, top))
+    g1_top = via_stack(cell, box(x + EDGE + 1.0, g1_floor, x + EDGE + 3.0, g1_floor + 1.0), "met2", "met4")
+    draw(cell, "met4", box(g1_top.left, ceiling, g1_top.right, g1_top.top))
+    draw(cell, "met2", box(g1_top.left, g1_top.bottom, g1_top.right, top))
+    draw(cell, "met2", box(vbc_rail.left, vbc_rail.bottom, vbc_x + 2.0, vbc_rail.top))
+    draw(cell, "met2", box(vbc_x, vbc_rail.bottom, vbc_x + 2.0, top))
 
     # SUPPLIES
-    vdd = draw(cell, "met3", grid_box(g1_top.right + 1.0, top - RAIL, vbc_x - 1.0, top))
-    riser = draw(cell, "met4", grid_box(riser_left, r1_vdd.bottom, riser_left + 2.0, top))
-    draw(cell, "met4", grid_box(r1_vdd.left, r1_vdd.bottom, riser.right, r1_vdd.top))
-    via_stack(cell, grid_box(riser.left, vdd.bottom, riser.right, vdd.top), "met3", "met4")
-    vss = draw(cell, "met3", grid_box(x, y, right, y + RAIL))
-    tie = draw(cell, "met1", grid_box(ring[0].right - 4.0, y + 0.25, ring[0].right - 2.0, ring[0].top))
-    via_stack(cell, grid_box(tie.left, y + 0.25, tie.right, y + RAIL - 0.25), "met1", "met3")
+    vdd = draw(cell, "met3", box(g1_top.right + 1.0, top - RAIL, vbc_x - 1.0, top))
+    riser = draw(cell, "met4", box(riser_left, r1_vdd.bottom, riser_left + 2.0, top))
+    draw(cell, "met4", box(r1_vdd.left, r1_vdd.bottom, riser.right, r1_vdd.top))
+    via_stack(cell, box(riser.left, vdd.bottom, riser.right, vdd.top), "met3", "met4")
+    vss = draw(cell, "met3", box(x, y, right, y + RAIL))
+    tie = draw(cell, "met1", box(ring[0].right - 4.0, y + 0.25, ring[0].right - 2.0, ring[0].top))
+    via_stack(cell, box(tie.left, y + 0.25, tie.right, y + RAIL - 0.25), "met1", "met3")
 
     label(cell, "g1", spine, "met4", pin=False)
     label(cell, "out1", out1, "met3", pin=False)
     return {
-        "box": grid_box(x, y, right, top),
+        "box": box(x, y, right, top),
         "vdd": vdd,
         "vss": vss,
         "rf_in": rf_in,
-        "rf_src": grid_box(x, rf_src.bottom, x + 2.0, rf_src.top),
-        "g1": grid_box(g1_top.left, top - 1.0, g1_top.right, top),
-        "vbc": grid_box(vbc_x, top - 1.0, vbc_x + 2.0, top),
+        "rf_src": box(x, rf_src.bottom, x + 2.0, rf_src.top),
+        "g1": box(g1_top.left, top - 1.0, g1_top.right, top),
+        "vbc": box(vbc_x, top - 1.0, vbc_x + 2.0, top),
         "out1": out1_pin,
     }
