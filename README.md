@@ -23,13 +23,13 @@ The amplifier has three stages on a constant-gm bias and keeps every inductor of
 | spice/lna_bias.spice | beta multiplier with start-up, the bias copies, the fast-charge gates and the power-down switches |
 | spice/lna_replica.spice | the two mixer transconductors that load rf_out, schematic only |
 | spice/fogwake_core.spice | the core, with the signal rail vdd_rf (eight 186 ohm segments from vdd, twenty 2 pF MIM units to vss) |
-| layout/fogwake_core.py | the drawn core, a klayout.db script that takes every size from spice/ |
+| layout/ | the drawn core, one klayout.db file a block as in spice/, every size taken from spice/ |
 | rtl/fogwake_seq.sv | wake-up sequencer (fc for 12 cycles, ready at 28) |
+| rtl/fogwake_core.sv, rtl/fogwake_top.sv | the core's Verilog blackbox and the top module that places it beside the sequencer |
 | model/fogwake_model.py | the model of gain, noise and wake-up settling; model/model_bench.py runs it against the transistors |
+| tb/ | the benches, one plain ngspice deck or command bench each, with their measurement scripts |
 | tb/logic/ | the sequencer's self-checking Icarus testbench and its reset test |
 | flow/ | the sequencer through the kit's stock OpenROAD flow on sky130hd |
-
-The board parts are Lg = 25.5 nH (0402 class, Q 40) and Ls = 1.8 nH (Q 8), in tb/lib/board.spice. The package assumed by the sp_package bench has 2 nH and 0.1 ohm bond wires on vdd and vss and 1 nH on rf_in, with the analog pad's 29 fF. The pad has no ESD, so the SoC must give rf_in its own protection.
 
 ## Ports
 
@@ -44,96 +44,57 @@ The board parts are Lg = 25.5 nH (0402 class, Q 40) and Ls = 1.8 nH (Q 8), in tb
 
 ## Layout
 
-`make gds` runs layout/fogwake_core.py, which writes build/gds/fogwake_core.gds (never committed). The core is one cell of 320 x 357 um. rf_in and rf_src leave at the left edge, with Cdc and M1 right behind the pad, and the signal runs left to right through the input stage, the gain stage and the follower, with rf_out at the right edge. A routing channel above the signal row carries g1, vbc, g2, gf, vbn and rf_out up to the bias, which sits behind its own substrate-tap ring. The twenty MIM units of vdd_rf and its feed resistors lie along the top. met4 straps carry vss on both sides, vdd on the left (to the bias and the feed resistors) and vdd_rf on the right (from the rail's MIM down to the signal row's supply bars). M4, the copy of M4 in the bias and the NMOS of the gate across Rb1 sit in isolated p-wells in deep n-well. mn1 is interdigitated with the four mn2 units in one row with dummies, and every PMOS mirror unit sits in one row, in one orientation, with dummies. M1 has 100 fingers of 3 um contacted at both ends. The ports and the probed inner nets (g1, out1, g2, out2, gf, nrb, vb1, vbf) are labelled on metal.
+`make gds` runs layout/fogwake_core.py, which writes build/gds/fogwake_core.gds (never committed). layout/ follows spice/ with one file a block, each with its draw function: lna_input_stage.py, lna_gain_stage.py, lna_follower.py, lna_bias.py and signal_rail.py for vdd_rf. fogwake_core.py holds the floorplan, the routing channel, the straps and the ports. The blocks share the few device-drawing functions in devices.py (MOS finger rows, taps and rings, the isolated p-well, MIM units, poly resistor segments, vias and labels) and read every size from spice/ by instance name through spice_sizes.py, so a circuit change reaches the drawing through `make gds`.
 
-signoff/fogwake_core.toml checks the drawn cell alone: Magic's and the kit's KLayout DRC, LVS, extraction and the core's gain at tt, ss_cold and ff_hot. It ends in SIGNOFF PASS, with the layout fault vdd_via_left_off caught by LVS. signoff/fogwake.toml lists fogwake_core with its layout, so every locked and own row runs on the extracted core. The leaf blocks stay listed as schematic cells, and lna_replica stays a schematic.
+The core is one cell of 320 x 357 um. rf_in and rf_src leave at the left edge, with Cdc and M1 right behind the pad, and the signal runs left to right through the input stage, the gain stage and the follower, with rf_out at the right edge. A routing channel above the signal row carries g1, vbc, g2, gf, vbn and rf_out up to the bias, which sits behind its own substrate-tap ring. The twenty MIM units of vdd_rf and its feed resistors lie along the top. met4 straps carry vss on both sides, vdd on the left (to the bias and the feed resistors) and vdd_rf on the right (from the rail's MIM down to the signal row's supply bars). M4, the copy of M4 in the bias and the NMOS of the gate across Rb1 sit in isolated p-wells in deep n-well. mn1 is interdigitated with the four mn2 units in one row with dummies, and every PMOS mirror unit sits in one row, in one orientation, with dummies. M1 has 100 fingers of 3 um contacted at both ends. The ports and the probed inner nets (g1, out1, g2, out2, gf, nrb, vb1, vbf) are labelled on metal.
+
+The split into one file a block draws the same core as the single script before it: scripts/layout_xor.py found no difference between the two GDS files on any layer, in the labels or in the cell names, and LVS, DRC and the extracted netlist (480 devices, 4681 fF of wiring) are unchanged. scripts/layout_xor.py compares any two GDS files this way, so a later change that should draw nothing new can be shown to draw nothing new.
+
+signoff/fogwake_core.toml checks the drawn cell alone: Magic's and the kit's KLayout DRC, LVS, extraction, the LEF abstract and the core's gain at tt, ss_cold and ff_hot. It ends in SIGNOFF PASS, with the layout fault vdd_via_left_off caught by LVS. signoff/fogwake.toml lists fogwake_core with its layout, so every locked and own row runs on the extracted core. The leaf blocks stay listed as schematic cells, and lna_replica stays a schematic.
 
 ## Results
 
-The datasheet, doc/datasheet.md, gives every row at every corner with the tables beside it. It is generated by scripts/datasheet.py from the run below and the schematic runs of `make datasheet`.
+The datasheet, doc/datasheet.md, gives every row at every corner with the tables beside it. scripts/datasheet.py writes it, and the tables of this section between the generated markers, from one run's report, so the two cannot drift apart.
 
-Every figure below comes from `bash .ci/run` on a fresh clone (its `make signoff`) on the extracted core with the schematic replica load, unless a row names another run. That run ended in SIGNOFF PASS for both configurations, with all four planted faults caught. signoff's values.csv marks the analog rows "schematic" because the replica is a schematic; its run notes name lna_replica and the leaf blocks that the model simulates as the only parts without layout.
+<!-- begin run (generated by scripts/datasheet.py; edit the generator, not this block) -->
+<!-- end run -->
+signoff's values.csv marks the analog rows "schematic" because the replica is a schematic; its run notes name lna_replica and the leaf blocks that the model simulates as the only parts without layout.
 
-| Row | Limit | tt | Worst corner | Margin |
-|---|---|---|---|---|
-| nf | at most 4.5 dB | 2.55 dB | 3.38 dB (ss_hot) | 1.12 dB |
-| gain | at least 14 dB | 21.35 dB | 20.79 dB (ss_cold) | 6.79 dB |
-| gain_mismatch | at least 14 dB | 20.78 dB (worst of 30) | | 6.78 dB |
-| s11 | at most -8 dB | -17.05 dB | -13.17 dB (ff_cold) | 5.17 dB |
-| mu | above 1 | 2.02 | 1.71 (ss_cold) | 0.71 |
-| idd_active | at most 7.5 mA | 6.14 mA | | 1.36 mA |
-| idd_active_mismatch | at most 7.5 mA | 6.61 mA (worst of 30) | | 0.89 mA |
-| idd_pd | at most 1 uA | | 0.127 uA (ff_hot) | 0.87 uA |
-| wake | at most 1 dB | 0.0088 dB | 0.0101 dB (ss_cold) | 0.99 dB |
-| function_tt | at least 14 dB | 21.36 dB | | 7.36 dB |
-| function | at least 14 dB | 21.36 dB | 20.82 dB (ss_cold) | 6.82 dB |
-| bias_start | at most 2 us | 0.129 us | 0.162 us (ss_cold) | 1.84 us |
-| bias_start_mismatch | at most 2 us | 0.133 us (worst of 30) | | 1.87 us |
-| model_gain | at most 0.5 dB | 0.12 dB | 0.36 dB (ss_cold) | 0.14 dB |
-| logic_bench | no failure | 0 | | |
-| logic_reset | no unknown output | 0 | | |
-| flow_setup | at least 0 ns | 48.27 ns (worst of slow and fast) | | 48.27 ns |
-| flow_hold | at least 0 ns | 0.205 ns (worst of slow and fast) | | 0.205 ns |
-| flow_route | no violation | 0 | | |
-| flow_drc (own) | no marker | 0 | | |
-| nf_stretch | at most 3.5 dB (stretch) | 2.55 dB | | 0.95 dB |
-| iip3 | at least -10 dBm (stretch) | -8.12 dBm | | 1.88 dB |
-| mu_package (own) | above 1 | 2.02 | 1.71 (ss_cold) | 0.71 |
-| mu_package_vss (own) | above 1 | 2.01 | 1.71 (ss_cold) | 0.71 |
-| mu_package_3nh (own) | above 1 | 2.02 | 1.71 (ss_cold) | 0.71 |
-| package_peaking (own) | at most 1 dB | 0.45 dB | 0.62 dB (ff_hot) | 0.38 dB |
-| s11_package (own) | at most -8 dB | -10.42 dB | -8.30 dB (ss_cold) | 0.30 dB |
-| nf_model (own) | at most 4.5 dB | 2.50 dB | 3.23 dB (ss_hot) | 1.27 dB |
-| bias_running_state (own) | within 2 % | -0.001 % | 0.002 % (30 samples) | |
-| wake_steady_drift (own) | at most 0.1 dB | 0.001 dB | 0.0022 dB (ss_cold) | |
+<!-- begin results (generated by scripts/datasheet.py; edit the generator, not this block) -->
+<!-- end results -->
 
-Both stretch rows are met. Stage 2 set the intercept, and M3 now runs at about 2.3 mA on 48 um, which moved IIP3 at tt from -14.37 to -8.12 dBm (by stage, referred to the input: out1 -2.30, out2 -7.65 dBm). The attempts are recorded under R14 and R28 in doc/design_review.rst. The signal rail vdd_rf (R24 and R30) keeps the amplifier stable behind bonds of up to 3 nH, and `make package-envelope` gives the largest bond at each corner in the datasheet.
+Both stretch rows are met. Stage 2 set the intercept, and M3 runs at about 2.3 mA on 48 um. The attempts are recorded under R14 and R28 in doc/design_review.rst. The signal rail vdd_rf (R24 and R30) keeps the amplifier stable behind bonds of up to 3 nH, and `make package-envelope` gives the largest bond at each corner in the datasheet. The own row stack_saturation holds the least V_DS - V_dsat of M1 and M2 above zero, as the input stack must stay saturated at 1.62 V, slow and cold.
 
-NF is referred to a 50 ohm source at 290 K by its definition, F = 1 + v_n^2 / (4 k T0 Rs). Before, the benches held the source resistor at 290 K with an instance temperature, which ngspice-45 reads as 317 K, and every NF read low by about 0.16 dB at tt and 0.21 dB at ss_hot (note in doc/design_failures.rst).
+NF is referred to a 50 ohm source at 290 K by its definition, F = 1 + v_n^2 / (4 k T0 Rs), with the source resistor noiseless (note in doc/design_failures.rst).
 
 ### Model
 
-The model (model/fogwake_model.py) computes the input loop, Gm, the stage gains, the Cc2 and Ccf dividers and the follower into the replica, each noise term with M1's gate resistance and induced gate noise, and the wake-up settling of each bias network. Its device data come from op, noise and ac runs of the leaf schematics at the same corner, and each RF net's wiring capacitance from the extracted core. In `make signoff`:
+The model (model/fogwake_model.py) computes the input loop, Gm, the stage gains, the Cc2 and Ccf dividers and the follower into the replica, each noise term with M1's gate resistance and induced gate noise, and the wake-up settling of each bias network. Its device data come from op, noise and ac runs of the leaf schematics at the same corner, and each RF net's wiring capacitance from the extracted core. In the same run:
 
-| Corner | Gain, model | Gain, transistors | model_gain | NF, model | NF without induced gate noise | NF, transistors |
-|---|---|---|---|---|---|---|
-| tt | 21.03 dB | 20.92 dB | 0.11 dB | 2.50 dB | 2.46 dB | 2.52 dB |
-| ss_cold | 19.99 dB | 19.59 dB | 0.39 dB | 2.50 dB | 2.45 dB | 2.66 dB |
-| ss_hot | 20.54 dB | 20.21 dB | 0.32 dB | 3.33 dB | 3.27 dB | 3.48 dB |
-| ff_cold | 21.19 dB | 21.28 dB | 0.11 dB | 1.83 dB | 1.81 dB | 1.79 dB |
-| ff_hot | 21.24 dB | 21.32 dB | 0.09 dB | 2.52 dB | 2.50 dB | 2.49 dB |
+<!-- begin model (generated by scripts/datasheet.py; edit the generator, not this block) -->
+<!-- end model -->
 
-M1's gate resistance, from its 100 drawn fingers of 3 um contacted at both ends, is 0.80 ohm. The model predicts no wake-up error at 2 us from the bias networks' time constants and the charge rule (g1 is charged in 0.14 us at tt, and its Rb1 C of 0.97 us starts after fc falls); the wake deck on the leaf schematics gives 0.007 to 0.009 dB.
+M1's gate resistance, from its 100 drawn fingers of 3 um contacted at both ends, is 0.80 ohm. The model predicts no wake-up error at 2 us from the bias networks' time constants and the charge rule, and the wake deck on the leaf schematics gives under 0.01 dB (datasheet, Model against transistors).
 
 ### Sequencer
 
-The self-checking testbench (tb/logic/fogwake_seq_tb.sv) compares fc and ready with a cycle model inside the testbench at every clock edge and at every move of en or rst_n, over en pulses shorter than a clock, en toggling during the count, reset during the count, a stopped clock and long enables: 7422 cycles and 1897 event checks, no mismatch. fc and ready come from the synchroniser's second flop alone, so fc rises on the third clock edge after en, falls on the fifteenth, and ready rises on the thirty-first. An RTL simulation cannot show metastability; only that structure is checked there. The reset test (tb/logic/fogwake_seq_reset_tb.sv) samples four copies after reset, with en low or high and the clock running or stopped, 1000 times: no unknown output. flow/run.sh takes fogwake_seq through the stock ORFS flow on sky130hd at 16 MHz with a 5 % derate and CORNERS = slow fast (ss_100C_1v60 and ff_n40C_1v95); the routed design has 48.27 ns of setup slack (slow corner) and 0.205 ns of hold slack (fast corner), and no routing violation. The kit's KLayout DRC deck then runs on one thread on a copy of the routed GDS with its pins copied onto drawing metal, and finds no marker (own row flow_drc). The routed GDS stays in build/.
-
-### Wake-up
-
-In the wake bench fc rises 0.189 us after en and falls at 0.939 us, ready rises at 1.939 us, and the gain stays within 1 dB of its steady value from 0.942 to 0.947 us after en at the five corners (wake_1db_us).
+The self-checking testbench (tb/logic/fogwake_seq_tb.sv) compares fc and ready with a cycle model inside the testbench at every clock edge and at every move of en or rst_n, over en pulses shorter than a clock, en toggling during the count, reset during the count, a stopped clock and long enables: 7422 cycles and 1897 event checks, no mismatch. fc and ready come from the synchroniser's second flop alone, so fc rises on the third clock edge after en, falls on the fifteenth, and ready rises on the thirty-first. An RTL simulation cannot show metastability; only that structure is checked there. The reset test (tb/logic/fogwake_seq_reset_tb.sv) samples four copies after reset, with en low or high and the clock running or stopped, 1000 times: no unknown output. The logic bench also elaborates the top module rtl/fogwake_top.sv, so a port-name slip between the core's blackbox and the sequencer fails it. flow/run.sh takes fogwake_seq through the stock ORFS flow on sky130hd at 16 MHz with a 5 % derate and CORNERS = slow fast (ss_100C_1v60 and ff_n40C_1v95), and the kit's KLayout DRC deck then runs on one thread on a copy of the routed GDS with its pins copied onto drawing metal (own row flow_drc). The slack and the violations are rows of the table above. The routed GDS stays in build/.
 
 ### Planted faults
 
-| Fault | What it does | Caught by, in `make signoff` |
-|---|---|---|
-| cc2_decimal_slip | Cc2 a factor of ten short on each side | spec:gain, 2.76 dB at ff_cold |
-| r3_decimal_slip | R3's segments a factor of ten short | spec:nf_model, the model's NF 7.99 dB at ss_hot |
-| seq_count_off_by_one | fc held for 13 cycles | spec:logic_bench, 107 mismatches |
-| vdd_via_left_off | the via stack to the vdd strap left off | lvs of signoff/fogwake_core.toml |
+Each fault is a patch applied to a copy of the project by signoff's faults check; its first lines say that it is a deliberate test bug.
+
+<!-- begin faults (generated by scripts/datasheet.py; edit the generator, not this block) -->
+<!-- end faults -->
 
 ### Schematic against extracted at tt
 
-doc/datasheet.md gives the figures side by side. The 0.70 dB of gain lost in the layout splits by net as the ac bench's stage figures show:
+The ac bench's stage figures at tt on the schematic (`make datasheet`, with the same sources and no drawn wiring) and on the extracted core of the run above:
 
-| Net | Stage | Schematic | Extracted | Loss | Cause |
-|---|---|---|---|---|---|
-| out1 | stage 1 | 18.50 dB | 18.40 dB | 0.10 dB | the match with the extracted gate wiring, out1's wiring and its 34 fF to x1 |
-| g2 | Cc2 divider | -0.48 dB | -0.63 dB | 0.15 dB | g2's 34 fF to vss, from its own wiring and its route up to Rb2 in the bias |
-| out2 | stage 2 | 4.49 dB | 4.39 dB | 0.10 dB | out2's wiring and its 27 fF to M3's source |
-| rf_out | follower | -0.88 dB | -1.19 dB | 0.31 dB | 98 fF from rf_out to vdd across M4's isolated well and 33 fF from gf to rf_out |
+<!-- begin stages (generated by scripts/datasheet.py; edit the generator, not this block) -->
+<!-- end stages -->
 
-The isolated well of M4 misses another 60 fF to vdd that extraction does not see. With it added at tt the gain drops by 0.013 dB (R23 in doc/design_review.rst).
+Stage 1 loses to the match with the extracted gate wiring and to out1's wiring and its coupling to x1. The Cc2 divider loses to g2's capacitance to vss from its own wiring and its route up to Rb2 in the bias. Stage 2 loses to out2's wiring and its coupling to M3's source. The follower loses most, to the capacitance from rf_out to vdd across M4's isolated well and from gf to rf_out. The isolated well of M4 has a further 60 fF to vdd that extraction does not see; with it added at tt the gain drops by 0.013 dB (R23 in doc/design_review.rst).
 
 ## Set-up and use
 
