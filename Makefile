@@ -100,8 +100,10 @@ plots: deps rtl gds
 	python scripts/plots.py $(PLOT_RUNS) doc/plots
 
 # DATASHEET
-# The tables come from the last make signoff; the schematic column is run here
+# The datasheet and the README's tables come from the last make signoff, make iip3-corners and
+# make package-envelope; the schematic column is run here. RUN_NAME says in both which run that was.
 .PHONY: datasheet
+RUN_NAME ?= the last `make signoff` of this checkout
 datasheet: deps rtl gds
 	@test -f build/signoff/fogwake/spec/values.csv || { echo "datasheet: run make signoff first" >&2; exit 1; }
 	@mkdir -p build/datasheet
@@ -110,7 +112,7 @@ datasheet: deps rtl gds
 	  signoff sim $(CONFIG) $$bench --corner tt --schematic --samples 0 -j 1 \
 	    --out build/datasheet/schematic/$$bench > $$log 2>&1 || { cat $$log; exit 1; }; \
 	done
-	python scripts/datasheet.py
+	python scripts/datasheet.py --run-name '$(RUN_NAME)'
 
 # TESTS AND SIGN-OFF
 test: deps rtl
