@@ -4,6 +4,7 @@
 .include lna_bias.spice
 
 .subckt fogwake_core vdd vss rf_in rf_src rf_out en fc
+*.PININFO vdd:P vss:G rf_in:I rf_src:B rf_out:O en:I fc:I
 
 * SIGNAL PATH
 xinput vdd_rf vss rf_in rf_src g1 vbc out1 lna_input_stage
