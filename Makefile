@@ -5,13 +5,14 @@ VENV := build/venv
 BENCHES := ac sp sp_package noise idd startup wake iip3 model logic flow
 PYTHON_PACKAGES := numpy scipy scikit-rf matplotlib pytest klayout
 GDS := build/gds/fogwake_core.gds
+LEF := build/lef/fogwake_core.lef
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 include mk/rtl.mk
 
-.PHONY: all typical test signoff pending deps gds crossing idd-corners iip3-corners package-envelope flow-only $(BENCHES)
+.PHONY: all typical test signoff pending deps gds lef crossing idd-corners iip3-corners package-envelope flow-only $(BENCHES)
 
 all: typical
 
@@ -30,6 +31,16 @@ $(STAMP):
 # Always redrawn, because every size comes from spice/ and a planted fault edits either side
 gds: | $(STAMP)
 	python layout/fogwake_core.py $(GDS)
+
+# LEF ABSTRACT
+# Magic takes each pin's direction from the *.PININFO line under the .subckt line
+lef: gds
+	@rm -f $(LEF) && mkdir -p $(dir $(LEF))
+	@CELL=fogwake_core GDS=$(GDS) SCHEMATIC=spice/fogwake_core.spice LEF=$(LEF) \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lef.tcl \
+	  < /dev/null > $(LEF).log 2>&1 || { cat $(LEF).log; exit 1; }
+	@test -s $(LEF) || { cat $(LEF).log; echo "lef: Magic wrote no $(LEF)" >&2; exit 1; }
+	@echo "wrote $(LEF)"
 
 # WHOLE AMPLIFIER AT TYPICAL
 # Every bench at once, each on one core, so the table comes in about the time of the longest bench
@@ -117,7 +128,7 @@ test: deps rtl
 	python -m pytest -q -p no:cacheprovider tests
 	$(MAKE) --no-print-directory signoff
 
-signoff: deps rtl gds
+signoff: deps rtl gds lef
 	signoff run $(CONFIG)
 	signoff run signoff/fogwake_core.toml
 	@$(MAKE) --no-print-directory pending
