@@ -11,6 +11,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "tb" / "logic" / "run.py"
 RTL = ROOT / "rtl" / "fogwake_seq.sv"
+BLACKBOX = ROOT / "rtl" / "fogwake_core.sv"
+TOP = ROOT / "rtl" / "fogwake_top.sv"
 FAULT = ROOT / "tests" / "faults" / "seq_count_off_by_one.patch"
 
 SPEC = importlib.util.spec_from_file_location("logic_run", RUN)
@@ -33,11 +35,12 @@ def reset_log(listed=0, count=0, samples=run.RESET_SAMPLES):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, rtl=RTL, path=None):
+def simulate(folder, rtl=RTL, path=None, blackbox=BLACKBOX, top=TOP):
     env = dict(os.environ)
     if path is not None:
         env["PATH"] = path
-    result = subprocess.run([sys.executable, str(RUN), "--rtl", str(rtl), "--out", str(folder / "out")],
+    result = subprocess.run([sys.executable, str(RUN), "--rtl", str(rtl), "--blackbox", str(blackbox),
+                             "--top", str(top), "--out", str(folder / "out")],
                             capture_output=True, text=True, env=env)
     figures = {}
     for line in result.stdout.splitlines():
@@ -47,10 +50,10 @@ def simulate(folder, rtl=RTL, path=None):
     return result, figures
 
 
-def mutant(folder, old, new):
-    text = RTL.read_text()
+def mutant(folder, old, new, source=RTL):
+    text = source.read_text()
     assert text.count(old) == 1
-    path = folder / "fogwake_seq.sv"
+    path = folder / source.name
     path.write_text(text.replace(old, new))
     return path
 
@@ -167,5 +170,37 @@ def test_compile_error_fails(tmp_path):
 def test_missing_iverilog_fails(tmp_path):
     (tmp_path / "empty").mkdir()
     result, figures = simulate(tmp_path, path=str(tmp_path / "empty"))
+    assert result.returncode != 0
+    assert figures == {}
+
+
+# TOP MODULE
+
+@pytest.mark.parametrize("source, old, new", [
+    (BLACKBOX, "    input  fc\n", "    input  fast_charge\n"),
+    (BLACKBOX, "    input  fc\n", "    input  fc,\n    input  lp\n"),
+    (BLACKBOX, "    inout  vss,\n", "    inout  vss,\n    inout  vdd_rf,\n"),
+    (TOP, "      .fc    (fc)\n", "      .fc    (fast_charge)\n"),
+    (TOP, "      .en    (en),\n      .fc    (fc)\n", "      .en    (en)\n"),
+    (TOP, "      .vss   (vss),\n", ""),
+    (TOP, "      .rf_out(rf_out),\n", ""),
+    (TOP, "  wire fc;", "  wire [1:0] fc;"),
+], ids=["renamed_port", "added_input", "added_inout", "implicit_wire", "input_left_open", "supply_left_open",
+        "output_left_open", "width"])
+def test_port_slip_between_top_and_blackbox_fails(tmp_path, source, old, new):
+    path = mutant(tmp_path, old, new, source)
+    files = {"blackbox": path} if source == BLACKBOX else {"top": path}
+    result, figures = simulate(tmp_path, **files)
+    assert result.returncode != 0
+    assert figures == {}
+    assert "fogwake_top" in result.stderr
+
+
+def test_missing_verilator_fails(tmp_path):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    for name in ("iverilog", "vvp"):
+        (tools / name).symlink_to(shutil.which(name))
+    result, figures = simulate(tmp_path, path=str(tools))
     assert result.returncode != 0
     assert figures == {}

@@ -9,9 +9,12 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 RTL = ROOT / "rtl" / "fogwake_seq.sv"
+BLACKBOX = ROOT / "rtl" / "fogwake_core.sv"
+TOP_RTL = ROOT / "rtl" / "fogwake_top.sv"
 
 BENCH = "fogwake_seq_tb"
 RESET = "fogwake_seq_reset_tb"
+TOP = "fogwake_top"
 
 # COMPLETE RUN
 # A run that stops early checks fewer; these are the counts of the whole sequences
@@ -72,6 +75,29 @@ def parse_reset(text):
     return unknowns
 
 
+def elaborate(sources, out):
+    sources = [str(path) for path in sources]
+    image = out / f"{TOP}.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", TOP, "-o", str(image), *sources],
+                              capture_output=True, text=True)
+    messages = compiled.stdout + compiled.stderr
+    sys.stderr.write(messages)
+    if compiled.returncode != 0 or not image.is_file():
+        raise BenchError(f"{TOP}: iverilog exited with {compiled.returncode}")
+    warnings = [line for line in messages.splitlines() if "warning" in line.lower()]
+    if warnings:
+        raise BenchError(f"{TOP}: {len(warnings)} iverilog warnings, the first: {warnings[0]}")
+
+    # iverilog is silent on an output or inout port left unconnected, so Verilator's lint
+    # runs as well, with its missing-pin warning on
+    linted = subprocess.run(["verilator", "--lint-only", "-Wwarn-PINMISSING", "--top-module", TOP, *sources],
+                            capture_output=True, text=True, cwd=out)
+    messages = linted.stdout + linted.stderr
+    if linted.returncode != 0 or "%Warning" in messages or "%Error" in messages:
+        sys.stderr.write(messages)
+        raise BenchError(f"{TOP}: Verilator's lint exited with {linted.returncode}")
+
+
 def simulate(top, rtl, out):
     image = out / f"{top}.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image), str(rtl),
@@ -90,6 +116,8 @@ def simulate(top, rtl, out):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--rtl", type=Path, default=RTL)
+    parser.add_argument("--blackbox", type=Path, default=BLACKBOX)
+    parser.add_argument("--top", type=Path, default=TOP_RTL)
     parser.add_argument("--out", type=Path, default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
     if args.out is None:
@@ -98,6 +126,7 @@ def main(argv=None):
     args.out.mkdir(parents=True, exist_ok=True)
 
     try:
+        elaborate([args.rtl.resolve(), args.blackbox.resolve(), args.top.resolve()], args.out.resolve())
         bench_log = simulate(BENCH, args.rtl.resolve(), args.out.resolve())
         reset_log = simulate(RESET, args.rtl.resolve(), args.out.resolve())
         failures = parse_bench(bench_log)
