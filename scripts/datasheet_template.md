@@ -30,6 +30,10 @@ The drawn core is 320 x 357 um. rf_in and rf_src leave at the left edge, rf_out 
 | en | input | vdd_dig | 1 active, 0 power-down |
 | fc | input | vdd_dig | 1 shorts the bias resistors, from fogwake_seq |
 
+Where each pin lies, from the LEF abstract that `make lef` writes with Magic from the drawn GDS (build/lef/fogwake_core.lef). Positions are in um along the named edge from the macro's lower left corner, and the macro is 320 x 356.91 um with its origin 10 um in from the left edge (LEF ORIGIN 10 0). Every other piece of metal in the LEF is obstruction.
+
+{{pins}}
+
 | fogwake_seq pin | Direction | Function |
 |---|---|---|
 | clk | input | 16 MHz clock |
