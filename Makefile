@@ -2,7 +2,7 @@
 
 CONFIG := signoff/fogwake.toml
 VENV := build/venv
-BENCHES := ac sp sp_package noise idd startup wake iip3 model logic flow
+BENCHES := ac sp sp_package noise idd startup op wake iip3 model logic flow
 PYTHON_PACKAGES := numpy scipy scikit-rf matplotlib pytest klayout
 GDS := build/gds/fogwake_core.gds
 LEF := build/lef/fogwake_core.lef

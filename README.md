@@ -96,6 +96,23 @@ The ac bench's stage figures at tt on the schematic (`make datasheet`, with the 
 
 Stage 1 loses to the match with the extracted gate wiring and to out1's wiring and its coupling to x1. The Cc2 divider loses to g2's capacitance to vss from its own wiring and its route up to Rb2 in the bias. Stage 2 loses to out2's wiring and its coupling to M3's source. The follower loses most, to the capacitance from rf_out to vdd across M4's isolated well and from gf to rf_out. The isolated well of M4 has a further 60 fF to vdd that extraction does not see; with it added at tt the gain drops by 0.013 dB (R23 in doc/design_review.rst).
 
+## Views
+
+An SoC places the macro from these views. Each is made from the sources, and only the Verilog files are committed.
+
+| View | Made by | File | Use |
+|---|---|---|---|
+| GDS | `make gds` | build/gds/fogwake_core.gds | the drawn core, one flat cell fogwake_core, for the SoC's GDS merge |
+| LEF abstract | `make lef` | build/lef/fogwake_core.lef | placement and routing: each pin on its own metal, every other piece of metal as obstruction, SIZE 320 by 356.91 um with ORIGIN 10 0 |
+| Verilog blackbox | committed | rtl/fogwake_core.sv | the core in the SoC netlist, with vdd and vss as inout ports (no ifdef) |
+| Top module | committed | rtl/fogwake_top.sv | fogwake_core beside fogwake_seq, fc from the sequencer to the core and en shared |
+| Extracted netlist | `signoff extract signoff/fogwake_core.toml fogwake_core` | build/extracted/fogwake_core.spice | the flat netlist with wiring capacitance that every row simulates, with the schematic's port order and net names |
+| Touchstone | `make touchstone` | build/touchstone/fogwake_CORNER.s2p, fogwake_CORNER_package.s2p | S-parameters at every corner, bare and behind the assumed package, for the board's and the mixer's simulations |
+
+Magic writes the LEF from the drawn GDS with layout/lef.tcl. Each pin's direction and use come from the `*.PININFO` line under the .subckt line of spice/fogwake_core.spice (I input, O output, B inout, P power, G ground), which the LEF script and the blackbox's test both read, so there is one list of pin types. signoff/fogwake_core.toml lists the LEF, so its lef check judges size, pins and cover in CI. `python scripts/lef_pins.py` prints each pin's edge, position and metal from the LEF, and the datasheet's pin table comes from it. The vdd and vss pins are the 4 x 4 um top ends of the left-hand met4 straps; the rest of each strap is obstruction, so the SoC joins its supplies there.
+
+signoff reads no verilog key of an analog configuration. tests/test_blackbox_ports.py compares the blackbox's ports (names, order, directions and supply pins) with the .subckt line and its `*.PININFO`, which LVS and the lef check tie to the layout, and it fails on a copy with a port left out, renamed or turned round. The logic bench elaborates the top module with Icarus and lints it with Verilator, so a port-name slip between the core and the sequencer fails that bench.
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine:
@@ -105,14 +122,15 @@ make typical   # every bench at tt, then the table of rows
 make test      # unit tests of our measurement scripts and the model, then the whole sign-off
 ```
 
-The project needs `signoff`, the sign-off command of these machines, with ngspice and its d_cosim Icarus library, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the sky130A PDK under $PDK_ROOT. The Makefile builds a Python environment in build/venv with numpy, scipy, scikit-rf, matplotlib, pytest and klayout. Run the sign-off through `make signoff`, which draws the core and compiles the sequencer first and puts the Python environment on the path of the benches' scripts. Only a last line of SIGNOFF PASS from `signoff run` is signed off. signoff/pending lists what is still open, and `make signoff` prints it.
+The project needs `signoff`, the sign-off command of these machines, with ngspice and its d_cosim Icarus library, Icarus Verilog, Verilator, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the sky130A PDK under $PDK_ROOT. The Makefile builds a Python environment in build/venv with numpy, scipy, scikit-rf, matplotlib, pytest and klayout. Run the sign-off through `make signoff`, which draws the core, writes its LEF and compiles the sequencer first and puts the Python environment on the path of the benches' scripts. Only a last line of SIGNOFF PASS from `signoff run` is signed off. signoff/pending lists what is still open, and `make signoff` prints it.
 
 | Target | Runs |
 |---|---|
-| `make ac`, `sp`, `sp_package`, `noise`, `idd`, `startup`, `wake`, `iip3`, `model`, `logic`, `flow` | one bench at tt, on the extracted core |
+| `make ac`, `sp`, `sp_package`, `noise`, `idd`, `startup`, `op`, `wake`, `iip3`, `model`, `logic`, `flow` | one bench at tt, on the extracted core |
 | `make gds` | the drawn core, build/gds/fogwake_core.gds |
+| `make lef` | the core's LEF abstract, build/lef/fogwake_core.lef |
 | `make signoff` | both configurations whole, then the pending list |
-| `make datasheet` | the schematic runs at tt, then doc/datasheet.md from the last `make signoff` |
+| `make datasheet` | the schematic runs at tt, then doc/datasheet.md and the README's generated tables from the last `make signoff`, `make iip3-corners` and `make package-envelope` (RUN_NAME names that run in both) |
 | `make plots` | the plots in doc/plots from fresh runs (outside CI) |
 | `make touchstone` | build/touchstone/fogwake_CORNER.s2p and fogwake_CORNER_package.s2p at every corner (outside CI) |
 | `make flow-only` | the sequencer through the flow in build/flow |
