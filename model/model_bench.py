@@ -10,7 +10,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tb"))
 
+import decks  # noqa: E402
 import fogwake_model as model  # noqa: E402
+import wake_bench  # noqa: E402
+import wake_post  # noqa: E402
 from wrdata import MeasureError, read_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -327,29 +330,19 @@ def bias_networks(amp, nodes, frequency):
 
 
 def simulated_wake(folder):
-    """The wake deck on the leaf schematics, whose posting gives the gain error at 2 us."""
-    text = (ROOT / "tb" / "wake.sp").read_text()
-    lines, retargeted = [], 0
-    for line in text.splitlines():
-        if line.startswith(".include spice/"):
-            continue
-        line = line.replace(".include tb/", f".include {ROOT}/tb/").replace("$ROOT", str(ROOT))
-        if line.startswith(("xwake ", "xsteady ")) and line.endswith(" fogwake_core"):
-            line = line[:-len("fogwake_core")] + "core_schematic"
-            retargeted += 1
-        lines.append(line)
-    # Anything but both copies on the leaf schematics would simulate the extracted core under this name
-    others = [line for line in lines if line.lower().endswith(" fogwake_core")]
-    if retargeted != 2 or others:
-        raise BenchError("tb/wake.sp no longer has the two copies xwake and xsteady of fogwake_core alone")
-    lines[1:1] = [".include header.spice", ".include cells.spice", ".include core_schematic.spice"]
-    run_deck(folder, "wake", "\n".join(lines) + "\n")
-    result = subprocess.run([sys.executable, str(ROOT / "tb" / "wake_post.py"), str(folder)],
-                            capture_output=True, text=True)
-    figures = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)$", result.stdout, re.MULTILINE))
-    if result.returncode or "gain_error_db" not in figures:
-        raise BenchError(f"the wake run on the leaf schematics gave no gain error: {result.stderr.strip()}")
-    return float(figures["gain_error_db"])
+    """The wake decks on the leaf schematics, whose pair of runs gives the gain error at 2 us."""
+    try:
+        # Anything but each copy on the leaf schematics would simulate the extracted core under its name
+        for name, copy in wake_bench.COPIES.items():
+            decks.write_deck(folder, name, flat=False, copies={copy}, core="core_schematic",
+                             includes=["core_schematic.spice"])
+        for name in wake_bench.COPIES:
+            decks.run_deck(folder, name)
+        return wake_post.figures(*wake_post.read_pair(folder))["gain_error_db"]
+    except decks.DeckError as error:
+        raise BenchError(str(error)) from None
+    except MeasureError as error:
+        raise BenchError(f"the wake runs on the leaf schematics gave no gain error: {error}") from None
 
 
 def measure(folder, netlist, temperature):

@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from touchstone import CONFIG, ROOT, describe, run_folder, shown, sweep_network  # noqa: E402
+from touchstone import CONFIG, ROOT, describe_cells, run_folder, shown, sweep_network  # noqa: E402
 
 import iip3_post  # noqa: E402
 import wake_post  # noqa: E402
@@ -48,7 +48,8 @@ def runs_of(runs, bench, corners):
 
 def caption(benches, corners, folders):
     """One line naming the benches, corners and netlists of the runs behind a plot."""
-    netlists = sorted({describe(folder)[1] for folder in folders})
+    # A command bench such as wake leaves no run.sp, so only the cells are read here
+    netlists = sorted({describe_cells(folder) for folder in folders})
     return (f"signoff sim {CONFIG} {' and '.join(benches)} --corner {','.join(corners)}\n"
             f"{'; '.join(netlists)}; made by make plots")
 
@@ -141,8 +142,8 @@ def band_s11_db(network):
 
 def wake_envelope(runs, path):
     folder = runs_of(runs, "wake", ["tt"])["tt"]
-    waves = wake_post.read_waves(folder / wake_post.DATA_FILE)
-    results = wake_post.figures(waves)
+    waves, steady_waves = wake_post.read_pair(folder)
+    results = wake_post.figures(waves, steady_waves)
     enable = wake_post.crossing(waves["time"], waves["en"], waves["en"].max() / 2, waves["time"][0], rising=True)
     ends, gain = wake_post.wake_envelope(waves, enable)
     steady = results["gain_steady_db"]

@@ -59,16 +59,11 @@ def run_folder(out, bench, corner):
     return folder
 
 
-def provenance(folder):
-    """The corner line of the run's deck, and {cell: netlist} from the headers in its cells.spice."""
-    deck, cells = folder / "run.sp", folder / "cells.spice"
-    for path in (deck, cells):
-        if not path.is_file():
-            raise MeasureError(f"{path} is missing")
-    conditions = deck.read_text().splitlines()[0]
-    if not conditions.startswith("* run at "):
-        raise MeasureError(f"{deck} does not begin with the corner line")
-
+def cell_netlists(folder):
+    """{cell: netlist} from the headers in a run's cells.spice."""
+    cells = folder / "cells.spice"
+    if not cells.is_file():
+        raise MeasureError(f"{cells} is missing")
     netlists = {}
     lines = cells.read_text().splitlines()
     for header, following in zip(lines, lines[1:]):
@@ -77,13 +72,27 @@ def provenance(folder):
             netlists[match.group(1)] = f"extracted by {match.group(2)}" if match.group(2) else "schematic"
     if not netlists:
         raise MeasureError(f"{cells} names no cell")
-    return conditions[len("* run at "):], netlists
+    return netlists
+
+
+def provenance(folder):
+    """The corner line of the run's deck, and {cell: netlist} from the headers in its cells.spice."""
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise MeasureError(f"{deck} is missing")
+    conditions = deck.read_text().splitlines()[0]
+    if not conditions.startswith("* run at "):
+        raise MeasureError(f"{deck} does not begin with the corner line")
+    return conditions[len("* run at "):], cell_netlists(folder)
+
+
+def describe_cells(folder):
+    return ", ".join(f"{cell} {netlist}" for cell, netlist in cell_netlists(folder).items())
 
 
 def describe(folder):
-    conditions, netlists = provenance(folder)
-    cells = ", ".join(f"{cell} {netlist}" for cell, netlist in netlists.items())
-    return conditions, cells
+    conditions, _ = provenance(folder)
+    return conditions, describe_cells(folder)
 
 
 def source_revision():

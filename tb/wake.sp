@@ -1,9 +1,8 @@
-fogwake wake-up with the sequencer in d_cosim, a -50 dBm 921 MHz tone into a waking and a running copy
-
-.include spice/fogwake_core.spice
-.include spice/lna_replica.spice
-.include tb/lib/board.spice
-.include tb/lib/digital_io.spice
+fogwake wake-up with the sequencer in d_cosim, a -50 dBm 921 MHz tone into a waking copy
+.include header.spice
+.include cells.spice
+.include $ROOT/tb/lib/board.spice
+.include $ROOT/tb/lib/digital_io.spice
 
 * PARAMETERS
 .param f0=921meg
@@ -36,6 +35,7 @@ abridge_out [fc_d ready_d] [fc ready] to_analog
 xready ready ready_rx vdd_dig 0 dig_buffer
 
 * WAKING COPY
+* The running copy that gives the steady gain is in tb/wake_steady.sp, a short run of its own
 xdrv_enw en enw vdd_dig 0 dig_buffer
 xdrv_fcw fc fcw vdd_dig 0 dig_buffer
 vtone_w tone_w 0 sin(0 {vs} {f0})
@@ -44,28 +44,19 @@ xboard_w src_w rfw_in rfw_src 0 lna_board
 xwake vdd 0 rfw_in rfw_src rfw_out enw fcw fogwake_core
 xload_w rfw_out 0 mixer_load
 
-* RUNNING COPY
-* en is high and fc low from t = 0, so the operating point is the running one
-xdrv_ens vdd_dig ens vdd_dig 0 dig_buffer
-xdrv_fcs 0 fcs vdd_dig 0 dig_buffer
-vtone_s tone_s 0 sin(0 {vs} {f0})
-rsrc_s tone_s src_s 50
-xboard_s src_s rfs_in rfs_src 0 lna_board
-xsteady vdd 0 rfs_in rfs_src rfs_out ens fcs fogwake_core
-xload_s rfs_out 0 mixer_load
-
 * TRANSIENT
-* KLU factors the two extracted copies about twice as fast as Sparse 1.3. It breaks .noise,
-* which this deck does not run.
+* tb/wake_steady.sp carries the same options, step and xtrtol.
+* KLU factored the two extracted copies of the earlier bench about twice as fast as Sparse 1.3.
+* It breaks .noise, which this deck does not run.
 .options klu
-* Newton's current tolerance is 100 pA in place of 1 pA. This cuts the iterations from 2.6 to
-* 2.3 a time point at tt, and moves gain_steady_db by 0.002 dB.
+* Newton's current tolerance is 100 pA in place of 1 pA. On the two-copy bench this cut the
+* iterations from 2.6 to 2.3 a time point at tt, and moved gain_steady_db by 0.002 dB.
 .options abstol=100p
 * 43 ps is the longest whole-picosecond step within a 25th of a 921 MHz period (43.4 ps). A step
 * that divides the 2 ns from a clock crossing to the sequencer's output event exactly (40 ps
 * does) lands a hair before that event and aborts the run with a timestep too small.
 .tran 43p {t_stop} 0 43p
-.save v(en) v(fc) v(ready) v(tone_w) v(tone_s) v(rfw_out) v(rfs_out)
+.save v(en) v(fc) v(ready) v(tone_w) v(rfw_out)
 .save v(xwake.g1) v(xwake.xbias.vb1) v(xwake.gf) v(xwake.xbias.vbf)
 
 .control
@@ -77,7 +68,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 run
-wrdata wake.txt v(en) v(fc) v(ready) v(tone_w) v(tone_s) v(rfw_out) v(rfs_out) v(xwake.g1) v(xwake.xbias.vb1) v(xwake.gf) v(xwake.xbias.vbf)
+wrdata wake.txt v(en) v(fc) v(ready) v(tone_w) v(rfw_out) v(xwake.g1) v(xwake.xbias.vb1) v(xwake.gf) v(xwake.xbias.vbf)
 .endc
 
 .end

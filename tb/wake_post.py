@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import sys
+from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import CubicSpline
@@ -13,24 +14,32 @@ PERIODS = int(WINDOW * TONE_HZ)  # 92 whole periods in each window
 SAMPLES_PER_PERIOD = 64
 LONGEST_STEP = PERIOD / 25  # 43.4 ps, and the deck holds 43 ps
 
-DATA_FILE = "wake.txt"
-COLUMNS = {
+# RUNS
+# The waking copy and the running copy that gives the steady gain are two runs, each with its file
+WAKING_RUN = "wake"
+STEADY_RUN = "wake_steady"
+WAKING_COLUMNS = {
     "en": "v(en)",
     "fc": "v(fc)",
     "ready": "v(ready)",
     "tone_wake": "v(tone_w)",
-    "tone_steady": "v(tone_s)",
     "out_wake": "v(rfw_out)",
-    "out_steady": "v(rfs_out)",
     "g1": "v(xwake.g1)",
     "vb1": "v(xwake.xbias.vb1)",
     "gf": "v(xwake.gf)",
     "vbf": "v(xwake.xbias.vbf)",
 }
+STEADY_COLUMNS = {
+    "tone_steady": "v(tone_s)",
+    "out_steady": "v(rfs_out)",
+}
+PROBES = {**WAKING_COLUMNS, **STEADY_COLUMNS}
 
-# WINDOWS AFTER ENABLE
-DRIFT_WINDOW = 0.9e-6
+# WINDOWS
+# The waking copy's window starts 1.9 us after enable. The running copy starts from its
+# operating point, and its input network has rung out within 10 ns of the tone's start.
 GAIN_WINDOW = 1.9e-6
+STEADY_WINDOWS = (0.1e-6, 0.2e-6)  # start of the drift window and of the steady-gain window
 RESIDUE_PERIODS = 8  # g1 and gf carry the tone, so their offsets are means over whole periods
 
 # WAKE-UP ENVELOPE
@@ -40,17 +49,24 @@ ENVELOPE_STEP_PERIODS = 4
 SETTLED_DB = 1.0
 
 
-def read_waves(path):
-    table = read_table(path, ["time", *COLUMNS.values()])
+def read_waves(path, columns):
+    table = read_table(path, ["time", *columns.values()])
     time = table["time"]
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path} has time running backwards")
     # Keep the last of any repeated time point, as ngspice can write one at a breakpoint
     keep = np.append(np.diff(time) > 0, True)
     waves = {"time": time[keep]}
-    for key, name in COLUMNS.items():
+    for key, name in columns.items():
         waves[key] = table[name][keep]
     return waves
+
+
+def read_pair(folder, waking=WAKING_RUN, steady=STEADY_RUN):
+    """Waves of a waking run and of its steady run, from NAME.txt in the run folder."""
+    folder = Path(folder)
+    return (read_waves(folder / f"{waking}.txt", WAKING_COLUMNS),
+            read_waves(folder / f"{steady}.txt", STEADY_COLUMNS))
 
 
 def crossing(time, wave, threshold, after, rising):
@@ -101,7 +117,7 @@ def residue_mv(time, wave, when):
 def gain_db(waves, output, tone, start):
     source = tone_amplitude(waves["time"], waves[tone], start)
     if source <= 0:
-        raise MeasureError(f"no tone on {COLUMNS[tone]} from {start * 1e6:.4g} us")
+        raise MeasureError(f"no tone on {PROBES.get(tone, tone)} from {start * 1e6:.4g} us")
     return 20 * np.log10(tone_amplitude(waves["time"], waves[output], start) / (source / 2))
 
 
@@ -135,7 +151,7 @@ def wake_envelope(waves, enable):
 
     output_sums, source_sums = window_sums(output), window_sums(source)
     if np.any(source_sums <= 0):
-        raise MeasureError(f"no tone on {COLUMNS['tone_wake']} in a window after enable")
+        raise MeasureError(f"no tone on {WAKING_COLUMNS['tone_wake']} in a window after enable")
     with np.errstate(divide="ignore"):
         gain = 20 * np.log10(output_sums / (source_sums / 2))
     return enable + (starts + ENVELOPE_PERIODS) * PERIOD, gain
@@ -147,7 +163,7 @@ def settle_time(ends, gain, steady, enable):
     return 0.0 if outside.size == 0 else float(ends[outside[-1]] - enable)
 
 
-def figures(waves):
+def figures(waves, steady_waves):
     time = waves["time"]
     high = waves["en"].max()
     if high <= 0:
@@ -161,8 +177,8 @@ def figures(waves):
     ready = crossing(time, waves["ready"], threshold, enable, rising=True)
 
     # GAIN
-    steady = gain_db(waves, "out_steady", "tone_steady", enable + GAIN_WINDOW)
-    steady_early = gain_db(waves, "out_steady", "tone_steady", enable + DRIFT_WINDOW)
+    steady_early = gain_db(steady_waves, "out_steady", "tone_steady", STEADY_WINDOWS[0])
+    steady = gain_db(steady_waves, "out_steady", "tone_steady", STEADY_WINDOWS[1])
     window = gain_db(waves, "out_wake", "tone_wake", enable + GAIN_WINDOW)
     ends, envelope = wake_envelope(waves, enable)
 
@@ -189,7 +205,7 @@ def figures(waves):
 
 
 def main(arguments):
-    return report("wake_post", arguments, lambda folder: figures(read_waves(folder / DATA_FILE)))
+    return report("wake_post", arguments, lambda folder: figures(*read_pair(folder)))
 
 
 if __name__ == "__main__":

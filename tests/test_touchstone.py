@@ -69,6 +69,14 @@ def test_schematic_core_is_named_as_such(tmp_path):
     assert touchstone.describe(folder)[1] == "fogwake_core schematic, lna_replica schematic"
 
 
+def test_command_bench_folder_names_its_cells_without_a_deck(tmp_path):
+    folder = make_run(tmp_path / "wake_tt")
+    (folder / "run.sp").unlink()
+    assert touchstone.describe_cells(folder) == "fogwake_core extracted by Magic, lna_replica schematic"
+    with pytest.raises(MeasureError):
+        touchstone.describe(folder)
+
+
 # MISSING INPUTS
 
 def test_missing_run_folder_fails(tmp_path):

@@ -20,6 +20,7 @@ EN = 0.1e-6
 FC_RISE = 0.23e-6
 FC_FALL = 0.87e-6
 READY = 1.93e-6
+STEADY_STOP = 0.3e-6  # length of the steady run, as in tb/wake_steady.sp
 
 NAMES = ["gain_steady_db", "gain_window_db", "gain_error_db", "steady_drift_db", "fc_rise_us", "fc_fall_us",
          "ready_us", "wake_1db_us", "g1_vb1_fc_fall_mv", "g1_vb1_1p9us_mv", "gf_vbf_fc_fall_mv",
@@ -43,17 +44,19 @@ def step_after(time, when, step_db):
     return np.where(time >= when, 10 ** (step_db / 20), 1.0)
 
 
+def grid(step, stop):
+    return np.arange(round(stop / step) + 1) * step
+
+
 def wake_columns(step=40e-12, stop=2.1e-6):
-    time = np.arange(round(stop / step) + 1) * step
+    time = grid(step, stop)
     return {
         "time": time,
         "v(en)": logic(time, EN),
         "v(fc)": logic(time, FC_RISE, FC_FALL),
         "v(ready)": logic(time, READY),
         "v(tone_w)": tone(time, TONE),
-        "v(tone_s)": tone(time, TONE, 0.3),
         "v(rfw_out)": tone(time, OUTPUT, 2.0),
-        "v(rfs_out)": tone(time, OUTPUT, 2.3),
         "v(xwake.g1)": 0.612 - 8e3 * time + tone(time, 5e-3, 0.4),  # g1 - vb1 = 12 mV - 8 mV/us
         "v(xwake.xbias.vb1)": np.full_like(time, 0.6),
         "v(xwake.gf)": 0.444 + 3e3 * time + tone(time, 20e-3, 1.0),  # gf - vbf = -6 mV + 3 mV/us
@@ -61,15 +64,29 @@ def wake_columns(step=40e-12, stop=2.1e-6):
     }
 
 
-def write_wake(folder, columns):
-    with open(folder / "wake.txt", "w") as handle:
+def steady_columns(step=40e-12, stop=STEADY_STOP):
+    time = grid(step, stop)
+    return {"time": time, "v(tone_s)": tone(time, TONE, 0.3), "v(rfs_out)": tone(time, OUTPUT, 2.3)}
+
+
+def write_table(path, columns):
+    with open(path, "w") as handle:
         handle.write(" ".join(columns) + "\n")
         np.savetxt(handle, np.column_stack(list(columns.values())), fmt="%.12e")
+
+
+def write_wake(folder, columns, steady=None):
+    write_table(folder / "wake.txt", columns)
+    write_table(folder / "wake_steady.txt", steady_columns() if steady is None else steady)
     return folder
 
 
 def measure(folder):
-    return wake_post.figures(wake_post.read_waves(folder / "wake.txt"))
+    return wake_post.figures(*wake_post.read_pair(folder))
+
+
+def read_waking(path):
+    return wake_post.read_waves(path, wake_post.WAKING_COLUMNS)
 
 
 @pytest.fixture(scope="module")
@@ -100,22 +117,23 @@ def test_waking_copy_off_by_half_a_db_gives_gain_error(tmp_path, step_db):
 
 @pytest.mark.parametrize("step_db", [1.0, -1.0])
 def test_steady_gain_change_between_windows_gives_drift(tmp_path, step_db):
-    columns = wake_columns()
-    time = columns["time"]
-    # Both steps fall 10 ns before a window, so a window not placed from enable reads the old gain
-    columns["v(rfs_out)"] *= step_after(time, EN + 0.89e-6, 3.0) * step_after(time, EN + 1.89e-6, step_db)
-    results = measure(write_wake(tmp_path, columns))
+    steady = steady_columns()
+    time = steady["time"]
+    # The first step falls 10 ns before the drift window and the second in the 0.1 ns between the
+    # two windows, so a window placed elsewhere reads another gain
+    early, late = wake_post.STEADY_WINDOWS
+    steady["v(rfs_out)"] *= step_after(time, early - 10e-9, 3.0) * step_after(time, late - 0.05e-9, step_db)
+    results = measure(write_wake(tmp_path, wake_columns(), steady))
     assert results["steady_drift_db"] == pytest.approx(1.0, abs=0.01)
     assert results["gain_steady_db"] == pytest.approx(GAIN + 3.0 + step_db, abs=0.01)
 
 
 @pytest.mark.parametrize("phase", [0.0, 1.1])
 def test_gain_does_not_depend_on_phase_or_offset(tmp_path, phase):
-    columns = wake_columns()
-    time = columns["time"]
-    columns["v(rfw_out)"] = 0.3 + tone(time, OUTPUT, phase)
-    columns["v(rfs_out)"] = 0.3 + tone(time, OUTPUT, phase + 0.7)
-    results = measure(write_wake(tmp_path, columns))
+    columns, steady = wake_columns(), steady_columns()
+    columns["v(rfw_out)"] = 0.3 + tone(columns["time"], OUTPUT, phase)
+    steady["v(rfs_out)"] = 0.3 + tone(steady["time"], OUTPUT, phase + 0.7)
+    results = measure(write_wake(tmp_path, columns, steady))
     assert results["gain_steady_db"] == pytest.approx(GAIN, abs=1e-3)
     assert results["gain_window_db"] == pytest.approx(GAIN, abs=1e-3)
 
@@ -187,15 +205,16 @@ def test_envelope_reads_the_gain_of_each_window():
     assert gain[ends - WINDOW_US * 1e-6 >= 0.2e-6] == pytest.approx(GAIN + 6.0, abs=0.01)
 
 
-@pytest.mark.parametrize("garble", ["no waking output", "no running source", "short record"])
+@pytest.mark.parametrize("garble", ["no waking output", "no running source", "short record", "short steady record"])
 def test_garbled_wake_record_fails(tmp_path, garble):
     columns = wake_columns(stop=1.5e-6 if garble == "short record" else 2.1e-6)
+    steady = steady_columns(stop=0.25e-6 if garble == "short steady record" else STEADY_STOP)
     if garble == "no waking output":
         del columns["v(rfw_out)"]
     if garble == "no running source":
-        del columns["v(tone_s)"]
+        del steady["v(tone_s)"]
     with pytest.raises(wake_post.MeasureError):
-        measure(write_wake(tmp_path, columns))
+        measure(write_wake(tmp_path, columns, steady))
 
 
 def test_envelope_on_too_short_a_record_fails():
@@ -257,50 +276,62 @@ def test_bad_line_fails(tmp_path, edit):
     write_wake(tmp_path, wake_columns(stop=0.05e-6))
     edit_line(tmp_path, 100, edit)
     with pytest.raises(wake_post.MeasureError):
-        wake_post.read_waves(tmp_path / "wake.txt")
+        read_waking(tmp_path / "wake.txt")
 
 
 def test_time_running_backwards_fails(tmp_path):
     columns = wake_columns(stop=0.05e-6)
     columns["time"][[100, 101]] = columns["time"][[101, 100]]
     with pytest.raises(wake_post.MeasureError):
-        wake_post.read_waves(write_wake(tmp_path, columns) / "wake.txt")
+        read_waking(write_wake(tmp_path, columns) / "wake.txt")
 
 
 def test_missing_column_fails(tmp_path):
     columns = wake_columns(stop=0.05e-6)
     del columns["v(xwake.gf)"]
     with pytest.raises(wake_post.MeasureError):
-        wake_post.read_waves(write_wake(tmp_path, columns) / "wake.txt")
+        read_waking(write_wake(tmp_path, columns) / "wake.txt")
 
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(wake_post.MeasureError):
-        wake_post.read_waves(tmp_path / "wake.txt")
+        read_waking(tmp_path / "wake.txt")
 
 
-def never_rises(columns):
+@pytest.mark.parametrize("run", ["wake.txt", "wake_steady.txt"])
+def test_either_run_missing_fails(tmp_path, run):
+    write_wake(tmp_path, wake_columns())
+    (tmp_path / run).unlink()
+    with pytest.raises(wake_post.MeasureError, match=run):
+        measure(tmp_path)
+
+
+def never_rises(columns, steady):
     columns["v(en)"][:] = 0.0
 
 
-def always_enabled(columns):
+def always_enabled(columns, steady):
     columns["v(en)"][:] = VDD
 
 
-def fc_never_falls(columns):
+def fc_never_falls(columns, steady):
     columns["v(fc)"] = logic(columns["time"], FC_RISE)
 
 
-def no_tone(columns):
-    columns["v(tone_s)"][:] = 0.0
+def no_tone(columns, steady):
+    steady["v(tone_s)"][:] = 0.0
 
 
-@pytest.mark.parametrize("spoil", [never_rises, always_enabled, fc_never_falls, no_tone])
+def no_waking_tone(columns, steady):
+    columns["v(tone_w)"][:] = 0.0
+
+
+@pytest.mark.parametrize("spoil", [never_rises, always_enabled, fc_never_falls, no_tone, no_waking_tone])
 def test_missing_edge_or_tone_fails(tmp_path, spoil):
-    columns = wake_columns()
-    spoil(columns)
+    columns, steady = wake_columns(), steady_columns()
+    spoil(columns, steady)
     with pytest.raises(wake_post.MeasureError):
-        measure(write_wake(tmp_path, columns))
+        measure(write_wake(tmp_path, columns, steady))
 
 
 @pytest.mark.parametrize("step, stop", [(40e-12, 2.05e-6), (200e-12, 2.1e-6), (50e-12, 2.1e-6)])
@@ -310,8 +341,14 @@ def test_data_short_or_coarse_fail(tmp_path, step, stop):
         measure(write_wake(tmp_path, wake_columns(step, stop)))
 
 
+@pytest.mark.parametrize("step, stop", [(40e-12, 0.29e-6), (200e-12, STEADY_STOP), (50e-12, STEADY_STOP)])
+def test_steady_data_short_or_coarse_fail(tmp_path, step, stop):
+    with pytest.raises(wake_post.MeasureError):
+        measure(write_wake(tmp_path, wake_columns(), steady_columns(step, stop)))
+
+
 def test_deck_step_is_fine_enough(tmp_path):
-    results = measure(write_wake(tmp_path, wake_columns(step=43e-12)))
+    results = measure(write_wake(tmp_path, wake_columns(step=43e-12), steady_columns(step=43e-12)))
     assert results["gain_steady_db"] == pytest.approx(GAIN, abs=0.01)
 
 
