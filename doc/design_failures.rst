@@ -46,6 +46,11 @@ Wake bench aborted at ready
 
 With a 40 ps step the wake bench stopped at 1.9755 us with a timestep too small. The sequencer's output event follows a clock crossing by exactly 2 ns (the input bridge and the cosimulation delay), which is 50 steps of 40 ps, so the analog step landed a hair before the event. The step was made 37 ps, which does not divide 2 ns, and is now 43 ps, which does not divide it either and is under a 25th of a period.
 
+Drift case read 0.91 dB for a 1 dB step
+---------------------------------------
+
+When the running copy moved to its own 0.3 us run, its two windows (from 0.1 and 0.2 us) became adjacent. The drift case of tests/test_wake_measure.py still put its second gain step 10 ns before the later window, which is inside the earlier one, and read 0.906 dB for a planted 1 dB. The second step now falls in the 0.1 ns between the two windows, and the case reads 1.000 dB for either sign.
+
 Bias residues read as instants
 ------------------------------
 

@@ -157,7 +157,7 @@ The plan was reviewed before design work by working concrete cases through it. E
      - The extracted wake bench took 8.5 to 9 minutes a corner against its 20 minute time-out, and a loaded CI machine timed it out at all five corners.
      - CI fails on a loaded machine
      - KLU, a 43 ps step (the longest under a 25th of a period), trtol back at 7 (ngspice drops it to 1 when XSPICE devices are present) and a 100 pA current tolerance; the windows, the step rule and the steady copy stay, and the time-out is 30 minutes
-     - extracted, paired runs on an idle machine: 435 s to 247 s at tt and 418 s to 269 s at ss_cold, 1.8 and 1.55 times faster, not the four times aimed at (listed in signoff/pending). gain_steady_db moved by 0.009 dB at tt and 0.012 dB at ss_cold. Evaluating the 862 MOSFETs of the two extracted copies is about 70 percent of the time, at two Newton iterations or more on each of the 48,800 steps, which sets a floor near 2.5 times. CI times are in the README.
+     - extracted, paired runs on an idle machine: 435 s to 247 s at tt and 418 s to 269 s at ss_cold, 1.8 and 1.55 times faster, not the four times aimed at (listed in signoff/pending). gain_steady_db moved by 0.009 dB at tt and 0.012 dB at ss_cold. Evaluating the 862 MOSFETs of the two extracted copies is about 70 percent of the time, at two Newton iterations or more on each of the 48,800 steps, which sets a floor near 2.5 times. CI times are in the README. After R37 the running copy runs alone for 0.3 us (windows from 0.1 and 0.2 us) after the waking copy's 2.1 us. Two paired runs at each corner against the bench at 58ac1ae, each pair started together on the shared machine (load average 1.0 to 7.9): 137 s against 467 s and 134 s against 464 s at tt, 189 s against 664 s and 166 s against 638 s at ss_cold, at least 3.4 times faster, so the pending row is removed. The older bench ran on alone for its last five to eight minutes, under whatever load came then. gain_steady_db reads 0.002 dB lower at tt and 0.004 dB lower at ss_cold than from the copy that ran 2 us beside the waking one. In runs of tb/wake_steady.sp stretched to 1 us, the input network rings out within 10 ns, and the gain then creeps up by 0.0016 dB from 0.1 to 0.9 us at tt and by 0.0032 dB at ss_cold. With the tone at -70 dBm the creep at ss_cold is 0.00006 dB, so it comes with the tone's power and is not left over from the operating point.
    * - R30
      - Both fixes first planned for the supply loop act on vdd, but the ground bond weighs most: at ff_cold 3 nH on vdd with 0.3 nH on vss gave mu 2.44, 3 nH on vss with 0.01 nH on vdd 1.13.
      - blocks mu_package_3nh
