@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 import math
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
+
+import decks
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tb" / "op.sp"
@@ -192,27 +191,14 @@ def run(folder, netlist_text):
     deck = deck.replace("$NODES", " ".join(probes.values()))
     deck = deck.replace("$DEVICES", " ".join(f"xdut.{path}" for path in paths))
     (folder / "op.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "op.log").write_text(log)
-    if result.returncode or re.search(r"^\s*Error", log, re.MULTILINE):
-        raise BenchError(f"ngspice failed on op.sp, see {folder / 'op.log'}")
-    return figures(branches, probes, *parse_log(log))
+    return figures(branches, probes, *parse_log(decks.run_deck(folder, "op")))
 
 
 def main():
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
-    if missing:
-        print(f"op: {', '.join(missing)} not set; run it as signoff's op bench", file=sys.stderr)
-        return 2
-    folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        for name, variable in (("header.spice", "SIGNOFF_HEADER"), ("cells.spice", "SIGNOFF_NETLIST")):
-            source = Path(os.environ[variable])
-            if source.resolve() != (folder / name).resolve():
-                (folder / name).write_text(source.read_text())
+        folder = decks.signoff_folder()
         results = run(folder, (folder / "cells.spice").read_text())
-    except (BenchError, OSError) as error:
+    except (BenchError, decks.DeckError, OSError) as error:
         print(f"op: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():
