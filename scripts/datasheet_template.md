@@ -125,7 +125,7 @@ op bench: the core at its operating point with the board, the load and en high, 
 
 ## Wake-up
 
-wake bench: en rises at 0.1 us just after a clock edge, a -50 dBm 921 MHz tone runs throughout, and the sequencer runs in ngspice's d_cosim. Times are from the enable edge. The 1 dB time comes from sliding windows of 16 tone periods (17.4 ns) against the running copy's steady gain.
+wake bench: en rises at 0.1 us just after a clock edge, a -50 dBm 921 MHz tone runs throughout, and the sequencer runs in ngspice's d_cosim. Times are from the enable edge. The steady gain comes from a copy that starts in its running state (en high, fc low) in a 0.3 us run of its own, with the same step and tolerances, read over 0.2 to 0.3 us; its drift from the window before is the own row wake_steady_drift. The 1 dB time comes from sliding windows of 16 tone periods (17.4 ns) against that steady gain.
 
 {{wake}}
 
