@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it. Each fault found is kept here with the run that covers it. R1 to R11 give results from the schematic with estimated wire loads, in the whole run ``signoff run signoff/fogwake.toml`` of that time, unless a row names another run. R10 and R11 came from a second reading of the plan against the specification. R12 to R18 came from a review of the first landing and R19 to R23 from a reading of the package, linearity, layout and model plans. R24 to R29 came from running the drawn core behind bond wires, at large inputs, through its sequencer and on a loaded machine, and R30 to R35 from a reading of the plan's package, linearity, ratings, low-power and views sections and from runs with the board parts moved. Each names its own run.
+The plan was reviewed before design work by working concrete cases through it. Each fault found is kept here with the run that covers it. R1 to R11 give results from the schematic with estimated wire loads, in the whole run ``signoff run signoff/fogwake.toml`` of that time, unless a row names another run. R10 and R11 came from a second reading of the plan against the specification. R12 to R18 came from a review of the first landing and R19 to R23 from a reading of the package, linearity, layout and model plans. R24 to R29 came from running the drawn core behind bond wires, at large inputs, through its sequencer and on a loaded machine, R30 to R35 from a reading of the plan's package, linearity, ratings, low-power and views sections and from runs with the board parts moved, R36 to R39 from a review of the supply-loop landing, and R40 to R44 from a reading of the layout-and-views, ratings and low-power work before it began. Each names its own run.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ The plan was reviewed before design work by working concrete cases through it. E
    * - R20
      - A circuit fault that patches spice/ leaves the drawing unchanged, so it would not be caught on the extracted core.
      - blocks CI after layout
-     - layout/fogwake_core.py takes every size from spice/ by instance name, and each circuit fault has build = "make gds"
+     - layout/ takes every size from spice/ by instance name (layout/spice_sizes.py), and each circuit fault has build = "make gds"
      - ``make signoff``: cc2_decimal_slip is caught on the extracted core by spec:gain, 2.76 dB at ff_cold and at most 4.63 dB at the five corners (pass). ``make signoff`` also catches r3_decimal_slip (R3's segments a factor of ten short) on the extracted core by the own row nf_model: the model's NF reads 4.63 to 7.99 dB at the five corners (pass).
    * - R21
      - Under a layout fault only nets labelled in the top cell can be probed, and a crash is no catch.
@@ -177,7 +177,7 @@ The plan was reviewed before design work by working concrete cases through it. E
      - Switching R_B halves V_DS1 in lp and may leave the start-up's kick on.
      - M1 and M2 out of saturation at ss_cold
      - open: the low-power mode is later work
-     - not run here
+     - lp not run here. The op bench (tb/op_bench.py) now prints V_DS - V_dsat of M1 and M2 over their drawn fingers at every corner, held above zero by the own row stack_saturation: in full mode the least is 148 mV for M1 at ss_cold (``signoff sim signoff/fogwake.toml op`` at each corner).
    * - R34
      - In power-down at the fast corners g1's pull-down and the PMOS of the fast-charge gate across Rb1 rest at the full supply from gate to g1.
      - blocks the power-down rating
@@ -187,6 +187,51 @@ The plan was reviewed before design work by working concrete cases through it. E
      - The pad has no ESD and the datasheet states no capacitance budget for the protection that the SoC must add.
      - an SoC with ordinary ESD loses the match
      - open: the ESD table comes with the ratings
+     - not run here
+   * - R36
+     - The documents lagged the design: doc/plots were drawn before the signal rail and the resized M3, the README's model, schematic-against-extracted and planted-fault tables carried the run before while its results table carried the new one, and the datasheet's IIP3 over the corners was from before the rail.
+     - wrong figures in the documents a user reads first
+     - scripts/datasheet.py writes the README's tables (between generated markers) and the datasheet from one run's report, values.csv and bench logs, and each names the run (``make datasheet RUN_NAME=...``); the IIP3 over the corners is a table generated from ``make iip3-corners``
+     - tests/test_datasheet.py on known reports: the worst corner of a lower and an upper bound in both orders, a missed row, samples, the stage loss, each fault with what caught it, a fault not caught, a report and a configuration that disagree, every marker filled and none unfilled, the op table and the IIP3 logs, and missing or garbled inputs, which fail (pass). ``make iip3-corners`` on the present core (the split draws the same GDS): -8.12 dBm at tt, -11.03 at ss_cold, -8.87 at ss_hot, -7.38 at ff_cold, -5.82 at ff_hot; the stretch row holds tt only. ``make plots`` on the present core, each caption naming its runs. The figures of README and datasheet come from the run that both name.
+   * - R37
+     - The wake bench's steady copy ran the whole 2.1 us beside the waking copy although only its own two windows are read.
+     - CI time grows with every mode
+     - the wake bench is one command bench (tb/wake_bench.py) that writes tb/wake.sp and tb/wake_steady.sp through the sign-off header and netlist and runs them one after the other; the running copy runs 0.3 us alone, with the same options, step and xtrtol, and the steady gain and drift come from its windows from 0.2 and 0.1 us; the waking copy keeps its windows, step and figures
+     - paired runs against the bench at 58ac1ae (results under R29): at least 3.4 times faster at tt and ss_cold against the aim of 2.5, so signoff/pending is empty. tests/test_wake_bench.py checks that both decks keep the same options, step and sources. Figures of the waking copy unchanged to the printed digit in fc, ready and wake_1db_us; gain_error_db 0.0067 dB at tt and 0.0055 dB at ss_cold.
+   * - R38
+     - Behind the assumed package S11 is -8.30 dB at ss_cold, 0.30 dB inside its own row, and any ESD capacitance that the SoC adds takes that margin, so an ESD table taken on the bare board alone would promise a match that the packaged part lacks.
+     - an SoC with ESD in the package loses the match
+     - open: the ESD table, bare and behind the package with the board's Lg re-chosen for each case, comes with the ratings
+     - not run here
+   * - R39
+     - The specification's power-down grounds every NMOS gate while the loads hold the drains of M2, M3 and M4 at vdd_rf, so those pairs rest at the supply by design.
+     - an ask that cannot be met without breaking the specification's power-down
+     - open: the power-down arrangement is judged on the nodes that the input drives (rf_in's side of Cdc, g1, rf_src and M1's drain), with the ratings
+     - not run here
+   * - R40
+     - A power-down row worded over every pair of a device on rf_in, g1, rf_src or x1 fails at every corner, because M2's gate vbc rests 1.98 V from its drain at ff_hot.
+     - blocks the row as first worded
+     - open: the row counts a pair only where one of its terminals is on those nodes; it comes with the ratings
+     - not run here
+   * - R41
+     - A power-down rating over every pair of M1 to M5 and the switches reads the bench's lowest level, since six pairs rest at the supply by the specification.
+     - wrong claim
+     - open: the rating counts the pairs with a terminal on rf_in, g1, rf_src or x1 and prints the others beside it; it comes with the ratings
+     - not run here
+   * - R42
+     - The low-power work's wake-type benches at five corners would take CI past 20 minutes on 8 cores and 40 on 2.
+     - risks CI
+     - open: wake_lp and mode_change run in CI at tt and ss_cold only, at every corner in a make target, and follow the structure of R37
+     - not run here; the CI times of this state are in the README
+   * - R43
+     - Nothing checked the Verilog blackbox against the macro, because signoff reads no verilog key of an analog configuration.
+     - a check that cannot fail
+     - rtl/fogwake_core.sv with vdd and vss as inout ports, rtl/fogwake_top.sv beside fogwake_seq, and a *.PININFO line under the .subckt line that gives each port's direction and the supply pins once, read by the LEF script and the test
+     - tests/test_blackbox_ports.py against spice/fogwake_core.spice (pass), and on copies with a port left out, ground left out, a wrong direction, a supply as input, a renamed, swapped or extra port, supplies under an ifdef, an unmarked or non-empty module and a missing or garbled *.PININFO, each of which fails. The logic bench elaborates fogwake_top with Icarus and lints it with Verilator (tests/test_logic_measure.py plants a renamed port, an added port, an implicit wire, an open input, output or supply and a width slip, each failing). The lef check of signoff/fogwake_core.toml passes on the LEF that make lef writes.
+   * - R44
+     - lp lowers Re(Zin) by about 1.5, so the ESD budget and the packaged S11 measured in full mode only would not hold in lp.
+     - wrong claim for lp
+     - open: the low-power work runs the ESD target and sp_package in lp too
      - not run here
 
 Cases worked and found to hold in the first review: stack headroom at ss_cold outside the crossing, S11 over the corners, mu, power-down current, charge injection when fc opens, and the sequencer under short en pulses, toggling, reset and a missing clock. Of these, the power-down current (0.128 uA at ff_hot), S11 and mu have been simulated. The sequencer cases are run by the logic bench (tb/logic/fogwake_seq_tb.sv against a cycle model inside the testbench: en pulses shorter than a clock, en toggling during the count, reset during the count, a stopped clock and long enables, 7422 cycles and 1897 checks at asynchronous events since R26): no mismatch in ``make signoff``, and the planted off-by-one count is caught with 107 mismatches.
