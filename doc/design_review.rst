@@ -132,7 +132,7 @@ The plan was reviewed before design work by working concrete cases through it. E
      - The supply bonds close a loop around the amplifier. With 2 nH on both supplies S21 rose by 2.2 dB at tt against 0.01 nH bonds, and with 3 nH on both mu fell to 0.82 at ff_cold near 600 MHz, with S11 at -5.7 dB. The datasheet put the fast corners' packaged S11 down to the pad's 29 fF, which no run supports.
      - unstable in a plausible package; wrong claim
      - R1, R3 and M4's drain on an inner rail, vdd_rf, fed from vdd through 23 ohm and held by 40 pF of MIM to vss in place of the damped bypass, so each stage's signal current returns through the MIM on the die; the pad claim is gone from the datasheet, which states the envelope
-     - sp_package bench on the extracted core at every corner (``signoff sim signoff/fogwake.toml sp_package``, and ``make signoff``), own rows: mu_package_3nh (3 nH and 0.1 ohm on both supplies) 1.71 at ss_cold and 1.77 at ff_cold; package_peaking (largest the magnitude of S21 change in band between 2 nH and 0.01 nH) 0.62 dB at ff_hot, 0.45 dB at tt; s11_package -8.30 dB at ss_cold (pass, 0.30 dB inside). ``make package-envelope`` gives the largest bond at each corner in the datasheet: vdd alone 10 nH or more everywhere; vss alone 4 nH at tt, 3 nH at the fast corners and 1.5 to 2 nH at the slow corners, where S11 rather than mu sets it; both together 2 to 4 nH.
+     - sp_package bench on the extracted core at every corner (``signoff sim signoff/fogwake.toml sp_package``, and ``make signoff``), own rows: mu_package_3nh (3 nH and 0.1 ohm on both supplies) 1.71 at ss_cold and 1.77 at ff_cold; package_peaking (largest change of S21 magnitude in band between 2 nH and 0.01 nH) 0.62 dB at ff_hot, 0.45 dB at tt; s11_package -8.30 dB at ss_cold (pass, 0.30 dB inside). ``make package-envelope`` gives the largest bond at each corner in the datasheet: vdd alone 10 nH or more everywhere; vss alone 4 nH at tt, 3 nH at the fast corners and 1.5 to 2 nH at the slow corners, where S11 rather than mu sets it; both together 2 to 4 nH.
    * - R25
      - No maximum input is known: 0 dBm at 921 MHz puts 2.39 V across M1's gate and source at tt.
      - reliability; missing from the datasheet
