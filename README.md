@@ -80,6 +80,10 @@ M1's gate resistance, from its 100 drawn fingers of 3 um contacted at both ends,
 
 The self-checking testbench (tb/logic/fogwake_seq_tb.sv) compares fc and ready with a cycle model inside the testbench at every clock edge and at every move of en or rst_n, over en pulses shorter than a clock, en toggling during the count, reset during the count, a stopped clock and long enables: 7422 cycles and 1897 event checks, no mismatch. fc and ready come from the synchroniser's second flop alone, so fc rises on the third clock edge after en, falls on the fifteenth, and ready rises on the thirty-first. An RTL simulation cannot show metastability; only that structure is checked there. The reset test (tb/logic/fogwake_seq_reset_tb.sv) samples four copies after reset, with en low or high and the clock running or stopped, 1000 times: no unknown output. The logic bench also elaborates the top module rtl/fogwake_top.sv, so a port-name slip between the core's blackbox and the sequencer fails it. flow/run.sh takes fogwake_seq through the stock ORFS flow on sky130hd at 16 MHz with a 5 % derate and CORNERS = slow fast (ss_100C_1v60 and ff_n40C_1v95), and the kit's KLayout DRC deck then runs on one thread on a copy of the routed GDS with its pins copied onto drawing metal (own row flow_drc). The slack and the violations are rows of the table above. The routed GDS stays in build/.
 
+### Wake-up
+
+The wake bench (tb/wake_bench.py) writes two decks through the sign-off header and netlist and runs them one after the other. tb/wake.sp runs the waking copy for 2.1 us with the sequencer in ngspice's d_cosim: en rises at 0.1 us just after a clock edge, and the gain window is 1.9 to 2.0 us after en. tb/wake_steady.sp runs a copy that starts in its running state (en high, fc low) for 0.3 us with the same options, step and sources; its window from 0.2 us gives the steady gain, and its drift from the window before it is the own row wake_steady_drift. The datasheet's Wake-up table gives fc's edges, ready and the time to within 1 dB at every corner.
+
 ### Planted faults
 
 Each fault is a patch applied to a copy of the project by signoff's faults check; its first lines say that it is a deliberate test bug.
