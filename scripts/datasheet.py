@@ -167,8 +167,8 @@ OP_ROWS = [("i_m1_ma", "M1 and M2 (mA)", 4), ("i_m3_ma", "M3 (mA)", 4), ("i_m4_m
            ("i_m5_ma", "M5 (mA)", 4), ("i_bias_ma", "Bias core, rest of vdd (mA)", 3), ("idd_ma", "vdd total (mA)", 4),
            ("v_vb1", "vb1 (V)", 4), ("v_vbc", "vbc (V)", 4), ("v_vb2", "vb2 (V)", 4), ("v_vbf", "vbf (V)", 4),
            ("v_vbn", "vbn (V)", 4), ("v_out1", "out1 (V)", 4), ("v_out2", "out2 (V)", 4), ("v_rf_out", "rf_out (V)", 4),
-           ("v_vdd_rf", "vdd_rf (V)", 4), ("m1_headroom_mv", "M1, V_DS - V_dsat (mV)", 3),
-           ("m2_headroom_mv", "M2, V_DS - V_dsat (mV)", 3)]
+           ("v_vdd_rf", "vdd_rf (V)", 4), ("m1_headroom_mv", "M1, V_DS - V_dsat (mV)", 4),
+           ("m2_headroom_mv", "M2, V_DS - V_dsat (mV)", 4)]
 
 
 def op_table(spec_folder):

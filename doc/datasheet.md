@@ -4,7 +4,7 @@
 
 fogwake is a 921 MHz low-noise amplifier macro on sky130A 1.8 V devices for the receiver of a sensor node that listens in short OOK windows across 915 to 927.75 MHz. It has three stages on a constant-gm bias, keeps both matching inductors off chip, and powers down to a fraction of a microampere between windows. A small sequencer (fogwake_seq) shorts the large bias resistors while their capacitors charge, so the amplifier is back at full gain 2 us after enable.
 
-Every figure below comes from the extracted core (fogwake_core, extracted by Magic, capacitance only) with the schematic replica load, in the whole run of `make signoff`, unless a table names another run. The model figures come from the model bench of that run.
+Every figure here comes from `bash .ci/run` on a fresh clone of commit c43e2e7 with an empty HOME on 8 cores (730 s), on the extracted core with the schematic replica load, unless a table names another run. The core is extracted by Magic, capacitance only. The model figures come from the model bench of the same run.
 
 ## Block diagram
 
@@ -31,6 +31,18 @@ The drawn core is 320 x 357 um. rf_in and rf_src leave at the left edge, rf_out 
 | rf_out | output | RF | follower output, DC-coupled to the mixer transconductors, which it biases |
 | en | input | vdd_dig | 1 active, 0 power-down |
 | fc | input | vdd_dig | 1 shorts the bias resistors, from fogwake_seq |
+
+Where each pin lies, from the LEF abstract that `make lef` writes with Magic from the drawn GDS (build/lef/fogwake_core.lef). Positions are in um along the named edge from the macro's lower left corner, and the macro is 320 x 356.91 um with its origin 10 um in from the left edge (LEF ORIGIN 10 0). Every other piece of metal in the LEF is obstruction.
+
+| Pin | Direction | Use | Edge | Position (um) | Layer |
+|---|---|---|---|---|---|
+| vdd | inout | power | top | 7.000 | met4 |
+| vss | inout | ground | top | 2.000 | met4 |
+| rf_in | input | signal | left | 52.055 | met3 |
+| rf_src | inout | signal | left | 24.800 | met3 |
+| rf_out | output | signal | right | 93.870 | met3 |
+| en | input | signal | left | 146.300 | met2 |
+| fc | input | signal | left | 148.700 | met2 |
 
 | fogwake_seq pin | Direction | Function |
 |---|---|---|
@@ -77,9 +89,9 @@ The pad has no ESD protection, so the SoC must give rf_in its own protection and
 | idd_active | at most 7.5 mA | 6.142 |  |  |  |  | 6.142 (tt) | met |
 | idd_active_mismatch | at most 7.5 mA | 30 samples, 5.598 to 6.608 |  |  |  |  | 6.608 (tt sample 11) | met |
 | idd_pd | at most 1 uA |  |  |  |  | 0.1269 | 0.1269 (ff_hot) | met |
-| wake | at most 1 dB | 0.0088 | 0.0101 | 0.008076 | 0.009591 | 0.008047 | 0.0101 (ss_cold) | met |
+| wake | at most 1 dB | 0.006669 | 0.005544 | 0.004353 | 0.008416 | 0.006456 | 0.008416 (ff_cold) | met |
 | function_tt | at least 14 dB | 21.36 |  |  |  |  | 21.36 (tt) | met |
-| function | at least 14 dB | 21.36 | 20.82 | 21.13 | 21.25 | 21.2 | 20.82 (ss_cold) | met |
+| function | at least 14 dB | 21.36 | 20.81 | 21.12 | 21.25 | 21.2 | 20.81 (ss_cold) | met |
 | bias_start | at most 2 us | 0.1287 | 0.1616 | 0.1477 | 0.1043 | 0.1043 | 0.1616 (ss_cold) | met |
 | bias_start_mismatch | at most 2 us | 30 samples, 0.1239 to 0.1325 |  |  |  |  | 0.1325 (tt sample 23) | met |
 | model_gain | at most 0.5 dB | 0.1243 | 0.3638 | 0.3029 | 0.01042 | 0.03006 | 0.3638 (ss_cold) | met |
@@ -92,7 +104,8 @@ The pad has no ESD protection, so the SoC must give rf_in its own protection and
 | nf_stretch | at most 3.5 dB | 2.553 |  |  |  |  | 2.553 (tt) | met (stretch) |
 | bias_running_state (own) | at least -2 and at most 2 % | -0.001075 | -6.015e-07 | 0.0007979 | -0.0005071 | -0.0002388 | -0.001075 (tt) | met |
 | bias_running_state_mismatch (own) | at least -2 and at most 2 % | 30 samples, -0.002092 to 0.0009633 |  |  |  |  | -0.002092 (tt sample 6) | met |
-| wake_steady_drift (own) | at most 0.1 dB | 0.0009671 | 0.002224 | 0.001897 | 0.0005479 | 0.0007208 | 0.002224 (ss_cold) | met |
+| stack_saturation (own) | at least 0 mV | 204.5 | 147.6 | 200 | 199.4 | 270.4 | 147.6 (ss_cold) | met |
+| wake_steady_drift (own) | at most 0.1 dB | 0.0002546 | 0.0004944 | 0.0004051 | 0.0001803 | 0.0002405 | 0.0004944 (ss_cold) | met |
 | mu_package (own) | at least 1 | 2.016 | 1.709 | 1.723 | 2.597 | 2.47 | 1.709 (ss_cold) | met |
 | mu_package_vss (own) | at least 1 | 2.015 | 1.708 | 1.722 | 1.968 | 2.201 | 1.708 (ss_cold) | met |
 | mu_package_3nh (own) | at least 1 | 2.016 | 1.709 | 1.723 | 1.766 | 2.065 | 1.709 (ss_cold) | met |
@@ -135,11 +148,11 @@ Predicted and simulated wake-up error at 2 us. The prediction takes the charge r
 
 | Corner | Predicted (dB) | Simulated, leaf schematics (dB) |
 |---|---|---|
-| tt | 0 | 0.00862 |
-| ss_cold | 0 | 0.00749 |
-| ss_hot | 0 | 0.00687 |
-| ff_cold | 0 | 0.0098 |
-| ff_hot | 0 | 0.00786 |
+| tt | 0 | 0.00775 |
+| ss_cold | 0 | 0.00618 |
+| ss_hot | 0 | 0.00547 |
+| ff_cold | 0 | 0.00934 |
+| ff_hot | 0 | 0.00646 |
 
 ## Behind the package
 
@@ -174,7 +187,15 @@ Two tones at 920 and 922 MHz, -50 and -40 dBm each, IM3 read at 918 and 924 MHz 
 | Gain at the lower level (dB) | 21.39 |
 | Upper level below P1dB, taken as IIP3 - 9.6 dB (dB) | 22.28 |
 
-Over the corners, from runs of the iip3 bench on the extracted core outside CI before the signal rail was added: -7.67 dBm at tt, -10.63 at ss_cold, -8.46 at ss_hot, -6.90 at ff_cold and -5.22 at ff_hot.
+Over the corners, from `make iip3-corners` on the same core (outside CI; the stretch row holds tt only):
+
+| Corner | IIP3, worse side (dBm) | at out1 (dBm) | at out2 (dBm) | IM3 slope | Gain (dB) |
+|---|---|---|---|---|---|
+| tt | -8.119 | -2.302 | -7.647 | 3.014 | 21.39 |
+| ss_cold | -11.03 | -2.646 | -9.923 | 3.029 | 20.85 |
+| ss_hot | -8.868 | -2.285 | -8.02 | 3.028 | 21.16 |
+| ff_cold | -7.38 | -2.618 | -7.252 | 3.079 | 21.26 |
+| ff_hot | -5.824 | -0.5254 | -5.558 | 3.09 | 21.21 |
 
 ## Supply current
 
@@ -190,17 +211,41 @@ The operating-point column is the ac bench's operating point at each corner. The
 
 Power-down current with the sequencer idle is the idd_pd row above, at ff_hot.
 
+## Operating point for bring-up
+
+op bench: the core at its operating point with the board, the load and en high, at every corner. Each branch is the sum over the drawn fingers of that device in the extracted core. The bias core is the rest of the vdd current, since every load on vdd_rf carries M2, M3 or M4. The headroom rows are the least V_DS - V_dsat over the fingers (own row stack_saturation holds it above 0).
+
+| Quantity | tt, op bench | ss_cold, op bench | ss_hot, op bench | ff_cold, op bench | ff_hot, op bench |
+|---|---|---|---|---|---|
+| M1 and M2 (mA) | 2.615 | 1.734 | 2.4 | 2.779 | 3.847 |
+| M3 (mA) | 2.28 | 1.514 | 2.004 | 2.574 | 3.325 |
+| M4 (mA) | 0.8723 | 0.5789 | 0.8034 | 0.9142 | 1.277 |
+| M5 (mA) | 0.8723 | 0.5789 | 0.8034 | 0.9143 | 1.277 |
+| Bias core, rest of vdd (mA) | 0.374 | 0.247 | 0.345 | 0.393 | 0.552 |
+| vdd total (mA) | 6.142 | 4.073 | 5.552 | 6.661 | 9.001 |
+| vb1 (V) | 0.7893 | 0.8369 | 0.7855 | 0.7966 | 0.7612 |
+| vbc (V) | 1.131 | 1.081 | 1.165 | 1.081 | 1.205 |
+| vb2 (V) | 1.03 | 1.011 | 1.057 | 0.994 | 1.073 |
+| vbf (V) | 1.336 | 1.451 | 1.315 | 1.364 | 1.251 |
+| vbn (V) | 0.8691 | 0.8624 | 0.8684 | 0.8691 | 0.8982 |
+| out1 (V) | 1.431 | 1.349 | 1.228 | 1.648 | 1.502 |
+| out2 (V) | 1.166 | 1.154 | 0.9653 | 1.387 | 1.164 |
+| rf_out (V) | 0.6474 | 0.6983 | 0.6254 | 0.6722 | 0.6118 |
+| vdd_rf (V) | 1.666 | 1.521 | 1.48 | 1.857 | 1.807 |
+| M1, V_DS - V_dsat (mV) | 204.5 | 147.6 | 200 | 199.4 | 270.4 |
+| M2, V_DS - V_dsat (mV) | 1042 | 1068 | 804.3 | 1311 | 995.8 |
+
 ## Wake-up
 
-wake bench: en rises at 0.1 us just after a clock edge, a -50 dBm 921 MHz tone runs throughout, and the sequencer runs in ngspice's d_cosim. Times are from the enable edge. The 1 dB time comes from sliding windows of 16 tone periods (17.4 ns) against the running copy's steady gain.
+wake bench: en rises at 0.1 us just after a clock edge, a -50 dBm 921 MHz tone runs throughout, and the sequencer runs in ngspice's d_cosim. Times are from the enable edge. The steady gain comes from a copy that starts in its running state (en high, fc low) in a 0.3 us run of its own, with the same step and tolerances, read over 0.2 to 0.3 us; its drift from the window before is the own row wake_steady_drift. The 1 dB time comes from sliding windows of 16 tone periods (17.4 ns) against that steady gain.
 
 | Corner | fc rises (us) | fc falls (us) | ready rises (us) | Within 1 dB from (us) | Gain error at 2 us (dB) |
 |---|---|---|---|---|---|
-| tt | 0.189 | 0.939 | 1.94 | 0.947 | 0.0088 |
-| ss_cold | 0.189 | 0.939 | 1.94 | 0.942 | 0.01 |
-| ss_hot | 0.189 | 0.939 | 1.94 | 0.947 | 0.0081 |
-| ff_cold | 0.189 | 0.939 | 1.94 | 0.947 | 0.0096 |
-| ff_hot | 0.189 | 0.939 | 1.94 | 0.947 | 0.008 |
+| tt | 0.189 | 0.939 | 1.94 | 0.947 | 0.0067 |
+| ss_cold | 0.189 | 0.939 | 1.94 | 0.942 | 0.0055 |
+| ss_hot | 0.189 | 0.939 | 1.94 | 0.947 | 0.0044 |
+| ff_cold | 0.189 | 0.939 | 1.94 | 0.947 | 0.0084 |
+| ff_hot | 0.189 | 0.939 | 1.94 | 0.947 | 0.0065 |
 
 ![wake-up](plots/wake_envelope.png)
 
