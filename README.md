@@ -207,6 +207,7 @@ Measured on this machine, not a timed test. Each .ci/run ran alone on a fresh cl
 | spec of signoff/fogwake.toml inside it | 520 s |
 | its three faults | 99 s |
 | `bash .ci/run`, 2 cores (taskset -c 0,1) | 1384 s (23.1 min) |
+| spec and faults of signoff/fogwake.toml inside it | 1128 s and 143 s |
 | wake bench a corner, 8-core run | 130 to 155 s (tt 143 s, ss_cold 155 s), against its 30 minute time-out |
 | iip3 bench at tt, 8-core run | 342 s, against its 30 minute time-out |
 | model bench a corner, 8-core run | 27 to 33 s |
