@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -19,12 +18,6 @@ from wrdata import MeasureError, read_table  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "tb" / "model"
 MAGIC_TECH = "sky130A/libs.tech/magic/sky130A.tech"
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set ngbehavior=hsa
-"""
 
 # Signal devices by the model's name, with their schematic file and instance
 DEVICES = {
@@ -67,13 +60,11 @@ class BenchError(Exception):
 # RUNNING DECKS
 
 def run_deck(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode or re.search(r"^\s*Error", result.stdout + result.stderr, re.MULTILINE):
-        raise BenchError(f"ngspice failed on {name}.sp, see {folder / (name + '.log')}")
-    return result.stdout
+    (folder / f"{name}.sp").write_text(text)
+    try:
+        return decks.run_deck(folder, name)
+    except decks.DeckError as error:
+        raise BenchError(str(error)) from None
 
 
 def deck_text(name):
@@ -347,7 +338,7 @@ def simulated_wake(folder):
 
 def measure(folder, netlist, temperature):
     """Every figure of the bench at one corner, with the sources of its inputs on stderr."""
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(decks.SPICEINIT)
     schematic_core(folder)
 
     # BLOCK RUNS AND THE EXTRACTED CORE
