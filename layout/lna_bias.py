@@ -231,11 +231,9 @@ def draw_bias(cell, x, y):
     pmos("xpd_vp", 104.0)
 
     # VB1, G1 AND VBC
-    for name, px in (("xpd_vb1", 36.5), ("xm1r", 41.0), ("xm2r", 45.0), ("xpd_g1", 60.0), ("xm2c", 64.0),
-                     ("xpd_vbc", 68.0)):
+    for name, px in (("xpd_vb1", 36.5), ("xm1r", 41.0), ("xm2r", 45.0), ("xm2c", 64.0), ("xpd_vbc", 68.0)):
         nmos(name, px)
     isolated("xtg1n", 52.0)
-    pmos("xtg1p", 52.44)
 
     # VB2 AND G2
     for name, px in (("xtg2n", 132.0), ("xpd_vb2", 137.0), ("xpd_g2", 141.0), ("xm3r", 165.0)):

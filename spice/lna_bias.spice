@@ -79,9 +79,9 @@ xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * FAST CHARGE
 * The NMOS across Rb1 sits in an isolated p-well tied to vb1. With its body on vss it was
-* 46 kohm at ss_cold, and g1 lagged vb1 by 8 mV when fc fell.
+* 46 kohm at ss_cold, and g1 lagged vb1 by 8 mV when fc fell. It has no PMOS beside it, because
+* a PMOS with its well on vdd rests the full supply from its gate or its well to g1 in power-down.
 xtg1n vb1 fc_r g1 vb1 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-xtg1p vb1 fc_b g1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xtg2n vb2 fc_r g2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 xtg2p vb2 fc_b g2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 * gf sits near 1.4 V, where the PMOS carries the charge
@@ -93,8 +93,8 @@ xtgfp vbf fc_b gf vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd
 xpd_vp vp en_r vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xpd_vn vn en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xpd_st st en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+* g1 has no switch of its own and follows the grounded vb1 through Rb1, so no gate on g1 rests at the supply
 xpd_vb1 vb1 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xpd_g1 g1 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xpd_vbc vbc en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xpd_vb2 vb2 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xpd_g2 g2 en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
