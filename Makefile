@@ -12,7 +12,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 include mk/rtl.mk
 
-.PHONY: all typical test signoff pending deps gds lef crossing idd-corners iip3-corners package-envelope flow-only $(BENCHES)
+.PHONY: all typical test signoff pending deps gds lef crossing idd-corners iip3-corners package-envelope esd-budget flow-only $(BENCHES)
 
 all: typical
 
@@ -86,6 +86,11 @@ iip3-corners: deps rtl gds
 # most -8 dB, at every corner, from the sp_package deck with its bonds swept
 package-envelope: deps gds
 	python scripts/package_envelope.py --out build/package-envelope
+
+# Lg re-chosen for 0, 150 and 300 fF of the SoC's ESD at rf_in, on the bare board and behind the
+# package, with S11, NF and mu at every corner; at most three simulations at once
+esd-budget: deps gds
+	python scripts/esd_budget.py --out build/esd-budget --jobs 3
 
 # VIEWS
 # Touchstone files and the plots in doc/plots, from fresh runs on the extracted core
