@@ -23,7 +23,9 @@ CONFIG = "signoff/fogwake.toml"
 CORE = "fogwake_core"
 BOARD = "lna_board"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-ESD_FF = [0, 150, 300]
+ESD_FF = [0, 50, 100, 150, 300]
+S11_LIMIT_DB = -8.0
+NF_LIMIT_DB = 4.5
 
 # Each setup is a sweep deck and a noise deck, with the number of core copies in each
 SETUPS = {"board": ("sp", "noise"), "package": ("sp_package", "sp_package")}
@@ -357,6 +359,19 @@ def summarise(choices, results):
     return rows
 
 
+def largest_budget(rows, setup):
+    """Largest added capacitance up to which every listed case of the setup, each at its own Lg, keeps
+    S11, NF and mu within the specification's limits at every corner; None when even 0 fF misses."""
+    best = None
+    for row in sorted((row for row in rows if row["setup"] == setup), key=lambda row: row["cesd_ff"]):
+        if row["s11"][1] > S11_LIMIT_DB or row["nf"][1] > NF_LIMIT_DB or row["mu"][1] <= 1:
+            break
+        best = row["cesd_ff"]
+    if not any(row["setup"] == setup for row in rows):
+        raise BudgetError(f"no case of the {setup} setup")
+    return best
+
+
 def write_tables(top, choices, results, s11, rows):
     sweep = ["setup,cesd_ff,corner,lg_loop_nh,s11_max_db"]
     sweep += [f"{setup},{cesd_ff},{corner},{nh(tenths):g},{value:.3f}"
@@ -379,6 +394,12 @@ def write_tables(top, choices, results, s11, rows):
                        f"{row['s11'][1]:.3f},{row['s11'][0]},{row['nf'][1]:.3f},{row['nf'][0]},"
                        f"{row['mu'][1]:.4f},{row['mu'][0]}")
     (top / "summary.csv").write_text("\n".join(summary) + "\n")
+
+    lines = ["setup,budget_ff"]
+    for setup in SETUPS:
+        best = largest_budget(rows, setup)
+        lines.append(f"{setup},{'none' if best is None else best}")
+    (top / "budget.csv").write_text("\n".join(lines) + "\n")
 
 
 def main():
@@ -404,7 +425,11 @@ def main():
         print(f"{row['setup']:8s} {row['cesd_ff']:4d} fF {row['lg_board_nh']:6.1f} nH {row['lg_loop_nh']:5.1f} nH"
               f"   {row['s11'][1]:6.2f} dB {row['s11'][0]:7s} {row['nf'][1]:5.2f} dB {row['nf'][0]:7s}"
               f" {row['mu'][1]:6.3f} {row['mu'][0]}")
-    print(f"wrote {top / 'summary.csv'}, esd.csv and sweep.csv in {time.monotonic() - started:.0f} s")
+    for setup in SETUPS:
+        best = largest_budget(rows, setup)
+        text = "none, not even 0 fF" if best is None else f"{best} fF"
+        print(f"{setup}: largest listed ESD capacitance with S11, NF and mu met at every corner: {text}")
+    print(f"wrote {top / 'summary.csv'}, budget.csv, esd.csv and sweep.csv in {time.monotonic() - started:.0f} s")
     return 0
 
 

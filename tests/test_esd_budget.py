@@ -236,8 +236,9 @@ def summary_results(bond_nh, q_slip=1.0):
 def test_summary_gives_each_worst_with_its_corner():
     rows = esd_budget.summarise(*summary_results(1.0))
     package = next(row for row in rows if row["setup"] == "package" and row["cesd_ff"] == 150)
-    assert package["lg_loop_nh"] == pytest.approx(23.5)
-    assert package["lg_board_nh"] == pytest.approx(22.5)
+    loop = (255 - 20 * esd_budget.ESD_FF.index(150)) / 10
+    assert package["lg_loop_nh"] == pytest.approx(loop)
+    assert package["lg_board_nh"] == pytest.approx(loop - 1.0)
     assert package["s11"] == ("ff_hot", -8.0)
     assert package["nf"] == ("tt", 3.0)
     assert package["mu"] == ("ff_hot", pytest.approx(1.6))
@@ -246,3 +247,30 @@ def test_summary_gives_each_worst_with_its_corner():
 def test_summary_fails_when_rlg_does_not_follow_lg():
     with pytest.raises(BudgetError, match="does not follow lg"):
         esd_budget.summarise(*summary_results(1.0, q_slip=2.0))
+
+
+# BUDGET
+
+def budget_row(setup, cesd_ff, s11=-10.0, nf=3.5, mu=1.5):
+    return {"setup": setup, "cesd_ff": cesd_ff, "s11": ("tt", s11), "nf": ("tt", nf), "mu": ("tt", mu)}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_budget_is_the_last_capacitance_before_the_first_miss(reverse):
+    rows = [budget_row("package", 0, s11=-9.0), budget_row("package", 50, s11=-8.1),
+            budget_row("package", 100, s11=-7.9), budget_row("package", 150, s11=-8.5),
+            budget_row("board", 0, s11=-7.0)]
+    rows = rows[::-1] if reverse else rows
+    assert esd_budget.largest_budget(rows, "package") == 50
+    assert esd_budget.largest_budget(rows, "board") is None
+
+
+@pytest.mark.parametrize("miss", [{"nf": 4.6}, {"mu": 1.0}, {"s11": -7.99}])
+def test_budget_stops_at_each_limit(miss):
+    rows = [budget_row("board", 0), budget_row("board", 150, **miss), budget_row("board", 300)]
+    assert esd_budget.largest_budget(rows, "board") == 0
+
+
+def test_budget_of_a_setup_with_no_case_fails():
+    with pytest.raises(BudgetError, match="no case"):
+        esd_budget.largest_budget([budget_row("board", 0)], "package")
