@@ -245,6 +245,53 @@ def envelope_table(folder):
     return "\n".join(lines)
 
 
+def esd_table(folder):
+    """Each case of make esd-budget with its Lg and worst figures, and the budget of each setup."""
+    summary, budget = folder / "summary.csv", folder / "budget.csv"
+    for path in (summary, budget):
+        if not path.is_file():
+            raise DatasheetError(f"{path} is missing; run make esd-budget first")
+    setups = {"board": "bare board", "package": "behind the assumed package"}
+    columns = ["setup", "cesd_ff", "lg_board_nh", "lg_loop_nh", "s11_worst_db", "s11_corner", "nf_worst_db",
+               "nf_corner", "mu_least", "mu_corner"]
+    lines = ["| Setup | Added at rf_in | Lg to fit | Worst S11 | Worst NF | Least mu |", "|---|---|---|---|---|---|"]
+    with open(summary, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != columns:
+            raise DatasheetError(f"{summary} has columns {reader.fieldnames}")
+        records = list(reader)
+    for setup, heading in setups.items():
+        own = [record for record in records if record["setup"] == setup]
+        if not own:
+            raise DatasheetError(f"{summary} has no {setup} case")
+        for record in sorted(own, key=lambda record: float(record["cesd_ff"])):
+            try:
+                s11, nf, mu = (float(record[name]) for name in ("s11_worst_db", "nf_worst_db", "mu_least"))
+            except ValueError:
+                raise DatasheetError(f"{summary}: garbled line {record}") from None
+            lines.append(f"| {heading} | {record['cesd_ff']} fF | {record['lg_board_nh']} nH | "
+                         f"{s11:.2f} dB ({record['s11_corner']}) | {nf:.2f} dB ({record['nf_corner']}) | "
+                         f"{mu:.2f} ({record['mu_corner']}) |")
+    with open(budget, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ["setup", "budget_ff"]:
+            raise DatasheetError(f"{budget} has columns {reader.fieldnames}")
+        budgets = {record["setup"]: record["budget_ff"] for record in reader}
+    lines.append("")
+    for setup, heading in setups.items():
+        if setup not in budgets:
+            raise DatasheetError(f"{budget} has no {setup} budget")
+        value = budgets[setup]
+        if value == "none":
+            lines.append(f"- {heading.capitalize()}: no listed case holds S11, NF and mu at every corner.")
+        elif not value.isdigit():
+            raise DatasheetError(f"{budget}: garbled budget {value}")
+        else:
+            lines.append(f"- {heading.capitalize()}: every listed case up to {value} fF holds S11, NF and mu "
+                         "at every corner with its own Lg.")
+    return "\n".join(lines)
+
+
 # README TABLES
 
 def summary_table(rows, values):
@@ -351,6 +398,7 @@ def main(arguments):
     parser.add_argument("--schematic", type=Path, default=ROOT / "build" / "datasheet" / "schematic")
     parser.add_argument("--envelope", type=Path, default=ROOT / "build" / "package-envelope")
     parser.add_argument("--lef", type=Path, default=lef_pins.LEF)
+    parser.add_argument("--esd", type=Path, default=ROOT / "build" / "esd-budget")
     parser.add_argument("--iip3-corners", type=Path, default=ROOT / "build" / "iip3-corners")
     parser.add_argument("--run-name", default="the last `make signoff` of this checkout",
                         help="how the documents name the run, such as `bash .ci/run` on a fresh clone")
@@ -385,6 +433,7 @@ def main(arguments):
                 ("peaking_db", "Largest S21 change (dB)", 3), ("mu_min", "mu, 2 nH", 3),
                 ("mu_vss_min", "mu, 3 nH on vss", 3), ("mu_3nh_min", "mu, 3 nH on both", 3)]),
             "envelope": envelope_table(options.envelope),
+            "esd": esd_table(options.esd),
             "wake": corner_table(spec_folder, "wake", [
                 ("fc_rise_us", "fc rises (us)", 3), ("fc_fall_us", "fc falls (us)", 3), ("ready_us", "ready rises (us)", 3),
                 ("wake_1db_us", "Within 1 dB from (us)", 3), ("gain_error_db", "Gain error at 2 us (dB)", 2)]),

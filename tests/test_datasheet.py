@@ -88,6 +88,48 @@ def test_envelope_missing_or_short_fails(tmp_path):
         datasheet.envelope_table(tmp_path)
 
 
+ESD_COLUMNS = "setup,cesd_ff,lg_board_nh,lg_loop_nh,s11_worst_db,s11_corner,nf_worst_db,nf_corner,mu_least,mu_corner"
+
+
+def write_esd(folder, lines, budget=("board,300", "package,none")):
+    (folder / "summary.csv").write_text(ESD_COLUMNS + "\n" + "\n".join(lines) + "\n")
+    (folder / "budget.csv").write_text("setup,budget_ff\n" + "\n".join(budget) + "\n")
+
+
+ESD_LINES = ["package,150,20.2,21.2,-5.800,ss_cold,3.490,ss_hot,1.7090,ss_cold",
+             "board,150,22.1,22.1,-10.450,ss_cold,3.530,ss_hot,1.7100,ss_cold",
+             "board,0,25.6,25.6,-13.390,ff_cold,3.380,ss_hot,1.7100,ss_cold",
+             "package,0,23.3,24.3,-8.770,ss_cold,3.300,ss_hot,1.7090,ss_cold"]
+
+
+def test_esd_puts_each_case_in_order_with_its_board_part(tmp_path):
+    write_esd(tmp_path, ESD_LINES)
+    table = datasheet.esd_table(tmp_path).splitlines()
+    assert table[2] == "| bare board | 0 fF | 25.6 nH | -13.39 dB (ff_cold) | 3.38 dB (ss_hot) | 1.71 (ss_cold) |"
+    assert table[3].startswith("| bare board | 150 fF | 22.1 nH | -10.45 dB (ss_cold)")
+    assert table[4].startswith("| behind the assumed package | 0 fF | 23.3 nH | -8.77 dB")
+    assert table[5].startswith("| behind the assumed package | 150 fF | 20.2 nH | -5.80 dB")
+    assert "up to 300 fF" in table[7]
+    assert "no listed case" in table[8]
+
+
+def test_esd_missing_garbled_or_short_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="make esd-budget"):
+        datasheet.esd_table(tmp_path)
+    write_esd(tmp_path, ESD_LINES[1:3])
+    with pytest.raises(datasheet.DatasheetError, match="no package case"):
+        datasheet.esd_table(tmp_path)
+    write_esd(tmp_path, [ESD_LINES[0].replace("-5.800", "low")] + ESD_LINES[1:])
+    with pytest.raises(datasheet.DatasheetError, match="garbled"):
+        datasheet.esd_table(tmp_path)
+    write_esd(tmp_path, ESD_LINES, budget=("board,300",))
+    with pytest.raises(datasheet.DatasheetError, match="no package budget"):
+        datasheet.esd_table(tmp_path)
+    write_esd(tmp_path, ESD_LINES, budget=("board,300", "package,many"))
+    with pytest.raises(datasheet.DatasheetError, match="garbled budget"):
+        datasheet.esd_table(tmp_path)
+
+
 # README TABLES
 
 def summary_cells(rows, values):
