@@ -1,17 +1,11 @@
 #!/usr/bin/env python3
 import math
 import sys
-from pathlib import Path
 
 import decks
+from netlist import NMOS, ROOT, BenchError, flatten, node_probe, read_subckts, same_net
 
-ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tb" / "op.sp"
-CORE = "fogwake_core"
-CORE_NETS = {"vdd": "vdd", "vss": "0", "rf_in": "rf_in", "rf_src": "rf_src", "rf_out": "rf_out",
-             "en": "en", "fc": "fc"}  # the core's ports, as the deck's xdut connects them
-MOSFETS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
-NMOS = "sky130_fd_pr__nfet_01v8"
 
 # BRANCHES
 # Each is the set of fingers with this gate between these two nets, the first being the drain
@@ -26,76 +20,7 @@ NODES = ["xbias.vb1", "vbc", "xbias.vb2", "xbias.vbf", "vbn", "out1", "out2", "r
 PARAMETERS = ("id", "vds", "vdsat")
 
 
-class BenchError(Exception):
-    pass
-
-
-# NETLIST
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise BenchError(f"continuation with nothing before it: {raw}")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-def read_subckts(text):
-    """{name: (ports, [(instance, nets, cell)])} of every .subckt, with x instances only."""
-    subckts, current = {}, None
-    for line in logical_lines(text):
-        words = [word for word in line.split() if "=" not in word]
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if len(words) < 2:
-                raise BenchError(f"garbled line: {line}")
-            current = words[1].lower()
-            subckts[current] = ([word.lower() for word in words[2:]], [])
-        elif keyword == ".ends":
-            current = None
-        elif current is not None and keyword.startswith("x"):
-            if len(words) < 3:
-                raise BenchError(f"garbled instance: {line}")
-            subckts[current][1].append((keyword, [word.lower() for word in words[1:-1]], words[-1].lower()))
-    return subckts
-
-
-def flatten(subckts, top=CORE):
-    """Transistors under top as (path, cell, nets), with inner nets spelt by their dotted path."""
-    if top not in subckts:
-        raise BenchError(f"the netlist has no subcircuit {top}")
-    devices = []
-
-    def walk(name, prefix, mapping, depth):
-        if depth > 8:
-            raise BenchError(f"{name} nests too deep")
-        for instance, nets, cell in subckts[name][1]:
-            outer = [mapping.get(net, f"{prefix}{net}") for net in nets]
-            path = f"{prefix}{instance}"
-            if cell in MOSFETS:
-                devices.append((path, cell, outer))
-            elif cell in subckts:
-                ports = subckts[cell][0]
-                if len(ports) != len(outer):
-                    raise BenchError(f"{path} has {len(outer)} nets for the {len(ports)} ports of {cell}")
-                walk(cell, f"{path}.", dict(zip(ports, outer)), depth + 1)
-
-    ports = subckts[top][0]
-    walk(top, "", {port: port for port in ports}, 0)
-    return devices
-
-
-def same_net(first, second):
-    """Extraction writes an inner net x1 of xinput as xinput_x1, the schematic as xinput.x1."""
-    return first.replace(".", "_") == second.replace(".", "_")
-
+# BRANCHES OF THE NETLIST
 
 def branch_fingers(devices, gate, drain, source):
     """(path, sign) of each finger; sign is -1 where the netlist names the source end first."""
@@ -110,16 +35,6 @@ def branch_fingers(devices, gate, drain, source):
     if not fingers:
         raise BenchError(f"no transistor with its gate on {gate} between {drain} and {source}")
     return fingers
-
-
-def node_probe(node, nets):
-    """v() name of an inner or port net of the core in the deck."""
-    if node in CORE_NETS:
-        return CORE_NETS[node]
-    spelt = [net for net in nets if same_net(net, node)]
-    if len(spelt) != 1:
-        raise BenchError(f"the core has {len(spelt)} nets named like {node}")
-    return f"xdut.{spelt[0]}"
 
 
 def plan(netlist_text):
