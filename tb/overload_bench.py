@@ -19,10 +19,10 @@ SUMMARY_COLUMNS = ["state", "corner", "vdd", "temp_c", "rating_dbm", "bound", "p
 
 # PLAN
 
-def plan(netlist_text):
+def plan(netlist_text, schematic=netlist.SCHEMATIC):
     """Devices with a terminal on an RF node, and the deck's name of every net they touch."""
-    simulated, schematic = netlist.core_devices(netlist_text)
-    devices, missing = netlist.devices_on(stress.RF_NODES, simulated, schematic)
+    simulated, drawn = netlist.core_devices(netlist_text, schematic)
+    devices, missing = netlist.devices_on(stress.RF_NODES, simulated, drawn)
     # rf_in carries only Cdc's bottom plates
     missing = [node for node in missing if node != "rf_in"]
     if missing:

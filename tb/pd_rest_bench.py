@@ -18,11 +18,11 @@ FAILED_OP = "Transient op started"  # ngspice's fallback when the operating poin
 
 # PLAN
 
-def plan(netlist_text):
+def plan(netlist_text, schematic=netlist.SCHEMATIC):
     """Gate pairs with a terminal on a node that the input drives while stage 1 is off, and the
     deck's name of every net they touch."""
-    simulated, schematic = netlist.core_devices(netlist_text)
-    devices, missing = netlist.devices_on(stress.INPUT_NODES, simulated, schematic)
+    simulated, drawn = netlist.core_devices(netlist_text, schematic)
+    devices, missing = netlist.devices_on(stress.INPUT_NODES, simulated, drawn)
     missing = [node for node in missing if node != "rf_in"]
     if missing:
         raise BenchError(f"no transistor of the core has a terminal on {', '.join(missing)}")
