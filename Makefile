@@ -2,7 +2,7 @@
 
 CONFIG := signoff/fogwake.toml
 VENV := build/venv
-BENCHES := ac sp sp_package noise idd startup op wake iip3 model logic flow
+BENCHES := ac sp sp_package noise idd startup op pd_rest wake iip3 model logic flow
 PYTHON_PACKAGES := numpy scipy scikit-rf matplotlib pytest klayout
 GDS := build/gds/fogwake_core.gds
 LEF := build/lef/fogwake_core.lef
@@ -12,7 +12,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 include mk/rtl.mk
 
-.PHONY: all typical test signoff pending deps gds lef crossing idd-corners iip3-corners package-envelope flow-only $(BENCHES)
+.PHONY: all typical test signoff pending deps gds lef crossing idd-corners iip3-corners package-envelope ratings flow-only $(BENCHES)
 
 all: typical
 
@@ -81,6 +81,22 @@ iip3-corners: deps rtl gds
 	  signoff sim $(CONFIG) iip3 --corner $$corner > $$log 2>&1 && grep "^iip3 $$corner: iip3_dbm=" $$log \
 	    || { cat $$log; exit 1; }; \
 	done
+
+# Overload ratings, active and powered down, at every corner, three corners at a time, each on one
+# core. Every corner runs even when one fails, and the script then names what is missing.
+RATING_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+RATING_RUNS := $(addprefix rating-,$(RATING_CORNERS))
+.PHONY: $(RATING_RUNS)
+
+ratings: deps gds
+	@rm -rf build/ratings && mkdir -p build/ratings
+	@$(MAKE) --no-print-directory -k -j 3 $(RATING_RUNS); status=$$?; \
+	  python scripts/ratings.py build/ratings $(RATING_CORNERS) && exit $$status
+
+$(RATING_RUNS): rating-%:
+	@echo "signoff sim $(CONFIG) overload --corner $*"
+	@signoff sim $(CONFIG) overload --corner $* --samples 0 -j 1 --out build/ratings/$* \
+	  > build/ratings/$*.log 2>&1 || { cat build/ratings/$*.log; exit 1; }
 
 # Largest bond on each supply, alone and with the other, for which mu stays above 1 and S11 at
 # most -8 dB, at every corner, from the sp_package deck with its bonds swept

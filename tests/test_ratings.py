@@ -1,0 +1,79 @@
+import csv
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import ratings  # noqa: E402
+
+CORNERS = {"tt": ("1.8", "27"), "ff_hot": ("1.98", "85")}
+
+
+def write_run(folder, corner, active=("-2.686", ""), pd=("-17.49", ""), log=None, columns=ratings.COLUMNS):
+    run = folder / corner / "spec" / "overload" / corner
+    run.mkdir(parents=True)
+    vdd, temp = CORNERS[corner]
+    rows = []
+    for state, (value, bound) in (("active", active), ("pd", pd)):
+        rows.append({"state": state, "corner": corner, "vdd": vdd, "temp_c": temp, "rating_dbm": value,
+                     "bound": bound, "pair": "" if bound == "above" else "xinput.xm1 gate-source (g1 to rf_src)",
+                     "at_supply": "xinput.xm2 gate-drain (vbc to out1) rest -1.8 V peak 1.801 V" if state == "pd" else ""})
+    with open(run / "overload_ratings.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, columns, extrasaction="ignore")
+        writer.writeheader()
+        writer.writerows(rows)
+    if log is None:
+        log = "".join(f"{state}_{ratings.BOUNDS[bound]} = {value}\n"
+                      for state, (value, bound) in (("active", active), ("pd", pd)))
+    (run / "command.log").write_text("devices: xinput.xm1\n" + log)
+
+
+def test_every_corner_and_state_is_collected(tmp_path):
+    write_run(tmp_path, "tt")
+    write_run(tmp_path, "ff_hot", active=("-4.39", ""), pd=("-30", "at_or_below"))
+    assert ratings.main([str(tmp_path), "tt", "ff_hot"]) == 0
+    rows = list(csv.DictReader((tmp_path / "ratings.csv").open()))
+    assert [(row["state"], row["corner"], row["rating_dbm"], row["bound"]) for row in rows] == [
+        ("active", "tt", "-2.686", ""), ("active", "ff_hot", "-4.39", ""),
+        ("pd", "tt", "-17.49", ""), ("pd", "ff_hot", "-30", "at_or_below")]
+    assert rows[3]["vdd"] == "1.98" and rows[3]["temp_c"] == "85"
+    assert rows[2]["at_supply"].startswith("xinput.xm2 gate-drain")
+
+
+def test_rating_above_the_top_level_needs_no_pair(tmp_path):
+    write_run(tmp_path, "tt", active=("10", "above"))
+    assert ratings.main([str(tmp_path), "tt"]) == 0
+
+
+def test_missing_corner_fails(tmp_path, capsys):
+    write_run(tmp_path, "tt")
+    assert ratings.main([str(tmp_path), "tt", "ff_hot"]) == 1
+    assert "ff_hot" in capsys.readouterr().err
+    assert not (tmp_path / "ratings.csv").exists()
+
+
+def test_missing_figure_fails(tmp_path, capsys):
+    write_run(tmp_path, "tt", log="active_rating_dbm = -2.686\n")
+    assert ratings.main([str(tmp_path), "tt"]) == 1
+    assert "pd_rating_dbm" in capsys.readouterr().err
+
+
+def test_figure_that_disagrees_with_the_table_fails(tmp_path, capsys):
+    write_run(tmp_path, "tt", log="active_rating_dbm = -5.372\npd_rating_dbm = -17.49\n")
+    assert ratings.main([str(tmp_path), "tt"]) == 1
+    assert "-5.372" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("active", [("nan", ""), ("-2.6x", ""), ("-2.686", "below")])
+def test_garbled_rating_fails(tmp_path, active):
+    write_run(tmp_path, "tt", active=active, log="active_rating_dbm = -2.686\npd_rating_dbm = -17.49\n")
+    assert ratings.main([str(tmp_path), "tt"]) == 1
+
+
+def test_missing_column_fails(tmp_path, capsys):
+    write_run(tmp_path, "tt", columns=[name for name in ratings.COLUMNS if name != "pair"])
+    assert ratings.main([str(tmp_path), "tt"]) == 1
+    assert "columns" in capsys.readouterr().err
