@@ -133,7 +133,7 @@ plots: deps rtl gds
 
 # DATASHEET
 # The datasheet and the README's tables come from the last make signoff, make iip3-corners and
-# make package-envelope; the schematic column is run here. RUN_NAME says in both which run that was.
+# make package-envelope, make ratings and make esd-budget; the schematic column is run here. RUN_NAME says in both which run that was.
 .PHONY: datasheet
 RUN_NAME ?= the last `make signoff` of this checkout
 datasheet: deps rtl gds

@@ -103,3 +103,10 @@ Model and extraction apart at the slow corners
 ----------------------------------------------
 
 With those admittances the model stays within 0.11 dB of the extracted core at tt and the fast corners but 0.39 dB at ss_cold. The stage 1 gain drops 0.69 dB from schematic to extraction at ss_cold and only 0.10 dB at tt. The extraction draws M1 as 100 devices of 3 um, while the schematic has one device of 300 um with nf=100, and the kit's card scales its corner threshold shift with the instance width (a 7/w term in delvto). At a fixed bias at ss_cold the 100 single fingers carry 10 percent less current than the one device of nf=100 (0.345 against 0.382 mA with 0.75 V on the gate and 0.25 V on the drain), and they are the same at tt. The model takes its device data from the schematic, as it must once the core is flat, so this difference stays in its error. It is inside the 0.5 dB of model_gain at every corner.
+
+Power-down gates on g1 at the full supply
+-----------------------------------------
+
+In power-down the pull-down on g1 had its gate at en_b with its drain on g1, and the PMOS of the fast-charge gate across Rb1 had its gate at fc_b with its source on g1. Both rested the full supply from gate to g1 at every corner. The pd_rest bench on that core read 1.0 of the supply at all five corners, and the overload bench found the powered-down input rating at -17.5 dBm at tt and at or below -30 dBm at ff_cold and ff_hot, set by those two pairs. Active at the fast corners, the same PMOS set the input rating at -5.8 dBm (ff_cold), ahead of M1.
+
+The pull-down on g1 is gone, and g1 now follows vb1, which its own switch grounds, through Rb1. The PMOS across Rb1 is gone too, because it was nearly off near 0.7 V and its well on vdd rests the full supply against g1 whatever its gate does. The NMOS in its isolated p-well carries the fast charge alone, and the wake bench gives g1 within 0.04 mV of vb1 when fc falls at ss_cold. pd_rest now reads at most 0.035 of the supply (ff_hot, M1's gate against x1).

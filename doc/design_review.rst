@@ -186,8 +186,8 @@ The plan was reviewed before design work by working concrete cases through it. E
    * - R35
      - The pad has no ESD and the datasheet states no capacitance budget for the protection that the SoC must add.
      - an SoC with ordinary ESD loses the match
-     - open: the ESD table comes with the ratings
-     - not run here
+     - the datasheet gives, for 0, 50, 100, 150 and 300 fF added from rf_in to the die's vss, the Lg to fit with the worst S11, NF and mu over the corners, bare and behind the package, and the largest capacitance that holds all three; the core's pad stays without ESD, which the SoC adds
+     - ``make esd-budget`` (scripts/esd_budget.py, outside CI) on the extracted core at every corner, Lg chosen on a 0.1 nH grid for the least worst-corner S11. Bare board: 0 fF 25.8 nH, S11 -13.55 dB; 150 fF 22.2 nH, -10.57 dB; 300 fF 20.0 nH, -8.33 dB (all at ss_cold), NF at most 3.74 dB (ss_hot), mu at least 1.71, so up to 300 fF holds. tests/test_esd_budget.py: the minimax choice with corners in both orders and a tie, the budget stopping at each limit, missing or garbled sweeps and missing corners, which fail.
    * - R36
      - The documents lagged the design: doc/plots were drawn before the signal rail and the resized M3, the README's model, schematic-against-extracted and planted-fault tables carried the run before while its results table carried the new one, and the datasheet's IIP3 over the corners was from before the rail.
      - wrong figures in the documents a user reads first
@@ -201,8 +201,8 @@ The plan was reviewed before design work by working concrete cases through it. E
    * - R38
      - Behind the assumed package S11 is -8.30 dB at ss_cold, 0.30 dB inside its own row, and any ESD capacitance that the SoC adds takes that margin, so an ESD table taken on the bare board alone would promise a match that the packaged part lacks.
      - an SoC with ESD in the package loses the match
-     - open: the ESD table, bare and behind the package with the board's Lg re-chosen for each case, comes with the ratings
-     - not run here
+     - the ESD table is taken bare and behind the package with the board's Lg re-chosen for each case (R35); the datasheet states that behind the assumed package no ESD capacitance fits, and keeps the rows at the stated 24.5 nH
+     - ``make esd-budget`` behind the package (board part of Lg, the 1 nH bond adds to it): 0 fF 23.5 nH, S11 -8.90 dB; 50 fF 22.2 nH, -7.72 dB; 100 fF -6.72 dB; 150 fF 20.3 nH, -5.88 dB; 300 fF 18.3 nH, -4.03 dB, all worst at ss_cold; with 300 fF mu falls to 0.74 at ff_cold, the ESD current returning through the vss bond. The packaged budget is 0 fF. With the datasheet's 24.5 nH the own row s11_package reads -8.49 dB at ss_cold on the present core, where the centred 23.5 nH gives -8.90 dB. Budgets with shorter ground bonds or with the ESD returned elsewhere were not run.
    * - R39
      - The specification's power-down grounds every NMOS gate while the loads hold the drains of M2, M3 and M4 at vdd_rf, so those pairs rest at the supply by design.
      - an ask that cannot be met without breaking the specification's power-down

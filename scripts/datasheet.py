@@ -245,6 +245,71 @@ def envelope_table(folder):
     return "\n".join(lines)
 
 
+def ratings_tables(folder):
+    """The worst corner of each state and every corner's rating, from make ratings' ratings.csv, and the
+    pairs that rest at the supply in power-down at the worst corner."""
+    path = folder / "ratings.csv"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; run make ratings first")
+    columns = ["state", "corner", "vdd", "temp_c", "rating_dbm", "bound", "pair", "at_supply",
+               "cascode_dbm", "cascode_bound", "cascode_peak_v"]
+    states = {"active": "active (en high)", "pd": "powered down (en low)"}
+    found = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != columns:
+            raise DatasheetError(f"{path} has columns {reader.fieldnames}")
+        for record in reader:
+            if record["state"] not in states or record["corner"] not in CORNERS:
+                raise DatasheetError(f"{path}: unknown state or corner in {record}")
+            try:
+                record["value"] = float(record["rating_dbm"])
+            except ValueError:
+                raise DatasheetError(f"{path}: garbled rating in {record}") from None
+            if record["bound"] not in ("", "above", "at_or_below"):
+                raise DatasheetError(f"{path}: garbled bound in {record}")
+            if record["state"] == "pd":
+                try:
+                    record["cascode"] = float(record["cascode_dbm"])
+                    record["cascode_peak"] = float(record["cascode_peak_v"])
+                except ValueError:
+                    raise DatasheetError(f"{path}: garbled cascode figures in {record}") from None
+                if record["cascode_bound"] not in ("", "above", "at_or_below"):
+                    raise DatasheetError(f"{path}: garbled cascode bound in {record}")
+            found[record["state"], record["corner"]] = record
+    missing = [f"{state} {corner}" for state in states for corner in CORNERS if (state, corner) not in found]
+    if missing:
+        raise DatasheetError(f"{path} has no rating for {', '.join(missing)}")
+
+    def text(record, value="value", bound="bound"):
+        shown = {"": "", "above": "above ", "at_or_below": "at or below "}[record[bound]]
+        return f"{shown}{record[value]:+.1f} dBm"
+
+    def order(record):
+        # A rating only known to lie at or below the lowest level is the worst; one above the top the best
+        return (record["bound"] != "at_or_below", record["value"], record["bound"] == "above")
+
+    worst = ["| State | Rating | Worst corner | Pair that reaches 1.98 V first |", "|---|---|---|---|"]
+    every = ["| State | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for state, heading in states.items():
+        records = [found[state, corner] for corner in CORNERS]
+        record = min(records, key=order)
+        worst.append(f"| {heading} | {text(record)} | {record['corner']} ({float(record['vdd']):g} V, "
+                     f"{float(record['temp_c']):g} C) | {record['pair'] or 'none'} |")
+        every.append(f"| {heading} | " + " | ".join(text(entry) for entry in records) + " |")
+    pd = [found["pd", corner] for corner in CORNERS]
+    every.append("| cascode drain-source, powered down, reaches 1.98 V | "
+                 + " | ".join(text(entry, "cascode", "cascode_bound") for entry in pd) + " |")
+    every.append("| its largest peak up to +10 dBm | "
+                 + " | ".join(f"{entry['cascode_peak']:.2f} V" for entry in pd) + " |")
+    record = min((found["pd", corner] for corner in CORNERS), key=order)
+    resting = [f"- {entry.strip()}" for entry in record["at_supply"].split(";") if entry.strip()]
+    if not resting:
+        raise DatasheetError(f"{path} lists no pair at the supply in power-down at {record['corner']}")
+    return {"ratings": "\n".join(worst), "ratings_corners": "\n".join(every),
+            "ratings_resting": f"At {record['corner']}, at the power-down rating:\n\n" + "\n".join(resting)}
+
+
 def esd_table(folder):
     """Each case of make esd-budget with its Lg and worst figures, and the budget of each setup."""
     summary, budget = folder / "summary.csv", folder / "budget.csv"
@@ -398,6 +463,7 @@ def main(arguments):
     parser.add_argument("--schematic", type=Path, default=ROOT / "build" / "datasheet" / "schematic")
     parser.add_argument("--envelope", type=Path, default=ROOT / "build" / "package-envelope")
     parser.add_argument("--lef", type=Path, default=lef_pins.LEF)
+    parser.add_argument("--ratings", type=Path, default=ROOT / "build" / "ratings")
     parser.add_argument("--esd", type=Path, default=ROOT / "build" / "esd-budget")
     parser.add_argument("--iip3-corners", type=Path, default=ROOT / "build" / "iip3-corners")
     parser.add_argument("--run-name", default="the last `make signoff` of this checkout",
@@ -434,6 +500,7 @@ def main(arguments):
                 ("mu_vss_min", "mu, 3 nH on vss", 3), ("mu_3nh_min", "mu, 3 nH on both", 3)]),
             "envelope": envelope_table(options.envelope),
             "esd": esd_table(options.esd),
+            **ratings_tables(options.ratings),
             "wake": corner_table(spec_folder, "wake", [
                 ("fc_rise_us", "fc rises (us)", 3), ("fc_fall_us", "fc falls (us)", 3), ("ready_us", "ready rises (us)", 3),
                 ("wake_1db_us", "Within 1 dB from (us)", 3), ("gain_error_db", "Gain error at 2 us (dB)", 2)]),

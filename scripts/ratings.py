@@ -8,7 +8,8 @@ from pathlib import Path
 
 STATES = ("active", "pd")
 BOUNDS = {"": "rating_dbm", "above": "rating_above_dbm", "at_or_below": "rating_at_or_below_dbm"}
-COLUMNS = ["state", "corner", "vdd", "temp_c", "rating_dbm", "bound", "pair", "at_supply"]
+COLUMNS = ["state", "corner", "vdd", "temp_c", "rating_dbm", "bound", "pair", "at_supply",
+           "cascode_dbm", "cascode_bound", "cascode_peak_v"]
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -71,6 +72,17 @@ def corner_rows(folder, corner):
             raise RatingsError(f"{corner}: {name} is {printed[name]} in the log and {rating} in {summary}")
         if not record["pair"] and record["bound"] != "above":
             raise RatingsError(f"{corner}: {state} names no pair that sets its rating")
+        if state == "pd":
+            # The cascode's drain-source, printed beside the power-down rating with its own crossing
+            if record["cascode_bound"] not in BOUNDS:
+                raise RatingsError(f"{summary}: the cascode has the bound {record['cascode_bound']!r}")
+            cascode = number(record["cascode_dbm"], f"{corner} cascode crossing")
+            number(record["cascode_peak_v"], f"{corner} cascode peak")
+            if "pd_cascode_dbm" not in printed:
+                raise RatingsError(f"{corner}: the bench printed no pd_cascode_dbm")
+            if abs(number(printed["pd_cascode_dbm"], f"{corner} pd_cascode_dbm") - cascode) > 0.01:
+                raise RatingsError(f"{corner}: pd_cascode_dbm is {printed['pd_cascode_dbm']} in the log and "
+                                   f"{cascode} in {summary}")
         rows.append(record)
     return rows
 

@@ -14,7 +14,8 @@ DECK = ROOT / "tb" / "overload.sp"
 STATES = {"active": "{vdd_dig}", "pd": "0"}  # level of en in each run
 SUMMARY = "overload_ratings.csv"
 NEAR_LIMIT = 0.9  # share of the limit above which a pair that is still moving could cross it
-SUMMARY_COLUMNS = ["state", "corner", "vdd", "temp_c", "rating_dbm", "bound", "pair", "at_supply"]
+SUMMARY_COLUMNS = ["state", "corner", "vdd", "temp_c", "rating_dbm", "bound", "pair", "at_supply",
+                   "cascode_dbm", "cascode_bound", "cascode_peak_v"]
 
 
 # PLAN
@@ -47,19 +48,30 @@ def deck_text(state, probes):
 
 def counted_pairs(state, pairs):
     """Pairs that set the rating: every held pair when active, and in power-down those on a node
-    that the input drives while stage 1 is off."""
+    that the input drives while stage 1 is off, less the cascode's drain-source, which rests at the
+    supply by the specification's power-down."""
     held = [pair for pair in pairs if pair.held]
-    return held if state == "active" else [pair for pair in held if stress.input_pair(pair)]
+    if state == "active":
+        return held
+    return [pair for pair in held if stress.input_pair(pair) and not stress.by_power_down(pair)]
 
 
 def summarize(state, pairs, results, supply, levels=stress.LEVELS_DBM):
     counted = counted_pairs(state, pairs)
     dbm, bound, pair = stress.rating(results, counted, levels)
-    beside = []
+    beside, cascode = [], None
     if state == "pd":
         others = [other for other in pairs if other.held and other not in counted]
+        resting = stress.at_supply(results, others, supply)
+        resting += [other for other in others if stress.by_power_down(other) and other not in resting]
         beside = [(other, results[other]["rest"], stress.peak_at(levels, results[other]["peaks"], dbm))
-                  for other in stress.at_supply(results, others, supply)]
+                  for other in resting]
+        # The cascode's own crossing and its largest peak over the whole staircase
+        found = [other for other in others if stress.by_power_down(other)]
+        if len(found) != 1:
+            raise MeasureError(f"{len(found)} cascode drain-source pairs in power-down, one expected")
+        peaks = results[found[0]]["peaks"]
+        cascode = (*stress.crossing(levels, peaks), max(peaks))
     # A level that has not settled voids the rating where it could move it: the setting pair at the
     # levels that straddle it, or any counted pair near the limit at or below them
     top = stress.upper_level(levels, dbm, bound)
@@ -70,7 +82,8 @@ def summarize(state, pairs, results, supply, levels=stress.LEVELS_DBM):
         near = last >= NEAR_LIMIT * stress.LIMIT_V
         straddling = late == pair and levels.index(level) >= top - 1
         (voiding if at_or_below and (near or straddling) else noted).append(entry)
-    return {"dbm": dbm, "bound": bound, "pair": pair, "beside": beside, "unsettled": voiding, "noted": noted}
+    return {"dbm": dbm, "bound": bound, "pair": pair, "beside": beside, "cascode": cascode,
+            "unsettled": voiding, "noted": noted}
 
 
 def figure_lines(state, summary):
@@ -82,6 +95,13 @@ def figure_lines(state, summary):
         where = "at or below the lowest level" if summary["bound"] == "at_or_below" else "at"
         lines.append(f"{state}: {stress.label(summary['pair'])} reaches {stress.LIMIT_V} V {where} "
                      f"{summary['dbm']:.4g} dBm")
+    if summary.get("cascode"):
+        dbm, bound, peak = summary["cascode"]
+        shown = {"": "at", "above": "above", "at_or_below": "at or below"}[bound]
+        lines.append(f"{state}_cascode_dbm = {dbm:.4g}")
+        lines.append(f"{state}_cascode_peak_v = {peak:.4g}")
+        lines.append(f"{state}: the cascode's drain-source reaches {stress.LIMIT_V} V {shown} {dbm:.4g} dBm "
+                     f"and peaks at {peak:.4g} V up to the top level")
     for pair, rest, peak in summary["beside"]:
         lines.append(f"{state}: at the supply by power-down, {stress.label(pair)} rests at {rest:.4g} V "
                      f"and reaches {peak:.4g} V in magnitude")
@@ -109,9 +129,11 @@ def write_table(path, pairs, results, levels=stress.LEVELS_DBM, counted=()):
 def summary_row(state, summary, corner, vdd, temp):
     beside = "; ".join(f"{stress.label(pair)} rest {rest:.4g} V peak {peak:.4g} V"
                        for pair, rest, peak in summary["beside"])
+    cascode = summary.get("cascode")
     return {"state": state, "corner": corner, "vdd": vdd, "temp_c": temp, "rating_dbm": f"{summary['dbm']:.4g}",
             "bound": summary["bound"], "pair": stress.label(summary["pair"]) if summary["pair"] else "",
-            "at_supply": beside}
+            "at_supply": beside, "cascode_dbm": f"{cascode[0]:.4g}" if cascode else "",
+            "cascode_bound": cascode[1] if cascode else "", "cascode_peak_v": f"{cascode[2]:.4g}" if cascode else ""}
 
 
 # RUN

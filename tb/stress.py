@@ -9,6 +9,9 @@ LIMIT_V = 1.98  # the specification's top supply, the most it puts across a 1.8 
 RF_NODES = ("rf_in", "g1", "rf_src", "xinput.x1", "out1", "g2", "out2", "gf", "rf_out")
 INPUT_NODES = ("rf_in", "g1", "rf_src", "xinput.x1")  # what the input drives while stage 1 is off
 FORWARD_NODES = ("g1", "g2")
+# The specification's power-down grounds the cascode gate while R1 holds out1 at vdd_rf, so the
+# cascode's drain-source rests at the supply less x1's leakage level although x1 is an input node
+BY_POWER_DOWN = (("out1", "xinput.x1"),)
 AT_SUPPLY_V = 0.1  # a pair resting this close to the supply rests at it
 
 # PAIRS
@@ -49,6 +52,11 @@ def device_pairs(devices, pmos="sky130_fd_pr__pfet_01v8"):
 
 def input_pair(pair):
     return on(pair.first, INPUT_NODES) or on(pair.second, INPUT_NODES)
+
+
+def by_power_down(pair):
+    return any((same(pair.first, first) and same(pair.second, second)) or
+               (same(pair.first, second) and same(pair.second, first)) for first, second in BY_POWER_DOWN)
 
 
 def label(pair):

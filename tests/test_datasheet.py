@@ -88,6 +88,72 @@ def test_envelope_missing_or_short_fails(tmp_path):
         datasheet.envelope_table(tmp_path)
 
 
+RATING_LINES = [
+    "active,{corner},1.8,27,{value},,xinput.xm1 gate-source (g1 to rf_src),",
+    "pd,{corner},1.8,27,{value},{bound},xinput.xm1 gate-drain (g1 to xinput_x1),"
+    "xgain.xm3 gate-drain (g2 to out2) rest -1.8 V peak 1.801 V; xfollow.xm4 gate-drain (gf to vdd_rf) rest -1.8 V peak 1.8 V,"
+    "{cascode},{cascode_bound},2.3",
+]
+
+
+def write_ratings(folder, active, pd, pd_bounds=None, cascode=-10.8):
+    lines = ["state,corner,vdd,temp_c,rating_dbm,bound,pair,at_supply,cascode_dbm,cascode_bound,cascode_peak_v"]
+    for corner, value in zip(datasheet.CORNERS, active):
+        lines.append(RATING_LINES[0].format(corner=corner, value=value) + ",,,")
+    for index, (corner, value) in enumerate(zip(datasheet.CORNERS, pd)):
+        bound = pd_bounds[index] if pd_bounds else ""
+        lines.append(RATING_LINES[1].format(corner=corner, value=value, bound=bound, cascode=cascode,
+                                            cascode_bound="at_or_below" if cascode == -30 else ""))
+    (folder / "ratings.csv").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_ratings_take_the_lowest_corner_in_either_order(tmp_path, reverse):
+    active = [-2.7, -2.2, -2.6, -5.8, -4.4]
+    pd = [5.0, 3.0, 4.0, 2.0, 6.0]
+    if reverse:
+        active, pd = active[::-1], pd[::-1]
+    write_ratings(tmp_path, active, pd)
+    tables = datasheet.ratings_tables(tmp_path)
+    worst = tables["ratings"].splitlines()
+    expected = "ff_cold" if not reverse else "ss_cold"
+    assert f"| -5.8 dBm | {expected}" in worst[2]
+    assert f"+2.0 dBm | {expected}" in worst[3]
+    assert "xinput.xm1 gate-drain" in worst[3]
+    corners = tables["ratings_corners"].splitlines()
+    assert corners[2].count("dBm") == 5
+    assert corners[4].startswith("| cascode drain-source") and corners[4].count("-10.8 dBm") == 5
+    assert corners[5].count("2.30 V") == 5
+    assert "- xgain.xm3 gate-drain (g2 to out2) rest -1.8 V peak 1.801 V" in tables["ratings_resting"]
+
+
+def test_ratings_bound_below_the_lowest_level_is_the_worst(tmp_path):
+    write_ratings(tmp_path, [-2.0] * 5, [-28.0, -30.0, -20.0, -25.0, -22.0],
+                  pd_bounds=["", "at_or_below", "", "", ""])
+    worst = datasheet.ratings_tables(tmp_path)["ratings"].splitlines()
+    assert "| at or below -30.0 dBm | ss_cold" in worst[3]
+    write_ratings(tmp_path, [-2.0] * 5, [10.0, 10.0, 4.0, 10.0, 10.0], pd_bounds=["above", "above", "", "above", "above"])
+    worst = datasheet.ratings_tables(tmp_path)["ratings"].splitlines()
+    assert "| +4.0 dBm | ss_hot" in worst[3]
+
+
+def test_ratings_missing_garbled_or_short_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="make ratings"):
+        datasheet.ratings_tables(tmp_path)
+    write_ratings(tmp_path, [-2.0] * 4, [-10.0] * 5)
+    with pytest.raises(datasheet.DatasheetError, match="no rating for active ff_hot"):
+        datasheet.ratings_tables(tmp_path)
+    write_ratings(tmp_path, [-2.0] * 5, ["low"] + [-10.0] * 4)
+    with pytest.raises(datasheet.DatasheetError, match="garbled rating"):
+        datasheet.ratings_tables(tmp_path)
+    write_ratings(tmp_path, [-2.0] * 5, [-10.0] * 5, pd_bounds=["below"] * 5)
+    with pytest.raises(datasheet.DatasheetError, match="garbled bound"):
+        datasheet.ratings_tables(tmp_path)
+    write_ratings(tmp_path, [-2.0] * 5, [-10.0] * 5, cascode="")
+    with pytest.raises(datasheet.DatasheetError, match="garbled cascode"):
+        datasheet.ratings_tables(tmp_path)
+
+
 ESD_COLUMNS = "setup,cesd_ff,lg_board_nh,lg_loop_nh,s11_worst_db,s11_corner,nf_worst_db,nf_corner,mu_least,mu_corner"
 
 

@@ -8,6 +8,7 @@ import stress
 from conftest import ROOT
 from netlist import BenchError
 from stress import Pair
+from wrdata import MeasureError
 
 CASES = ROOT / "tests" / "cases"
 SCHEMATIC = CASES / "overload_core_schematic.spice"
@@ -56,7 +57,8 @@ INPUT = Pair("xbias.xtg1p", "gate-source", "fc_b", "g1", True, 0)
 LATER = Pair("xgain.xm3", "gate-drain", "g2", "out2", True, 0)
 RESTING = Pair("xinput.xm2", "gate-drain", "vbc", "out1", True, 0)
 JUNCTION = Pair("xbias.xpd_g1", "drain-body", "g1", "vss", False, -1)
-PAIRS = [LATER, RESTING, INPUT, JUNCTION]
+CASCODE = Pair("xinput.xm2", "drain-source", "out1", "xinput_x1", True, 0)
+PAIRS = [LATER, RESTING, INPUT, JUNCTION, CASCODE]
 
 
 def result(rest, peaks, earlier=None):
@@ -69,13 +71,14 @@ def results(changes=None):
         LATER: result(0.7, [1.9, 2.3, 2.5]),
         RESTING: result(-1.8, [1.8, 1.81, 1.83]),
         JUNCTION: result(-0.5, [3.0, 3.0, 3.0]),
+        CASCODE: result(1.6, [1.95, 2.0, 2.05]),
     }
     found.update(changes or {})
     return found
 
 
 def test_counted_pairs_of_each_state():
-    assert overload_bench.counted_pairs("active", PAIRS) == [LATER, RESTING, INPUT]
+    assert overload_bench.counted_pairs("active", PAIRS) == [LATER, RESTING, INPUT, CASCODE]
     assert overload_bench.counted_pairs("pd", PAIRS) == [INPUT]
 
 
@@ -89,9 +92,29 @@ def test_pair_off_the_input_nodes_never_sets_the_power_down_rating():
     summary = overload_bench.summarize("pd", PAIRS, results(), 1.8, LEVELS)
     assert summary["pair"] == INPUT and summary["dbm"] == pytest.approx(-2 + 2 * 0.08 / 0.2)
     beside = summary["beside"]
-    assert [entry[0] for entry in beside] == [RESTING]
+    assert [entry[0] for entry in beside] == [RESTING, CASCODE]
     assert beside[0][1] == pytest.approx(-1.8)
     assert beside[0][2] == pytest.approx(1.81 + 0.4 * 0.02)
+
+
+def test_cascode_is_printed_beside_with_its_own_crossing_and_never_sets_the_power_down_rating():
+    summary = overload_bench.summarize("pd", PAIRS, results(), 1.8, LEVELS)
+    assert summary["pair"] == INPUT
+    dbm, bound, peak = summary["cascode"]
+    assert (dbm, bound, peak) == (pytest.approx(-4 + 2 * 0.03 / 0.05), "", 2.05)
+    lines = overload_bench.figure_lines("pd", summary)
+    assert "pd_cascode_dbm = -2.8" in lines and "pd_cascode_peak_v = 2.05" in lines
+    reversed_pair = CASCODE._replace(first="xinput.x1", second="out1")
+    pairs = [LATER, RESTING, INPUT, JUNCTION, reversed_pair]
+    found = results()
+    found[reversed_pair] = found.pop(CASCODE)
+    assert overload_bench.summarize("pd", pairs, found, 1.8, LEVELS)["pair"] == INPUT
+    assert overload_bench.summarize("active", PAIRS, results(), 1.8, LEVELS)["cascode"] is None
+
+
+def test_power_down_without_the_cascode_pair_fails():
+    with pytest.raises(MeasureError, match="cascode"):
+        overload_bench.summarize("pd", PAIRS[:-1], results(), 1.8, LEVELS)
 
 
 def test_power_down_rating_at_the_lowest_level_is_marked():
@@ -104,7 +127,7 @@ def test_power_down_rating_at_the_lowest_level_is_marked():
 
 def test_no_crossing_is_printed_above_the_top_level():
     quiet = result(0.5, [1.0, 1.1, 1.2])
-    summary = overload_bench.summarize("active", PAIRS, results({INPUT: quiet, LATER: quiet, RESTING: quiet}),
+    summary = overload_bench.summarize("active", PAIRS, results({INPUT: quiet, LATER: quiet, RESTING: quiet, CASCODE: quiet}),
                                        1.8, LEVELS)
     lines = overload_bench.figure_lines("active", summary)
     assert lines[0] == "active_rating_above_dbm = 0"
@@ -136,6 +159,7 @@ def test_summary_and_table_files(tmp_path):
     row = overload_bench.summary_row("pd", summary, "tt", "1.8", "27")
     assert row["rating_dbm"] == "-1.2" and row["bound"] == "" and row["pair"].startswith("xbias.xtg1p gate-source")
     assert row["at_supply"].startswith("xinput.xm2 gate-drain (vbc to out1) rest -1.8 V peak 1.818 V")
+    assert (row["cascode_dbm"], row["cascode_bound"], row["cascode_peak_v"]) == ("-2.8", "", "2.05")
 
     found = results()
     found[JUNCTION]["forward"] = [0.1, 0.2, 0.3]

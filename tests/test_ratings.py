@@ -12,7 +12,8 @@ import ratings  # noqa: E402
 CORNERS = {"tt": ("1.8", "27"), "ff_hot": ("1.98", "85")}
 
 
-def write_run(folder, corner, active=("-2.686", ""), pd=("-17.49", ""), log=None, columns=ratings.COLUMNS):
+def write_run(folder, corner, active=("-2.686", ""), pd=("-17.49", ""), log=None, columns=ratings.COLUMNS,
+              cascode=("-10.82", "", "2.25")):
     run = folder / corner / "spec" / "overload" / corner
     run.mkdir(parents=True)
     vdd, temp = CORNERS[corner]
@@ -20,7 +21,10 @@ def write_run(folder, corner, active=("-2.686", ""), pd=("-17.49", ""), log=None
     for state, (value, bound) in (("active", active), ("pd", pd)):
         rows.append({"state": state, "corner": corner, "vdd": vdd, "temp_c": temp, "rating_dbm": value,
                      "bound": bound, "pair": "" if bound == "above" else "xinput.xm1 gate-source (g1 to rf_src)",
-                     "at_supply": "xinput.xm2 gate-drain (vbc to out1) rest -1.8 V peak 1.801 V" if state == "pd" else ""})
+                     "at_supply": "xinput.xm2 gate-drain (vbc to out1) rest -1.8 V peak 1.801 V" if state == "pd" else "",
+                     "cascode_dbm": cascode[0] if state == "pd" else "",
+                     "cascode_bound": cascode[1] if state == "pd" else "",
+                     "cascode_peak_v": cascode[2] if state == "pd" else ""})
     with open(run / "overload_ratings.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, columns, extrasaction="ignore")
         writer.writeheader()
@@ -28,6 +32,7 @@ def write_run(folder, corner, active=("-2.686", ""), pd=("-17.49", ""), log=None
     if log is None:
         log = "".join(f"{state}_{ratings.BOUNDS[bound]} = {value}\n"
                       for state, (value, bound) in (("active", active), ("pd", pd)))
+        log += f"pd_cascode_dbm = {cascode[0]}\n"
     (run / "command.log").write_text("devices: xinput.xm1\n" + log)
 
 
@@ -77,3 +82,15 @@ def test_missing_column_fails(tmp_path, capsys):
     write_run(tmp_path, "tt", columns=[name for name in ratings.COLUMNS if name != "pair"])
     assert ratings.main([str(tmp_path), "tt"]) == 1
     assert "columns" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("cascode", [("", "", ""), ("-10.82", "below", "2.25"), ("-10.82", "", "high")])
+def test_power_down_without_a_sound_cascode_figure_fails(tmp_path, cascode):
+    write_run(tmp_path, "tt", cascode=cascode, log="active_rating_dbm = -2.686\npd_rating_dbm = -17.49\n"
+                                                   "pd_cascode_dbm = -10.82\n")
+    assert ratings.main([str(tmp_path), "tt"]) == 1
+
+
+def test_cascode_figure_that_disagrees_with_the_log_fails(tmp_path):
+    write_run(tmp_path, "tt", log="active_rating_dbm = -2.686\npd_rating_dbm = -17.49\npd_cascode_dbm = -5\n")
+    assert ratings.main([str(tmp_path), "tt"]) == 1

@@ -184,11 +184,11 @@ The project needs `signoff`, the sign-off command of these machines, with ngspic
 
 | Target | Runs |
 |---|---|
-| `make ac`, `sp`, `sp_package`, `noise`, `idd`, `startup`, `op`, `wake`, `iip3`, `model`, `logic`, `flow` | one bench at tt, on the extracted core |
+| `make ac`, `sp`, `sp_package`, `noise`, `idd`, `startup`, `op`, `pd_rest`, `wake`, `iip3`, `model`, `logic`, `flow` | one bench at tt, on the extracted core |
 | `make gds` | the drawn core, build/gds/fogwake_core.gds |
 | `make lef` | the core's LEF abstract, build/lef/fogwake_core.lef |
 | `make signoff` | both configurations whole, then the pending list |
-| `make datasheet` | the schematic runs at tt, then doc/datasheet.md and the README's generated tables from the last `make signoff`, `make iip3-corners` and `make package-envelope` (RUN_NAME names that run in both) |
+| `make datasheet` | the schematic runs at tt, then doc/datasheet.md and the README's generated tables from the last `make signoff`, `make iip3-corners`, `make package-envelope`, `make ratings` and `make esd-budget` (RUN_NAME names that run in both) |
 | `make plots` | the plots in doc/plots from fresh runs (outside CI) |
 | `make touchstone` | build/touchstone/fogwake_CORNER.s2p and fogwake_CORNER_package.s2p at every corner (outside CI) |
 | `make flow-only` | the sequencer through the flow in build/flow |
@@ -196,6 +196,8 @@ The project needs `signoff`, the sign-off command of these machines, with ngspic
 | `make idd-corners` | the supply currents at every corner (outside CI) |
 | `make iip3-corners` | the two-tone bench at every corner (outside CI) |
 | `make package-envelope` | the largest supply bonds for mu above 1 and S11 at most -8 dB, at every corner (outside CI) |
+| `make ratings` | the overload bench, active and powered down, at every corner, and build/ratings/ratings.csv for the datasheet's absolute maximum ratings (outside CI) |
+| `make esd-budget` | S11, NF and mu with 0 to 300 fF added at rf_in and Lg re-chosen, bare and behind the package, at every corner (outside CI) |
 
 ## Benchmark
 

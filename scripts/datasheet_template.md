@@ -55,6 +55,27 @@ Where each pin lies, from the LEF abstract that `make lef` writes with Magic fro
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors), ss_hot (1.62 V, 85 C, high), ff_cold (1.98 V, -40 C, low) and ff_hot (1.98 V, 85 C, low). Gain is the voltage at the transconductors' gate over half the source's open-circuit voltage. NF is referred to a 50 ohm source at 290 K.
 
+## Absolute maximum ratings
+
+| Parameter | Rating |
+|---|---|
+| vdd to vss | 1.98 V, the top of the operating range, since every device is a 1.8 V device |
+| en, fc | vss to vdd_dig, with vdd_dig at most 1.98 V |
+| Input power at rf_in | the available power of a 921 MHz tone from 50 ohm through the board's Lg, in the table below |
+| ESD at rf_in | none on the die; the SoC must add its own, within the capacitance budget under ESD at rf_in |
+
+The input rating is the available power at which the first terminal pair of a device on the signal path reaches 1.98 V at its peak. `make ratings` (outside CI) runs the overload bench at every corner on the extracted core: a 921 MHz tone stepped from -30 to +10 dBm in 2 dB steps of 150 ns, with the peaks read over the last 20 ns of each step, and the crossing interpolated between the two steps that straddle it. The pairs held to 1.98 V are gate to drain, source and body and drain to source of every transistor with a terminal on rf_in, g1, rf_src, x1, out1, g2, out2, gf or rf_out. Junctions to the body are printed with their forward bias and are not held to 1.98 V. Powered down, only pairs with a terminal on rf_in, g1, rf_src or x1 count, because those are the nodes that the input drives while stage 1 is off.
+
+{{ratings}}
+
+Every corner:
+
+{{ratings_corners}}
+
+With en low the specification's power-down grounds every NMOS gate while the loads hold the drains of M2, M3 and M4 at the supply, and the pull-downs and the PMOS fast-charge switches on g2 and gf have their gates at the supply. These pairs rest at the supply with no input and are not counted in the power-down rating. One of them has a terminal on an input node: the cascode M2, whose drain-source rests at the supply less x1, and x1 floats within 0.07 V of ground. The last two lines of the table above give the input power at which it passes 1.98 V and its largest peak up to +10 dBm, which stays near 2.4 V because the junctions on x1 hold x1 above about -0.5 V.
+
+{{ratings_resting}}
+
 ## Board parts and package
 
 | Part | Value |
@@ -66,6 +87,14 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and cap
 | Pad | the kit's analog pad, 29 fF to its isolated deep n-well, no ESD |
 
 The pad has no ESD protection, so the SoC must give rf_in its own protection and keep its capacitance in the match. The resistive loads and the follower's drain sit on an inner rail, vdd_rf, which is fed from vdd through 23 ohm and held to vss by 40 pF of MIM on the die. Each stage's signal current then returns through that MIM, and only stage 1's, which leaves through Ls, crosses the bond wires. vdd_rf sits about 0.14 V below vdd at tt, from the 5.9 mA of the three stages through 23 ohm.
+
+## ESD at rf_in
+
+The SoC's ESD protection at rf_in adds capacitance at the die's rf_in, which the board's Lg must then absorb. `make esd-budget` (outside CI) adds 0 to 300 fF from rf_in to the die's vss and re-chooses Lg on a 0.1 nH grid for each case so that the worst S11 over the five corners is as low as it can be, on the bare board and behind the assumed package. The Lg given is the part that is placed; behind the package the 1 nH bond on rf_in adds to it. The figures are from the sp, noise and sp_package decks on the extracted core at every corner, each at its own Lg.
+
+{{esd}}
+
+Behind the assumed package the match holds only with no ESD capacitance at rf_in, because the package alone already takes most of the S11 margin at ss_cold. With the assumed bonds, an SoC that adds ESD at rf_in gets S11 above the specification's -8 dB at the slow corners. The package envelope below shows that the vss bond sets S11 there; budgets with other bonds or with the ESD returned elsewhere than the die's vss have not been run.
 
 ## Every row at every corner
 
