@@ -136,8 +136,8 @@ The plan was reviewed before design work by working concrete cases through it. E
    * - R25
      - No maximum input is known: 0 dBm at 921 MHz puts 2.39 V across M1's gate and source at tt.
      - reliability; missing from the datasheet
-     - open: the overload bench and the ratings come with the views and the layout by block
-     - not run here
+     - measured, active and powered down, at every corner, and stated in the datasheet's absolute maximum table; no limiter was added
+     - ``make ratings`` (tb/overload_bench.py at every corner on the extracted core, outside CI): a 921 MHz tone from -30 to +10 dBm in 2 dB steps of 150 ns. Active, M1's gate-source reaches 1.98 V first at every corner: -2.76 dBm at tt, -2.34 at ss_cold, -2.65 at ss_hot, -2.66 at ff_cold and -2.93 dBm at ff_hot, the worst. At those levels the junction of the Rb1 gate's p-well to g1 is forward biased by about 0.8 V (tt). Powered down, M1's gate-drain or gate-source: -1.68 dBm at tt, -1.21 at ss_cold, -1.22 at ss_hot, -1.80 at ff_cold, -1.85 dBm at ff_hot, the worst. tests/test_stress.py, test_overload_bench.py and test_ratings.py: a known sine, the crossing interpolated, two pairs in both orders, the power-down filter, an unsettled level, and missing or garbled tables, which fail.
    * - R26
      - fc_q and ready_q took en_meta, the synchroniser's first flop, so the first stage fed three flops and fc could last 11 or 13 cycles when en_meta resolved late.
      - a synchroniser that can diverge
@@ -181,8 +181,8 @@ The plan was reviewed before design work by working concrete cases through it. E
    * - R34
      - In power-down at the fast corners g1's pull-down and the PMOS of the fast-charge gate across Rb1 rest at the full supply from gate to g1.
      - blocks the power-down rating
-     - open: the ratings come with the views and the layout by block
-     - not run here
+     - the pull-down on g1 is gone and g1 follows vb1, which its own switch grounds, through Rb1; the PMOS of the gate across Rb1 is gone, because its well on vdd rests the full supply against g1 whatever its gate does, and the NMOS in its p-well on vb1 carries the fast charge alone. The PMOS switches on g2 and gf keep their gates at fc_b, since g2 and gf are not driven while stage 1 is off, and their pairs are printed beside the power-down rating. Redrawn in layout/lna_bias.py and extracted (478 devices, LVS match)
+     - before the change: own row pd_gate_rest read 1.0 of the supply at every corner and the powered-down rating was -17.5 dBm at tt and at or below -30 dBm at ff_cold and ff_hot, set by those two devices; active at the fast corners the PMOS set the rating (-5.8 dBm at ff_cold). After it: pd_gate_rest at most 0.035 (ff_hot, M1's gate against x1), the power-down rating of R25, and on the extracted core idd_pd 0.129 uA at ff_hot, bias_start 0.161 us at ss_cold, the wake error 0.0073 dB at ss_cold and 0.0105 dB at ff_cold with g1 within 0.04 mV of vb1 when fc falls at ss_cold (``signoff sim`` at those corners); every row in the CI run that the README names.
    * - R35
      - The pad has no ESD and the datasheet states no capacitance budget for the protection that the SoC must add.
      - an SoC with ordinary ESD loses the match
@@ -206,18 +206,18 @@ The plan was reviewed before design work by working concrete cases through it. E
    * - R39
      - The specification's power-down grounds every NMOS gate while the loads hold the drains of M2, M3 and M4 at vdd_rf, so those pairs rest at the supply by design.
      - an ask that cannot be met without breaking the specification's power-down
-     - open: the power-down arrangement is judged on the nodes that the input drives (rf_in's side of Cdc, g1, rf_src and M1's drain), with the ratings
-     - not run here
+     - the power-down arrangement is judged on the nodes that the input drives (rf_in's side of Cdc, g1, rf_src and M1's drain); the pairs of M2, M3 and M4 stay as the specification's power-down sets them
+     - overload bench in power-down at every corner (``make ratings``), each pair's rest and peak in its run folder; the pairs resting at the supply are printed beside the rating in the datasheet
    * - R40
      - A power-down row worded over every pair of a device on rf_in, g1, rf_src or x1 fails at every corner, because M2's gate vbc rests 1.98 V from its drain at ff_hot.
      - blocks the row as first worded
-     - open: the row counts a pair only where one of its terminals is on those nodes; it comes with the ratings
-     - not run here
+     - own row pd_gate_rest (tb/pd_rest_bench.py, every corner in CI): the largest resting voltage from a gate to another terminal of its device, where one of the two is on rf_in, g1, rf_src or x1, as a fraction of the supply, at most 0.5
+     - ``signoff sim signoff/fogwake.toml pd_rest`` at every corner on the extracted core: 0.026 at tt, 0.0002 at ss_cold, 0.027 at ss_hot, 0.004 at ff_cold and 0.035 at ff_hot, each M1's gate against x1. x1 rests at 0.000 to 0.069 V, below the 0.06 to 0.14 V first estimated. tests/test_pd_rest_bench.py: known rests, pairs off the input nodes left out, the largest in either order, and a pair still moving, no pair or no supply, which fail.
    * - R41
      - A power-down rating over every pair of M1 to M5 and the switches reads the bench's lowest level, since six pairs rest at the supply by the specification.
      - wrong claim
-     - open: the rating counts the pairs with a terminal on rf_in, g1, rf_src or x1 and prints the others beside it; it comes with the ratings
-     - not run here
+     - the power-down rating counts the pairs with a terminal on rf_in, g1, rf_src or x1 and prints the others beside it. One pair on x1 also rests at the supply by the specification's power-down: the cascode's drain-source (out1 at vdd_rf, x1 near ground). It is printed beside the rating with the input power at which it passes 1.98 V and its largest peak, and it does not set the rating
+     - ``make ratings``: the cascode's drain-source passes 1.98 V at -10.8 dBm at tt, -4.5 at ss_cold, -4.0 at ss_hot, -18.7 at ff_hot and at or below -30 dBm at ff_cold, where it rests at 1.971 V, and peaks at 2.08 to 2.45 V up to +10 dBm, because the junctions on x1 hold x1 above about -0.5 V. tests/test_overload_bench.py: the cascode never sets the power-down rating in either order of its nets and a run without it fails.
    * - R42
      - The low-power work's wake-type benches at five corners would take CI past 20 minutes on 8 cores and 40 on 2.
      - risks CI

@@ -48,7 +48,7 @@ The amplifier has three stages on a constant-gm bias and keeps every inductor of
 
 The core is one cell of 320 x 357 um. rf_in and rf_src leave at the left edge, with Cdc and M1 right behind the pad, and the signal runs left to right through the input stage, the gain stage and the follower, with rf_out at the right edge. A routing channel above the signal row carries g1, vbc, g2, gf, vbn and rf_out up to the bias, which sits behind its own substrate-tap ring. The twenty MIM units of vdd_rf and its feed resistors lie along the top. met4 straps carry vss on both sides, vdd on the left (to the bias and the feed resistors) and vdd_rf on the right (from the rail's MIM down to the signal row's supply bars). M4, the copy of M4 in the bias and the NMOS of the gate across Rb1 sit in isolated p-wells in deep n-well. mn1 is interdigitated with the four mn2 units in one row with dummies, and every PMOS mirror unit sits in one row, in one orientation, with dummies. M1 has 100 fingers of 3 um contacted at both ends. The ports and the probed inner nets (g1, out1, g2, out2, gf, nrb, vb1, vbf) are labelled on metal.
 
-The split into one file a block draws the same core as the single script before it: scripts/layout_xor.py found no difference between the two GDS files on any layer, in the labels or in the cell names, and LVS, DRC and the extracted netlist (480 devices, 4681 fF of wiring) are unchanged. scripts/layout_xor.py compares any two GDS files this way, so a later change that should draw nothing new can be shown to draw nothing new.
+The split into one file a block draws the same core as the single script before it: scripts/layout_xor.py found no difference between the two GDS files on any layer, in the labels or in the cell names, and LVS, DRC and the extracted netlist (480 devices, 4681 fF of wiring) are unchanged. scripts/layout_xor.py compares any two GDS files this way, so a later change that should draw nothing new can be shown to draw nothing new. Since then the bias has lost the pull-down on g1 and the PMOS of the gate across Rb1 (R34 in doc/design_review.rst), so the extracted core has 478 devices.
 
 signoff/fogwake_core.toml checks the drawn cell alone: Magic's and the kit's KLayout DRC, LVS, extraction, the LEF abstract and the core's gain at tt, ss_cold and ff_hot. It ends in SIGNOFF PASS, with the layout fault vdd_via_left_off caught by LVS. signoff/fogwake.toml lists fogwake_core with its layout, so every locked and own row runs on the extracted core. The leaf blocks stay listed as schematic cells, and lna_replica stays a schematic.
 
