@@ -351,6 +351,9 @@ def esd_table(folder):
             lines.append(f"- {heading.capitalize()}: no listed case holds S11, NF and mu at every corner.")
         elif not value.isdigit():
             raise DatasheetError(f"{budget}: garbled budget {value}")
+        elif int(value) == 0:
+            lines.append(f"- {heading.capitalize()}: only the case with no added capacitance holds S11, NF and mu "
+                         "at every corner.")
         else:
             lines.append(f"- {heading.capitalize()}: every listed case up to {value} fF holds S11, NF and mu "
                          "at every corner with its own Lg.")

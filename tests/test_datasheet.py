@@ -177,6 +177,10 @@ def test_esd_puts_each_case_in_order_with_its_board_part(tmp_path):
     assert table[5].startswith("| behind the assumed package | 150 fF | 20.2 nH | -5.80 dB")
     assert "up to 300 fF" in table[7]
     assert "no listed case" in table[8]
+    write_esd(tmp_path, ESD_LINES, budget=("board,0", "package,50"))
+    table = datasheet.esd_table(tmp_path).splitlines()
+    assert "only the case with no added capacitance" in table[7]
+    assert "up to 50 fF" in table[8]
 
 
 def test_esd_missing_garbled_or_short_fails(tmp_path):

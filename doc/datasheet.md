@@ -4,7 +4,7 @@
 
 fogwake is a 921 MHz low-noise amplifier macro on sky130A 1.8 V devices for the receiver of a sensor node that listens in short OOK windows across 915 to 927.75 MHz. It has three stages on a constant-gm bias, keeps both matching inductors off chip, and powers down to a fraction of a microampere between windows. A small sequencer (fogwake_seq) shorts the large bias resistors while their capacitors charge, so the amplifier is back at full gain 2 us after enable.
 
-Every figure here comes from `bash .ci/run` on a fresh clone of commit c43e2e7 with an empty HOME on 8 cores (730 s), on the extracted core with the schematic replica load, unless a table names another run. The core is extracted by Magic, capacitance only. The model figures come from the model bench of the same run.
+Every figure here comes from `bash .ci/run` on a fresh clone of commit d93e431 with an empty HOME on 8 cores (800 s), on the extracted core with the schematic replica load, unless a table names another run. The core is extracted by Magic, capacitance only. The model figures come from the model bench of the same run.
 
 ## Block diagram
 
@@ -65,6 +65,55 @@ Where each pin lies, from the LEF abstract that `make lef` writes with Magic fro
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and capacitors), ss_hot (1.62 V, 85 C, high), ff_cold (1.98 V, -40 C, low) and ff_hot (1.98 V, 85 C, low). Gain is the voltage at the transconductors' gate over half the source's open-circuit voltage. NF is referred to a 50 ohm source at 290 K.
 
+## Absolute maximum ratings
+
+| Parameter | Rating |
+|---|---|
+| vdd to vss | 1.98 V, the top of the operating range, since every device is a 1.8 V device |
+| en, fc | vss to vdd_dig, with vdd_dig at most 1.98 V |
+| Input power at rf_in | the available power of a 921 MHz tone from 50 ohm through the board's Lg, in the table below |
+| ESD at rf_in | none on the die; the SoC must add its own, within the capacitance budget under ESD at rf_in |
+
+The input rating is the available power at which the first terminal pair of a device on the signal path reaches 1.98 V at its peak. `make ratings` (outside CI) runs the overload bench at every corner on the extracted core: a 921 MHz tone stepped from -30 to +10 dBm in 2 dB steps of 150 ns, with the peaks read over the last 20 ns of each step, and the crossing interpolated between the two steps that straddle it. The pairs held to 1.98 V are gate to drain, source and body and drain to source of every transistor with a terminal on rf_in, g1, rf_src, x1, out1, g2, out2, gf or rf_out. Junctions to the body are printed with their forward bias and are not held to 1.98 V. Powered down, only pairs with a terminal on rf_in, g1, rf_src or x1 count, because those are the nodes that the input drives while stage 1 is off.
+
+| State | Rating | Worst corner | Pair that reaches 1.98 V first |
+|---|---|---|---|
+| active (en high) | -2.9 dBm | ff_hot (1.98 V, 85 C) | xinput.xm1 gate-source (g1 to rf_src) |
+| powered down (en low) | -1.8 dBm | ff_hot (1.98 V, 85 C) | xinput.xm1 gate-source (g1 to rf_src) |
+
+Every corner:
+
+| State | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| active (en high) | -2.8 dBm | -2.3 dBm | -2.6 dBm | -2.7 dBm | -2.9 dBm |
+| powered down (en low) | -1.7 dBm | -1.2 dBm | -1.2 dBm | -1.8 dBm | -1.8 dBm |
+| cascode drain-source, powered down, reaches 1.98 V | -10.8 dBm | -4.5 dBm | -4.0 dBm | at or below -30.0 dBm | -18.7 dBm |
+| its largest peak up to +10 dBm | 2.28 V | 2.14 V | 2.08 V | 2.45 V | 2.43 V |
+
+With en low the specification's power-down grounds every NMOS gate while the loads hold the drains of M2, M3 and M4 at the supply, and the pull-downs and the PMOS fast-charge switches on g2 and gf have their gates at the supply. These pairs rest at the supply with no input and are not counted in the power-down rating. One of them has a terminal on an input node: the cascode M2, whose drain-source rests at the supply less x1, and x1 floats within 0.07 V of ground. The last two lines of the table above give the input power at which it passes 1.98 V and its largest peak up to +10 dBm, which stays near 2.4 V because the junctions on x1 hold x1 above about -0.5 V.
+
+At ff_hot, at the power-down rating:
+
+- xbias.xpd_g2 gate-drain (xbias_en_b to g2) rest 1.98 V peak 1.988 V
+- xbias.xpd_g2 gate-source (xbias_en_b to vss) rest 1.98 V peak 1.986 V
+- xbias.xpd_g2 gate-body (xbias_en_b to vss) rest 1.98 V peak 1.986 V
+- xbias.xpd_gf gate-drain (xbias_en_b to gf) rest 1.98 V peak 1.986 V
+- xbias.xpd_gf gate-source (xbias_en_b to vss) rest 1.98 V peak 1.986 V
+- xbias.xpd_gf gate-body (xbias_en_b to vss) rest 1.98 V peak 1.986 V
+- xbias.xpd_out gate-drain (xbias_en_b to rf_out) rest 1.98 V peak 1.986 V
+- xbias.xpd_out gate-source (xbias_en_b to vss) rest 1.98 V peak 1.986 V
+- xbias.xpd_out gate-body (xbias_en_b to vss) rest 1.98 V peak 1.986 V
+- xbias.xtg2p gate-drain (xbias_fc_b to xbias_vb2) rest 1.98 V peak 1.982 V
+- xbias.xtg2p gate-source (xbias_fc_b to g2) rest 1.98 V peak 1.986 V
+- xbias.xtgfp gate-drain (xbias_fc_b to xbias_vbf) rest 1.98 V peak 1.982 V
+- xbias.xtgfp gate-source (xbias_fc_b to gf) rest 1.98 V peak 1.983 V
+- xfollow.xm4 gate-drain (gf to vdd_rf) rest -1.98 V peak 1.98 V
+- xfollow.xm4 drain-source (vdd_rf to rf_out) rest 1.98 V peak 1.98 V
+- xgain.xm3 gate-drain (g2 to out2) rest -1.98 V peak 1.986 V
+- xgain.xm3 drain-source (out2 to xgain_s3) rest 1.98 V peak 1.98 V
+- xinput.xm2 gate-drain (vbc to out1) rest -1.98 V peak 1.987 V
+- xinput.xm2 drain-source (out1 to xinput_x1) rest 1.911 V peak 2.31 V
+
 ## Board parts and package
 
 | Part | Value |
@@ -72,46 +121,69 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and cap
 | Lg | 25.5 nH, 0402 class, Q 40 at 921 MHz, from the source to rf_in |
 | Ls | 1.8 nH, Q 8, from rf_src to ground |
 | Bond wires assumed | 2 nH and 0.1 ohm on each of vdd and vss, 1 nH on rf_in |
-| Lg behind that package | 24.5 nH, so the bond on rf_in completes it |
+| Lg behind that package | 24.5 nH, so the bond on rf_in completes it; the package rows hold at this value, and the ESD table under ESD at rf_in gives the value that centres S11 (23.5 nH) |
 | Pad | the kit's analog pad, 29 fF to its isolated deep n-well, no ESD |
 
 The pad has no ESD protection, so the SoC must give rf_in its own protection and keep its capacitance in the match. The resistive loads and the follower's drain sit on an inner rail, vdd_rf, which is fed from vdd through 23 ohm and held to vss by 40 pF of MIM on the die. Each stage's signal current then returns through that MIM, and only stage 1's, which leaves through Ls, crosses the bond wires. vdd_rf sits about 0.14 V below vdd at tt, from the 5.9 mA of the three stages through 23 ohm.
+
+## ESD at rf_in
+
+The SoC's ESD protection at rf_in adds capacitance at the die's rf_in, which the board's Lg must then absorb. `make esd-budget` (outside CI) adds 0 to 300 fF from rf_in to the die's vss and re-chooses Lg on a 0.1 nH grid for each case so that the worst S11 over the five corners is as low as it can be, on the bare board and behind the assumed package. The Lg given is the part that is placed; behind the package the 1 nH bond on rf_in adds to it. The figures are from the sp, noise and sp_package decks on the extracted core at every corner, each at its own Lg.
+
+| Setup | Added at rf_in | Lg to fit | Worst S11 | Worst NF | Least mu |
+|---|---|---|---|---|---|
+| bare board | 0 fF | 25.8 nH | -13.55 dB (ss_cold) | 3.38 dB (ss_hot) | 1.71 (ss_cold) |
+| bare board | 50 fF | 24.4 nH | -12.58 dB (ss_cold) | 3.41 dB (ss_hot) | 1.71 (ss_cold) |
+| bare board | 100 fF | 23.1 nH | -11.56 dB (ss_cold) | 3.46 dB (ss_hot) | 1.71 (ss_cold) |
+| bare board | 150 fF | 22.2 nH | -10.57 dB (ss_cold) | 3.52 dB (ss_hot) | 1.71 (ss_cold) |
+| bare board | 300 fF | 20.0 nH | -8.33 dB (ss_cold) | 3.74 dB (ss_hot) | 1.71 (ss_cold) |
+| behind the assumed package | 0 fF | 23.5 nH | -8.89 dB (ss_cold) | 3.29 dB (ss_hot) | 1.71 (ss_cold) |
+| behind the assumed package | 50 fF | 22.2 nH | -7.72 dB (ss_cold) | 3.34 dB (ss_hot) | 1.71 (ss_cold) |
+| behind the assumed package | 100 fF | 21.1 nH | -6.72 dB (ss_cold) | 3.40 dB (ss_hot) | 1.71 (ss_cold) |
+| behind the assumed package | 150 fF | 20.3 nH | -5.88 dB (ss_cold) | 3.48 dB (ss_hot) | 1.71 (ss_cold) |
+| behind the assumed package | 300 fF | 18.3 nH | -4.03 dB (ss_cold) | 3.77 dB (ss_hot) | 0.74 (ff_cold) |
+
+- Bare board: every listed case up to 300 fF holds S11, NF and mu at every corner with its own Lg.
+- Behind the assumed package: only the case with no added capacitance holds S11, NF and mu at every corner.
+
+Behind the assumed package the match holds only with no ESD capacitance at rf_in, because the package alone already takes most of the S11 margin at ss_cold. With the assumed bonds, an SoC that adds ESD at rf_in gets S11 above the specification's -8 dB at the slow corners. The package envelope below shows that the vss bond sets S11 there; budgets with other bonds or with the ESD returned elsewhere than the die's vss have not been run.
 
 ## Every row at every corner
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst | Status |
 |---|---|---|---|---|---|---|---|---|
-| nf | at most 4.5 dB | 2.553 | 2.574 | 3.377 | 1.931 | 2.587 | 3.377 (ss_hot) | met |
-| gain | at least 14 dB | 21.35 | 20.79 | 21.1 | 21.24 | 21.19 | 20.79 (ss_cold) | met |
-| gain_mismatch | at least 14 dB | 30 samples, 20.78 to 21.77 |  |  |  |  | 20.78 (tt sample 23) | met |
-| s11 | at most -8 dB | -17.05 | -13.57 | -14.47 | -13.17 | -13.52 | -13.17 (ff_cold) | met |
-| mu | at least 1 | 2.02 | 1.71 | 1.724 | 2.615 | 2.484 | 1.71 (ss_cold) | met |
+| nf | at most 4.5 dB | 2.547 | 2.562 | 3.363 | 1.93 | 2.585 | 3.363 (ss_hot) | met |
+| gain | at least 14 dB | 21.35 | 20.81 | 21.12 | 21.24 | 21.19 | 20.81 (ss_cold) | met |
+| gain_mismatch | at least 14 dB | 30 samples, 20.84 to 21.81 |  |  |  |  | 20.84 (tt sample 23) | met |
+| s11 | at most -8 dB | -16.94 | -13.86 | -14.8 | -12.94 | -13.27 | -12.94 (ff_cold) | met |
+| mu | at least 1 | 2.02 | 1.71 | 1.724 | 2.616 | 2.484 | 1.71 (ss_cold) | met |
 | idd_active | at most 7.5 mA | 6.142 |  |  |  |  | 6.142 (tt) | met |
-| idd_active_mismatch | at most 7.5 mA | 30 samples, 5.598 to 6.608 |  |  |  |  | 6.608 (tt sample 11) | met |
-| idd_pd | at most 1 uA |  |  |  |  | 0.1269 | 0.1269 (ff_hot) | met |
-| wake | at most 1 dB | 0.006669 | 0.005544 | 0.004353 | 0.008416 | 0.006456 | 0.008416 (ff_cold) | met |
-| function_tt | at least 14 dB | 21.36 |  |  |  |  | 21.36 (tt) | met |
-| function | at least 14 dB | 21.36 | 20.81 | 21.12 | 21.25 | 21.2 | 20.81 (ss_cold) | met |
-| bias_start | at most 2 us | 0.1287 | 0.1616 | 0.1477 | 0.1043 | 0.1043 | 0.1616 (ss_cold) | met |
-| bias_start_mismatch | at most 2 us | 30 samples, 0.1239 to 0.1325 |  |  |  |  | 0.1325 (tt sample 23) | met |
-| model_gain | at most 0.5 dB | 0.1243 | 0.3638 | 0.3029 | 0.01042 | 0.03006 | 0.3638 (ss_cold) | met |
+| idd_active_mismatch | at most 7.5 mA | 30 samples, 5.696 to 6.557 |  |  |  |  | 6.557 (tt sample 11) | met |
+| idd_pd | at most 1 uA |  |  |  |  | 0.1293 | 0.1293 (ff_hot) | met |
+| wake | at most 1 dB | 0.009021 | 0.007288 | 0.006465 | 0.01051 | 0.008424 | 0.01051 (ff_cold) | met |
+| function_tt | at least 14 dB | 21.37 |  |  |  |  | 21.37 (tt) | met |
+| function | at least 14 dB | 21.37 | 20.83 | 21.14 | 21.24 | 21.2 | 20.83 (ss_cold) | met |
+| bias_start | at most 2 us | 0.1297 | 0.1613 | 0.1486 | 0.1047 | 0.1057 | 0.1613 (ss_cold) | met |
+| bias_start_mismatch | at most 2 us | 30 samples, 0.1245 to 0.1393 |  |  |  |  | 0.1393 (tt sample 4) | met |
+| model_gain | at most 0.5 dB | 0.1202 | 0.3596 | 0.2988 | 0.01407 | 0.02591 | 0.3596 (ss_cold) | met |
 | logic_bench | at most 0 | 0 |  |  |  |  | 0 (tt) | met |
 | logic_reset | at most 0 | 0 |  |  |  |  | 0 (tt) | met |
 | flow_setup | at least 0 ns | 48.27 |  |  |  |  | 48.27 (tt) | met |
 | flow_hold | at least 0 ns | 0.2047 |  |  |  |  | 0.2047 (tt) | met |
 | flow_route | at most 0 | 0 |  |  |  |  | 0 (tt) | met |
-| iip3 | at least -10 dBm | -8.119 |  |  |  |  | -8.119 (tt) | met (stretch) |
-| nf_stretch | at most 3.5 dB | 2.553 |  |  |  |  | 2.553 (tt) | met (stretch) |
-| bias_running_state (own) | at least -2 and at most 2 % | -0.001075 | -6.015e-07 | 0.0007979 | -0.0005071 | -0.0002388 | -0.001075 (tt) | met |
-| bias_running_state_mismatch (own) | at least -2 and at most 2 % | 30 samples, -0.002092 to 0.0009633 |  |  |  |  | -0.002092 (tt sample 6) | met |
+| iip3 | at least -10 dBm | -8.108 |  |  |  |  | -8.108 (tt) | met (stretch) |
+| nf_stretch | at most 3.5 dB | 2.547 |  |  |  |  | 2.547 (tt) | met (stretch) |
+| bias_running_state (own) | at least -2 and at most 2 % | 5.047e-05 | -0.001079 | -0.0001069 | -0.0002755 | 0.000113 | -0.001079 (ss_cold) | met |
+| bias_running_state_mismatch (own) | at least -2 and at most 2 % | 30 samples, -0.002225 to 0.0004408 |  |  |  |  | -0.002225 (tt sample 24) | met |
 | stack_saturation (own) | at least 0 mV | 204.5 | 147.6 | 200 | 199.4 | 270.4 | 147.6 (ss_cold) | met |
-| wake_steady_drift (own) | at most 0.1 dB | 0.0002546 | 0.0004944 | 0.0004051 | 0.0001803 | 0.0002405 | 0.0004944 (ss_cold) | met |
+| wake_steady_drift (own) | at most 0.1 dB | 0.0002661 | 0.0004905 | 0.0003903 | 0.000186 | 0.0002408 | 0.0004905 (ss_cold) | met |
+| pd_gate_rest (own) | at most 0.5 | 0.02649 | 0.000152 | 0.02698 | 0.004342 | 0.0349 | 0.0349 (ff_hot) | met |
 | mu_package (own) | at least 1 | 2.016 | 1.709 | 1.723 | 2.597 | 2.47 | 1.709 (ss_cold) | met |
-| mu_package_vss (own) | at least 1 | 2.015 | 1.708 | 1.722 | 1.968 | 2.201 | 1.708 (ss_cold) | met |
-| mu_package_3nh (own) | at least 1 | 2.016 | 1.709 | 1.723 | 1.766 | 2.065 | 1.709 (ss_cold) | met |
-| package_peaking (own) | at most 1 dB | 0.4482 | 0.2642 | 0.3121 | 0.5684 | 0.6232 | 0.6232 (ff_hot) | met |
-| s11_package (own) | at most -8 dB | -10.42 | -8.301 | -8.681 | -10.09 | -10.56 | -8.301 (ss_cold) | met |
-| nf_model (own) | at most 4.5 dB | 2.502 | 2.427 | 3.228 | 1.933 | 2.57 | 3.228 (ss_hot) | met |
+| mu_package_vss (own) | at least 1 | 2.015 | 1.708 | 1.722 | 2.036 | 2.269 | 1.708 (ss_cold) | met |
+| mu_package_3nh (own) | at least 1 | 2.016 | 1.709 | 1.723 | 1.829 | 2.132 | 1.709 (ss_cold) | met |
+| package_peaking (own) | at most 1 dB | 0.4491 | 0.268 | 0.3159 | 0.5649 | 0.6197 | 0.6197 (ff_hot) | met |
+| s11_package (own) | at most -8 dB | -10.57 | -8.491 | -8.882 | -10.11 | -10.58 | -8.491 (ss_cold) | met |
+| nf_model (own) | at most 4.5 dB | 2.498 | 2.418 | 3.218 | 1.935 | 2.571 | 3.218 (ss_hot) | met |
 | flow_drc (own) | at most 0 | 0 |  |  |  |  | 0 (tt) | met |
 
 Rows marked own are the project's, beside the specification's. The stretch rows iip3 and nf_stretch are met; the attempts that raised the intercept are recorded under R14 and R28 in doc/design_review.rst.
@@ -122,13 +194,13 @@ The schematic column is the same sources without the drawn wiring (`signoff sim 
 
 | Figure | Schematic | Extracted |
 |---|---|---|
-| Gain, least in band (dB) | 21.93 | 21.35 |
-| Stage 1 at 921 MHz (dB) | 18.59 | 18.54 |
+| Gain, least in band (dB) | 21.92 | 21.35 |
+| Stage 1 at 921 MHz (dB) | 18.58 | 18.55 |
 | Cc2 divider (dB) | -0.2234 | -0.3494 |
 | Stage 2 (dB) | 4.494 | 4.445 |
 | Ccf and follower (dB) | -0.9253 | -1.239 |
-| NF, worst in band (dB) | 2.489 | 2.553 |
-| S11, worst in band (dB) | -8.704 | -17.05 |
+| NF, worst in band (dB) | 2.491 | 2.547 |
+| S11, worst in band (dB) | -8.672 | -16.94 |
 | mu, least | 2.493 | 2.02 |
 | mu behind the package, least | 2.483 | 2.016 |
 
@@ -138,21 +210,21 @@ The model (model/fogwake_model.py) takes device data from op, noise and ac runs 
 
 | Corner | Gain, model (dB) | Gain, transistors (dB) | Largest difference in band (dB) | NF, model (dB) | NF, model without induced gate noise (dB) | NF, transistors (dB) |
 |---|---|---|---|---|---|---|
-| tt | 21.47 | 21.34 | 0.124 | 2.5 | 2.46 | 2.55 |
-| ss_cold | 21.15 | 20.79 | 0.364 | 2.43 | 2.38 | 2.57 |
-| ss_hot | 21.4 | 21.1 | 0.303 | 3.23 | 3.17 | 3.38 |
-| ff_cold | 21.24 | 21.24 | 0.0104 | 1.93 | 1.92 | 1.93 |
-| ff_hot | 21.22 | 21.19 | 0.0301 | 2.57 | 2.55 | 2.59 |
+| tt | 21.47 | 21.35 | 0.12 | 2.5 | 2.46 | 2.55 |
+| ss_cold | 21.16 | 20.8 | 0.36 | 2.42 | 2.37 | 2.56 |
+| ss_hot | 21.41 | 21.12 | 0.299 | 3.22 | 3.16 | 3.36 |
+| ff_cold | 21.23 | 21.24 | 0.0141 | 1.93 | 1.92 | 1.93 |
+| ff_hot | 21.21 | 21.19 | 0.0259 | 2.57 | 2.55 | 2.59 |
 
 Predicted and simulated wake-up error at 2 us. The prediction takes the charge rule while fc is high and each gate's Rb C decay after it, and leaves out charge injection. The simulation is the wake deck on the leaf schematics with the sequencer.
 
 | Corner | Predicted (dB) | Simulated, leaf schematics (dB) |
 |---|---|---|
-| tt | 0 | 0.00775 |
-| ss_cold | 0 | 0.00618 |
-| ss_hot | 0 | 0.00547 |
-| ff_cold | 0 | 0.00934 |
-| ff_hot | 0 | 0.00646 |
+| tt | 0 | 0.00852 |
+| ss_cold | 0 | 0.00682 |
+| ss_hot | 0 | 0.00632 |
+| ff_cold | 0 | 0.0102 |
+| ff_hot | 0 | 0.00723 |
 
 ## Behind the package
 
@@ -160,18 +232,18 @@ sp_package bench: the bond wires, the pad and the board's Lg less 1 nH, at every
 
 | Corner | S11, worst in band (dB) | NF (dB) | S21, 2 nH bonds (dB) | S21, 0.01 nH bonds (dB) | Largest S21 change (dB) | mu, 2 nH | mu, 3 nH on vss | mu, 3 nH on both |
 |---|---|---|---|---|---|---|---|---|
-| tt | -10.4 | 2.48 | 13.6 | 13.2 | 0.448 | 2.02 | 2.01 | 2.02 |
-| ss_cold | -8.3 | 2.57 | 11.6 | 11.4 | 0.264 | 1.71 | 1.71 | 1.71 |
-| ss_hot | -8.68 | 3.36 | 12.1 | 11.8 | 0.312 | 1.72 | 1.72 | 1.72 |
-| ff_cold | -10.1 | 1.82 | 14.9 | 14.4 | 0.568 | 2.6 | 1.97 | 1.77 |
-| ff_hot | -10.6 | 2.44 | 14.7 | 14.1 | 0.623 | 2.47 | 2.2 | 2.06 |
+| tt | -10.6 | 2.47 | 13.7 | 13.2 | 0.449 | 2.02 | 2.01 | 2.02 |
+| ss_cold | -8.49 | 2.56 | 11.6 | 11.4 | 0.268 | 1.71 | 1.71 | 1.71 |
+| ss_hot | -8.88 | 3.34 | 12.1 | 11.8 | 0.316 | 1.72 | 1.72 | 1.72 |
+| ff_cold | -10.1 | 1.82 | 14.9 | 14.4 | 0.565 | 2.6 | 2.04 | 1.83 |
+| ff_hot | -10.6 | 2.43 | 14.7 | 14.1 | 0.62 | 2.47 | 2.27 | 2.13 |
 
 Envelope from `make package-envelope` (outside CI): the largest bond up to which mu stays above 1 from 10 MHz to 5 GHz and S11 at most -8 dB in band, with the other supply bond at 0.01 nH or at the same value, swept over 0.01, 0.5, 1, 1.5, 2, 3, 4, 5, 6, 8 and 10 nH with the rest of the package as above.
 
 | Bonds | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | vdd alone (vss 0.01 nH) | 10 nH | 10 nH | 10 nH | 10 nH | 10 nH |
-| vss alone (vdd 0.01 nH) | 4 nH | 1.5 nH | 2 nH | 3 nH | 3 nH |
+| vss alone (vdd 0.01 nH) | 4 nH | 2 nH | 2 nH | 3 nH | 4 nH |
 | vdd and vss together | 4 nH | 2 nH | 2 nH | 3 nH | 3 nH |
 
 ## Linearity
@@ -180,22 +252,22 @@ Two tones at 920 and 922 MHz, -50 and -40 dBm each, IM3 read at 918 and 924 MHz 
 
 | Figure | tt |
 |---|---|
-| IIP3, worse side (dBm) | -8.119 |
-| IIP3 from 918 MHz (dBm) | -7.916 |
-| IIP3 from 924 MHz (dBm) | -8.119 |
+| IIP3, worse side (dBm) | -8.108 |
+| IIP3 from 918 MHz (dBm) | -7.907 |
+| IIP3 from 924 MHz (dBm) | -8.108 |
 | IM3 slope | 3.014 |
 | Gain at the lower level (dB) | 21.39 |
-| Upper level below P1dB, taken as IIP3 - 9.6 dB (dB) | 22.28 |
+| Upper level below P1dB, taken as IIP3 - 9.6 dB (dB) | 22.29 |
 
 Over the corners, from `make iip3-corners` on the same core (outside CI; the stretch row holds tt only):
 
 | Corner | IIP3, worse side (dBm) | at out1 (dBm) | at out2 (dBm) | IM3 slope | Gain (dB) |
 |---|---|---|---|---|---|
-| tt | -8.119 | -2.302 | -7.647 | 3.014 | 21.39 |
-| ss_cold | -11.03 | -2.646 | -9.923 | 3.029 | 20.85 |
-| ss_hot | -8.868 | -2.285 | -8.02 | 3.028 | 21.16 |
-| ff_cold | -7.38 | -2.618 | -7.252 | 3.079 | 21.26 |
-| ff_hot | -5.824 | -0.5254 | -5.558 | 3.09 | 21.21 |
+| tt | -8.108 | -2.254 | -7.643 | 3.014 | 21.39 |
+| ss_cold | -11.04 | -2.575 | -9.934 | 3.029 | 20.87 |
+| ss_hot | -8.872 | -2.257 | -8.031 | 3.028 | 21.18 |
+| ff_cold | -7.353 | -2.551 | -7.235 | 3.079 | 21.26 |
+| ff_hot | -5.803 | -0.4696 | -5.542 | 3.09 | 21.21 |
 
 ## Supply current
 
@@ -241,11 +313,11 @@ wake bench: en rises at 0.1 us just after a clock edge, a -50 dBm 921 MHz tone r
 
 | Corner | fc rises (us) | fc falls (us) | ready rises (us) | Within 1 dB from (us) | Gain error at 2 us (dB) |
 |---|---|---|---|---|---|
-| tt | 0.189 | 0.939 | 1.94 | 0.947 | 0.0067 |
-| ss_cold | 0.189 | 0.939 | 1.94 | 0.942 | 0.0055 |
-| ss_hot | 0.189 | 0.939 | 1.94 | 0.947 | 0.0044 |
-| ff_cold | 0.189 | 0.939 | 1.94 | 0.947 | 0.0084 |
-| ff_hot | 0.189 | 0.939 | 1.94 | 0.947 | 0.0065 |
+| tt | 0.189 | 0.939 | 1.94 | 0.947 | 0.009 |
+| ss_cold | 0.189 | 0.939 | 1.94 | 0.942 | 0.0073 |
+| ss_hot | 0.189 | 0.939 | 1.94 | 0.947 | 0.0065 |
+| ff_cold | 0.189 | 0.939 | 1.94 | 0.947 | 0.011 |
+| ff_hot | 0.189 | 0.939 | 1.94 | 0.942 | 0.0084 |
 
 ![wake-up](plots/wake_envelope.png)
 
