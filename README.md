@@ -215,8 +215,8 @@ Measured on this machine, not a timed test. Each .ci/run ran alone on a fresh cl
 | `bash .ci/run`, 8 cores | 800 s (13.3 min) |
 | spec of signoff/fogwake.toml inside it | 579 s |
 | its three faults | 102 s |
-| `bash .ci/run`, 2 cores (taskset -c 0,1) | 1384 s (23.1 min) |
-| spec and faults of signoff/fogwake.toml inside it | 1128 s and 143 s |
+| `bash .ci/run`, 2 cores (taskset -c 0,1) | 1313 s (21.9 min) |
+| spec and faults of signoff/fogwake.toml inside it | 1061 s and 130 s |
 | wake bench a corner, 8-core run | 141 to 161 s (tt 155 s, ss_cold 161 s), against its 30 minute time-out |
 | iip3 bench at tt, 8-core run | 389 s, against its 30 minute time-out |
 | model bench a corner, 8-core run | 27 to 33 s |
