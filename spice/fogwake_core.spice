@@ -3,16 +3,16 @@
 .include lna_follower.spice
 .include lna_bias.spice
 
-.subckt fogwake_core vdd vss rf_in rf_src rf_out en fc
-*.PININFO vdd:P vss:G rf_in:I rf_src:B rf_out:O en:I fc:I
+.subckt fogwake_core vdd vss rf_in rf_src rf_out en fc lp
+*.PININFO vdd:P vss:G rf_in:I rf_src:B rf_out:O en:I fc:I lp:I
 
 * SIGNAL PATH
-xinput vdd_rf vss rf_in rf_src g1 vbc out1 lna_input_stage
-xgain vdd_rf vss out1 g2 out2 lna_gain_stage
+xinput vdd_rf vss rf_in rf_src g1 vbc out1 lp_r lna_input_stage
+xgain vdd_rf vss out1 g2 out2 lp_r lna_gain_stage
 xfollow vdd_rf vss out2 gf vbn rf_out lna_follower
 
 * BIAS
-xbias vdd vss en fc g1 vbc g2 gf vbn rf_out lna_bias
+xbias vdd vss en fc lp g1 vbc g2 gf vbn rf_out lp_r lna_bias
 
 * SIGNAL RAIL
 * The loads and the follower's drain sit on vdd_rf, which hangs from vdd through 23 ohm and is held

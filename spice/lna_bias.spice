@@ -1,7 +1,7 @@
-.subckt lna_bias vdd vss en fc g1 vbc g2 gf vbn rf_out
+.subckt lna_bias vdd vss en fc lp g1 vbc g2 gf vbn rf_out lp_r
 
 * LEVEL RESTORE
-* en and fc arrive on vdd_dig and are squared up on vdd
+* en, fc and lp arrive on vdd_dig and are squared up on vdd
 xien_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.23 ps=1.23
 xien_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xier_n en_r en_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.23 ps=1.23
@@ -10,6 +10,10 @@ xifb_n fc_b fc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.1
 xifb_p fc_b fc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xifr_n fc_r fc_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.23 ps=1.23
 xifr_p fc_r fc_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xilb_n lp_b lp vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.23 ps=1.23
+xilb_p lp_b lp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xilr_n lp_r lp_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.23 ps=1.23
+xilr_p lp_r lp_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * BETA MULTIPLIER
 * A PMOS unit is 16/1 um and carries Iref/10, about 4.5 uA at tt, with V_dsat near 0.07 V at ss_cold
@@ -35,7 +39,12 @@ xsu_kick vp st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd
 * VB1
 * Twelve units, 54 uA at tt, into a 1/50 cascoded copy of M1 and M2, so M1 carries about 2.7 mA.
 * No capacitor here, because g1 is charged from this branch while fc is high.
-xpb1 vb1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=1 nf=12 ad=27.84 as=32.48 pd=3.48 ps=36.06
+* In lp the five _hi units are cut off, and M1 runs at 7/12 of its current for gm1, and so Re(Zin), at ss_cold
+xpb1 vb1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=1 nf=7 ad=16.24 as=16.24 pd=2.03 ps=2.03
+xpb1_hi vb1_hi vp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=5 ad=11.6 as=11.6 pd=1.45 ps=1.45
+* Each PMOS switch sits between its units and the node and is on with lp_r low. Off, it leaves the
+* units' drains at vdd with no current; on, it takes only the units' own headroom.
+xsw_vb1 vb1 lp_r vb1_hi vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xm2r vb1 vbc x1r vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
 xm1r x1r vb1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
 * Rb1 of 110 kohm adds F - 1 of about 0.005
@@ -49,8 +58,11 @@ xrc xc vss vss sky130_fd_pr__res_high_po w=1.41 l=22
 xcbc vbc vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * VB2
-* Twenty-five units into a 1/20 copy of M3, one finger of M3's 2.4 um width so that the two match
-xpb2 vb2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=1 nf=25 ad=55.68 as=60.32 pd=6.96 ps=39.54
+* Twenty-five units into a 1/20 copy of M3, one finger of M3's 2.4 um width so that the two match.
+* Four stay on in lp, where R3 doubles and stage 2 still gains more than in full mode.
+xpb2 vb2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=4 ad=9.28 as=13.92 pd=1.16 ps=33.74
+xpb2_hi vb2_hi vp vdd vdd sky130_fd_pr__pfet_01v8 w=336 l=1 nf=21 ad=48.72 as=48.72 pd=6.09 ps=6.09
+xsw_vb2 vb2 lp_r vb2_hi vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xm3r vb2 vb2 s3r vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=2.98 ps=2.98
 * Five units of M3's degeneration in series, twenty times its resistance, so the copy keeps the 1:20 ratio
 xrs3ra s3r s3r1 vss sky130_fd_pr__res_high_po w=5.73 l=2
@@ -66,14 +78,20 @@ xrb2 vb2 g2 vss sky130_fd_pr__res_high_po w=0.35 l=4
 * Five units into a 1/40 copy of M4 stacked on half a transconductor, so rf_out sits at the
 * transconductor gate bias. The copy of M4 has its body on its source like M4 (isolated p-well),
 * which keeps vbf near 1.47 V at ss_cold and leaves this PMOS 0.15 V of V_SD.
-xpbf vbf vp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=5 ad=11.6 as=11.6 pd=1.45 ps=1.45
+* Three stay on in lp, near the follower's half, so rf_out moves little between modes.
+xpbf vbf vp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=3 ad=6.96 as=6.96 pd=0.87 ps=0.87
+xpbf_hi vbf_hi vp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=2 ad=4.64 as=9.28 pd=0.58 ps=33.16
+xsw_vbf vbf lp_r vbf_hi vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xm4r vbf vbf vtc vtc sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
 xmtr vtc vtc vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=2.32 ps=7.9
 xrbf vbf gf vss sky130_fd_pr__res_high_po w=0.35 l=55
 
 * VBN
-* Ten units into a 1/20 copy of M5, so the follower runs at about 0.9 mA
-xpbn vbn vp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=10 ad=23.2 as=27.84 pd=2.9 ps=35.48
+* Ten units into a 1/20 copy of M5, so the follower runs at about 0.9 mA. Half stay on in lp,
+* because the sink's noise at rf_out grows faster than its current falls and sets the NF there.
+xpbn vbn vp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=5 ad=11.6 as=11.6 pd=1.45 ps=1.45
+xpbn_hi vbn_hi vp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=5 ad=11.6 as=11.6 pd=1.45 ps=1.45
+xsw_vbn vbn lp_r vbn_hi vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xm5r vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
 xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 

@@ -1,4 +1,4 @@
-.subckt lna_gain_stage vdd vss out1 g2 out2
+.subckt lna_gain_stage vdd vss out1 g2 out2 lp_r
 
 * COUPLING
 * Cc2 is two 1.5 pF units, over ten times the gate of M3 with its Miller part, so the divider costs 0.35 dB at tt.
@@ -18,10 +18,12 @@ xrs3c s3 vss vss sky130_fd_pr__res_high_po w=5.73 l=2
 xrs3d s3 vss vss sky130_fd_pr__res_high_po w=5.73 l=2
 
 * LOAD
-* R3 is four 880 ohm segments in parallel, 220 ohm, which wins back part of that gain and tracks the constant-gm bias
+* R3 is four 880 ohm segments in parallel, 220 ohm, which wins back part of that gain and tracks the constant-gm bias.
+* In lp the PMOS opens two of them, as for R1.
 xr3a vdd out2 vss sky130_fd_pr__res_high_po w=5.73 l=14.2
 xr3b vdd out2 vss sky130_fd_pr__res_high_po w=5.73 l=14.2
-xr3c vdd out2 vss sky130_fd_pr__res_high_po w=5.73 l=14.2
-xr3d vdd out2 vss sky130_fd_pr__res_high_po w=5.73 l=14.2
+xr3c r3s out2 vss sky130_fd_pr__res_high_po w=5.73 l=14.2
+xr3d r3s out2 vss sky130_fd_pr__res_high_po w=5.73 l=14.2
+xsw3 r3s lp_r vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=3.48 ps=14.06
 
 .ends lna_gain_stage

@@ -36,7 +36,20 @@ def signoff_folder():
         if source.resolve() != (folder / name).resolve():
             (folder / name).write_text(source.read_text())
     (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "mode.spice").write_text(f".param low_power = {low_power()}\n")
     return folder
+
+
+def low_power():
+    """0 or 1 from $SIGNOFF_LOW_POWER, which signoff sets only for a row in the low-power mode."""
+    text = os.environ.get("SIGNOFF_LOW_POWER", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        value = None
+    if value not in (0.0, 1.0):
+        raise DeckError(f"SIGNOFF_LOW_POWER is {text!r}, not 0 or 1")
+    return int(value)
 
 
 def flat_core(netlist, core=CORE):

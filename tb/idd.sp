@@ -13,7 +13,7 @@ vdig vdd_dig 0 {vdd_dig}
 vs src 0 0
 rs src port 50
 xboard port rf_in rf_src 0 lna_board
-xdut vdd 0 rf_in rf_src rf_out en fc fogwake_core
+xdut vdd 0 rf_in rf_src rf_out en fc lp fogwake_core
 xload rf_out 0 mixer_load
 
 * CONTROL PINS
@@ -23,6 +23,10 @@ rens en_src en_pad 100
 xen en_pad en vdd_dig 0 dig_buffer
 vfc fc_pad 0 0
 xfc fc_pad fc vdd_dig 0 dig_buffer
+* lp is high only where a row sets low_power = 1
+.param low_power = 0
+vlp lp_pad 0 {low_power*vdd_dig}
+xlp lp_pad lp vdd_dig 0 dig_buffer
 
 .save i(vdd) v(en)
 .control

@@ -25,24 +25,29 @@ vtone1_l tone_l 0 sin(0 {vs_low} {f1})
 vtone2_l src_l tone_l sin(0 {vs_low} {f2})
 rsrc_l src_l port_l 50
 xboard_l port_l rfl_in rfl_src 0 lna_board
-xlow vdd 0 rfl_in rfl_src rfl_out enl fcl fogwake_core
+xlow vdd 0 rfl_in rfl_src rfl_out enl fcl lpl fogwake_core
 xload_l rfl_out 0 mixer_load
 xdrv_enl en_pad enl vdd_dig 0 dig_buffer
 xdrv_fcl fc_pad fcl vdd_dig 0 dig_buffer
+xdrv_lpl lp_pad lpl vdd_dig 0 dig_buffer
 
 * UPPER LEVEL
 vtone1_h tone_h 0 sin(0 {vs_high} {f1})
 vtone2_h src_h tone_h sin(0 {vs_high} {f2})
 rsrc_h src_h port_h 50
 xboard_h port_h rfh_in rfh_src 0 lna_board
-xhigh vdd 0 rfh_in rfh_src rfh_out enh fch fogwake_core
+xhigh vdd 0 rfh_in rfh_src rfh_out enh fch lph fogwake_core
 xload_h rfh_out 0 mixer_load
 xdrv_enh en_pad enh vdd_dig 0 dig_buffer
 xdrv_fch fc_pad fch vdd_dig 0 dig_buffer
+xdrv_lph lp_pad lph vdd_dig 0 dig_buffer
 
 * CONTROL PINS
 ven en_pad 0 {vdd_dig}
 vfc fc_pad 0 0
+* lp is high only where a row sets low_power = 1
+.param low_power = 0
+vlp lp_pad 0 {low_power*vdd_dig}
 
 * TRANSIENT
 * The step is held at 20 ps, a 54th of the 924 MHz period. A reltol of 1e-5 or less hands the

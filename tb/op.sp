@@ -1,5 +1,6 @@
 fogwake operating point for bring-up, branch currents and bias nodes
 .include header.spice
+.include mode.spice
 .include cells.spice
 .include $ROOT/tb/lib/board.spice
 .include $ROOT/tb/lib/digital_io.spice
@@ -12,7 +13,7 @@ vdig vdd_dig 0 {vdd_dig}
 vs src 0 0
 rs src port 50
 xboard port rf_in rf_src 0 lna_board
-xdut vdd 0 rf_in rf_src rf_out en fc fogwake_core
+xdut vdd 0 rf_in rf_src rf_out en fc lp fogwake_core
 xload rf_out 0 mixer_load
 
 * CONTROL PINS
@@ -20,6 +21,8 @@ ven en_pad 0 {vdd_dig}
 xen en_pad en vdd_dig 0 dig_buffer
 vfc fc_pad 0 0
 xfc fc_pad fc vdd_dig 0 dig_buffer
+vlp lp_pad 0 {low_power*vdd_dig}
+xlp lp_pad lp vdd_dig 0 dig_buffer
 
 .control
 op

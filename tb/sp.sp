@@ -12,7 +12,7 @@ vdig vdd_dig 0 {vdd_dig}
 * Port 1 is the source side of Lg; port 2 sees the follower output through a bench DC block
 vp1 port 0 dc 0 ac 1 portnum 1 z0 50
 xboard port rf_in rf_src 0 lna_board
-xdut vdd 0 rf_in rf_src rf_out en fc fogwake_core
+xdut vdd 0 rf_in rf_src rf_out en fc lp fogwake_core
 xload rf_out 0 mixer_load
 cblock rf_out p2 1u
 vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
@@ -22,6 +22,10 @@ ven en_pad 0 {vdd_dig}
 xen en_pad en vdd_dig 0 dig_buffer
 vfc fc_pad 0 0
 xfc fc_pad fc vdd_dig 0 dig_buffer
+* lp is high only where a row sets low_power = 1
+.param low_power = 0
+vlp lp_pad 0 {low_power*vdd_dig}
+xlp lp_pad lp vdd_dig 0 dig_buffer
 
 .control
 set wr_singlescale

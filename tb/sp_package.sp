@@ -14,7 +14,7 @@ vdig vdd_dig 0 {vdd_dig}
 vp1 port 0 dc 0 ac 1 portnum 1 z0 50
 xboard port pin rf_src 0 lna_board lbond={lbond_rf}
 xpackage pin rf_in vdd_board vdd vss lna_package
-xdut vdd vss rf_in rf_src rf_out en fc fogwake_core
+xdut vdd vss rf_in rf_src rf_out en fc lp fogwake_core
 xload rf_out vss mixer_load
 cblock rf_out p2 1u
 vp2 p2 vss dc 0 ac 0 portnum 2 z0 50
@@ -26,7 +26,7 @@ vs src 0 dc 0 ac 1
 rs src port_n 50 noisy=0
 xboard_n port_n pin_n rf_src_n 0 lna_board lbond={lbond_rf}
 xpackage_n pin_n rf_in_n vdd_board vdd_n vss_n lna_package
-xdut_n vdd_n vss_n rf_in_n rf_src_n rf_out_n en fc fogwake_core
+xdut_n vdd_n vss_n rf_in_n rf_src_n rf_out_n en fc lp fogwake_core
 xload_n rf_out_n vss_n mixer_load
 
 * CONTROL PINS
@@ -34,6 +34,10 @@ ven en_pad 0 {vdd_dig}
 xen en_pad en vdd_dig 0 dig_buffer
 vfc fc_pad 0 0
 xfc fc_pad fc vdd_dig 0 dig_buffer
+* lp is high only where a row sets low_power = 1
+.param low_power = 0
+vlp lp_pad 0 {low_power*vdd_dig}
+xlp lp_pad lp vdd_dig 0 dig_buffer
 
 .control
 set wr_singlescale

@@ -16,7 +16,7 @@ rs src port 50 noisy=0
 xboard port rf_in rf_src 0 lna_board
 
 * CORE AND LOAD
-xdut vdd 0 rf_in rf_src rf_out en fc fogwake_core
+xdut vdd 0 rf_in rf_src rf_out en fc lp fogwake_core
 xload rf_out 0 mixer_load
 
 * CONTROL PINS
@@ -24,6 +24,10 @@ ven en_pad 0 {vdd_dig}
 xen en_pad en vdd_dig 0 dig_buffer
 vfc fc_pad 0 0
 xfc fc_pad fc vdd_dig 0 dig_buffer
+* lp is high only where a row sets low_power = 1
+.param low_power = 0
+vlp lp_pad 0 {low_power*vdd_dig}
+xlp lp_pad lp vdd_dig 0 dig_buffer
 
 .control
 set wr_singlescale
