@@ -9,6 +9,7 @@ module fogwake_core (
     inout  rf_src,
     output rf_out,
     input  en,
-    input  fc
+    input  fc,
+    input  lp
 );
 endmodule

@@ -10,6 +10,7 @@ module fogwake_top (
     input  clk,
     input  rst_n,
     input  en,
+    input  lp,
     output ready
 );
 
@@ -19,6 +20,7 @@ module fogwake_top (
       .clk  (clk),
       .rst_n(rst_n),
       .en   (en),
+      .lp   (lp),
       .fc   (fc),
       .ready(ready)
   );
@@ -30,7 +32,8 @@ module fogwake_top (
       .rf_src(rf_src),
       .rf_out(rf_out),
       .en    (en),
-      .fc    (fc)
+      .fc    (fc),
+      .lp    (lp)
   );
 
 endmodule

@@ -106,8 +106,8 @@ def test_bad_bench_logs_fail(text):
     "",
     reset_log(listed=1, count=1).splitlines()[0] + "\n",
     reset_log(listed=3, count=2),
-    reset_log(listed=0, count=0, samples=999),
-    reset_log().replace("1000", "1,000"),
+    reset_log(listed=0, count=0, samples=run.RESET_SAMPLES - 1),
+    reset_log().replace(f"{run.RESET_SAMPLES} samples", f"{run.RESET_SAMPLES:,} samples"),
 ], ids=["empty", "no_count", "count_low", "short_run", "garbled_number"])
 def test_bad_reset_logs_fail(text):
     with pytest.raises(run.BenchError):
@@ -153,6 +153,35 @@ def test_output_going_unknown_late_is_counted(tmp_path):
     assert figures["unknown_outputs"] > 0
 
 
+@pytest.mark.parametrize("mode", ["lp_sync", "!lp_sync"], ids=["low_power", "full_power"])
+def test_output_unknown_in_one_mode_is_counted(tmp_path, mode):
+    rtl = mutant(tmp_path, "assign ready = ready_q;",
+                 f"assign ready = {mode} && count == 5'(READY_CYCLES) ? 1'bx : ready_q;")
+    result, figures = simulate(tmp_path, rtl)
+    assert result.returncode == 0, result.stderr
+    assert figures["unknown_outputs"] > 0
+
+
+# MODE CHANGE
+
+@pytest.mark.parametrize("old, new", [
+    ("assign restart = lp_sync != lp_last;", "assign restart = 1'b0;"),
+    ("assign restart = lp_sync != lp_last;", "assign restart = lp_sync && !lp_last;"),
+    ("assign restart = lp_sync != lp_last;", "assign restart = lp_meta != lp_sync;"),
+    ("else if (restart) count_next = 5'd1;", "else if (restart) count_next = 5'd0;"),
+    ("    if (!en_sync) count_next = '0;\n    else if (restart) count_next = 5'd1;",
+     "    if (restart) count_next = 5'd1;\n    else if (!en_sync) count_next = '0;"),
+    ("ready_q <= en_sync && !restart && ", "ready_q <= en_sync && "),
+    ("(restart || count < 5'(FC_CYCLES))", "(count < 5'(FC_CYCLES))"),
+], ids=["ignored", "rise_only", "one_flop", "count_from_zero", "restart_before_enable", "ready_kept",
+        "fc_not_raised"])
+def test_mode_change_slip_is_caught(tmp_path, old, new):
+    rtl = mutant(tmp_path, old, new)
+    result, figures = simulate(tmp_path, rtl)
+    assert result.returncode == 0, result.stderr
+    assert figures["failures"] > 0
+
+
 @pytest.mark.parametrize("body", ["exit 0", "kill -SEGV $$", "exit 1"], ids=["silent", "crash", "error"])
 def test_broken_vvp_fails(tmp_path, body):
     result, figures = simulate(tmp_path, path=fake_tool(tmp_path / "bin", "vvp", body))
@@ -177,16 +206,18 @@ def test_missing_iverilog_fails(tmp_path):
 # TOP MODULE
 
 @pytest.mark.parametrize("source, old, new", [
-    (BLACKBOX, "    input  fc\n", "    input  fast_charge\n"),
-    (BLACKBOX, "    input  fc\n", "    input  fc,\n    input  lp\n"),
+    (BLACKBOX, "    input  fc,\n", "    input  fast_charge,\n"),
+    (BLACKBOX, "    input  lp\n", "    input  lp,\n    input  mode\n"),
+    (BLACKBOX, "    input  fc,\n    input  lp\n", "    input  fc\n"),
     (BLACKBOX, "    inout  vss,\n", "    inout  vss,\n    inout  vdd_rf,\n"),
-    (TOP, "      .fc    (fc)\n", "      .fc    (fast_charge)\n"),
-    (TOP, "      .en    (en),\n      .fc    (fc)\n", "      .en    (en)\n"),
+    (TOP, "      .fc    (fc),\n", "      .fc    (fast_charge),\n"),
+    (TOP, "      .fc    (fc),\n      .lp    (lp)\n", "      .fc    (fc)\n"),
+    (TOP, "      .lp   (lp),\n", ""),
     (TOP, "      .vss   (vss),\n", ""),
     (TOP, "      .rf_out(rf_out),\n", ""),
     (TOP, "  wire fc;", "  wire [1:0] fc;"),
-], ids=["renamed_port", "added_input", "added_inout", "implicit_wire", "input_left_open", "supply_left_open",
-        "output_left_open", "width"])
+], ids=["renamed_port", "added_input", "lp_missing", "added_inout", "implicit_wire", "input_left_open",
+        "sequencer_input_left_open", "supply_left_open", "output_left_open", "width"])
 def test_port_slip_between_top_and_blackbox_fails(tmp_path, source, old, new):
     path = mutant(tmp_path, old, new, source)
     files = {"blackbox": path} if source == BLACKBOX else {"top": path}

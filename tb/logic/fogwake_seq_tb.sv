@@ -7,12 +7,13 @@ module fogwake_seq_tb;
   localparam int FC_CYCLES = 12;
   localparam int READY_CYCLES = 28;
   localparam int SEED = 7;
-  localparam int RANDOM_STEPS = 400;
+  localparam int RANDOM_STEPS = 600;
 
   logic clk = 1'b0;
   logic clock_on = 1'b0;
   logic rst_n;
   logic en;
+  logic lp;
   wire  fc;
   wire  ready;
 
@@ -23,8 +24,10 @@ module fogwake_seq_tb;
 
   real  phases[6] = '{0.02, 2.0, 15.6, 30.0, 47.0, 62.44};  // en rise after a clock edge, ns
   int   drops[6] = '{7, 13, 14, 22, 30, 31};  // en drops for 15 ns in the cycle after this edge
+  int   switches[14] = '{1, 2, 3, 4, 8, 13, 14, 15, 16, 22, 29, 30, 31, 32};  // lp moves in the cycle after this edge
+  real  gaps[10] = '{0.0, 0.5, 12.0, 40.0, 62.0, 70.0, 125.0, 140.0, 187.5, 250.0};  // ns between lp and en moves
 
-  fogwake_seq dut (.clk(clk), .rst_n(rst_n), .en(en), .fc(fc), .ready(ready));
+  fogwake_seq dut (.clk(clk), .rst_n(rst_n), .en(en), .lp(lp), .fc(fc), .ready(ready));
 
   // CLOCK
   // A stopped clock finishes the period it is in, so it rests low
@@ -35,10 +38,19 @@ module fogwake_seq_tb;
   end
 
   // REFERENCE MODEL
-  int edges = 0;  // clock edges since rst_n and en were both last high
+  // lp is taken at each clock edge, and a difference between two samples restarts the count on
+  // the edge after the later one, from the point where an enable first raises fc
+  int         edges = 0;  // clock edges since rst_n and en were both last high, or since a restart
+  logic [2:0] lp_seen = '0;  // lp at the last three clock edges, the newest in bit 0
+  wire        mode_change = lp_seen[1] != lp_seen[2];
+
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n) lp_seen <= '0;
+    else lp_seen <= {lp_seen[1:0], lp};
 
   always @(posedge clk or negedge rst_n or negedge en)
     if (!rst_n || !en) edges <= 0;
+    else if (edges >= LATENCY - 1 && mode_change) edges <= LATENCY;
     else if (edges < LATENCY + READY_CYCLES) edges <= edges + 1;
 
   wire model_fc = edges >= LATENCY && edges < LATENCY + FC_CYCLES;
@@ -58,8 +70,9 @@ module fogwake_seq_tb;
     cycles++;
   end
 
-  // en and rst_n clear at once, so the outputs are checked 1 ps after each move with no clock edge between
-  always @(en or rst_n) begin
+  // en and rst_n clear at once and lp must not act at once, so the outputs are checked 1 ps after
+  // each move with no clock edge between
+  always @(en or rst_n or lp) begin
     #0.001 check("clear");
     events++;
   end
@@ -69,7 +82,7 @@ module fogwake_seq_tb;
     repeat (count) @(posedge clk);
   endtask
 
-  // en and rst_n never move on a clock edge or on a check, because the zero-delay race there has no defined answer
+  // en, lp and rst_n never move on a clock edge or on a check, because the zero-delay race there has no defined answer
   function automatic real clear_of_edges(input real offset);
     real position;
     position = offset - PERIOD * $floor(offset / PERIOD);
@@ -88,6 +101,25 @@ module fogwake_seq_tb;
     en = !en;
     #(clear_of_edges(phase + width) - clear_of_edges(phase));
     en = !en;
+  endtask
+
+  task automatic pulse_lp(input real phase, input real width);
+    @(posedge clk);
+    #(clear_of_edges(phase));
+    lp = !lp;
+    #(clear_of_edges(phase + width) - clear_of_edges(phase));
+    lp = !lp;
+  endtask
+
+  // lp moves at the phase and en gap ns later, or the other way round; a gap of 0 moves both at once
+  task automatic move_both(input real phase, input real gap, input bit en_first);
+    @(posedge clk);
+    #(clear_of_edges(phase));
+    if (en_first) en = !en;
+    else lp = !lp;
+    #(clear_of_edges(phase + gap) - clear_of_edges(phase));
+    if (en_first) lp = !lp;
+    else en = !en;
   endtask
 
   task automatic pulse_rst(input real phase, input real width);
@@ -137,6 +169,7 @@ module fogwake_seq_tb;
     #1;
     rst_n = 1'b0;
     en = 1'b0;
+    lp = 1'b0;
     idle(20);
     clock_on = 1'b1;
     wait_cycles(5);
@@ -144,8 +177,100 @@ module fogwake_seq_tb;
     rst_n = 1'b1;
     wait_cycles(5);
 
-    // full wake-up at several phases of en
-    foreach (phases[i]) wake(phases[i], 40);
+    // full wake-up at several phases of en, every other one straight into lp
+    foreach (phases[i]) begin
+      at_phase(30.0);
+      lp = i % 2;
+      wait_cycles(4);
+      wake(phases[i], 40);
+    end
+
+    // lp moves with ready high, in both directions, at several phases
+    at_phase(10.0);
+    en = 1'b1;
+    wait_cycles(40);
+    foreach (phases[i]) begin
+      at_phase(phases[i]);
+      lp = !lp;
+      wait_cycles(40);
+    end
+
+    // lp moves during fc, on its last cycle, between fc and ready, and as ready rises
+    foreach (switches[i]) begin
+      at_phase(45.0);
+      lp = !lp;
+      wait_cycles(switches[i] - 1);
+      at_phase(phases[i % 6]);
+      lp = !lp;
+      wait_cycles(40);
+    end
+
+    // two moves one cycle apart, and pulses that cross no edge and one edge
+    at_phase(20.0);
+    lp = !lp;
+    wait_cycles(6);
+    at_phase(33.0);
+    lp = !lp;
+    wait_cycles(1);
+    at_phase(33.0);
+    lp = !lp;
+    wait_cycles(40);
+    pulse_lp(10.0, 40.0);
+    wait_cycles(40);
+    pulse_lp(50.0, 30.0);
+    wait_cycles(40);
+    pulse_lp(20.0, 20.0);
+    wait_cycles(8);
+    pulse_lp(61.0, 62.0);
+    wait_cycles(40);
+    at_phase(20.0);
+    en = 1'b0;
+    wait_cycles(3);
+
+    // lp moves while en is low, then en rises with lp unchanged
+    at_phase(12.0);
+    lp = !lp;
+    wait_cycles(3);
+    pulse_lp(40.0, 80.0);
+    wait_cycles(3);
+    at_phase(25.0);
+    en = 1'b1;
+    wait_cycles(40);
+    at_phase(20.0);
+    en = 1'b0;
+    wait_cycles(3);
+
+    // lp moves just before en rises, in the same cycle, together with it, and just after it
+    foreach (gaps[i]) begin
+      move_both(phases[i % 6], gaps[i], 1'b0);
+      wait_cycles(40);
+      at_phase(20.0);
+      en = 1'b0;
+      wait_cycles(3);
+      move_both(phases[(i + 3) % 6], gaps[i], 1'b1);
+      wait_cycles(40);
+      at_phase(20.0);
+      en = 1'b0;
+      wait_cycles(3);
+    end
+
+    // lp and en fall together, and en falls as the restart is due
+    at_phase(30.0);
+    en = 1'b1;
+    wait_cycles(40);
+    at_phase(15.0);
+    lp = !lp;
+    en = 1'b0;
+    wait_cycles(5);
+    at_phase(30.0);
+    en = 1'b1;
+    wait_cycles(40);
+    at_phase(15.0);
+    lp = !lp;
+    wait_cycles(2);
+    at_phase(15.0);
+    en = 1'b0;
+    wait_cycles(3);
 
     // en pulses shorter than a period, between edges and across one
     pulse_en(20.0, 10.0);
@@ -170,6 +295,7 @@ module fogwake_seq_tb;
     end
 
     // rst_n during fc with no edge, between fc and ready over edges, and with ready high
+    lp = 1'b1;
     at_phase(5.0);
     en = 1'b1;
     wait_cycles(8);
@@ -179,6 +305,29 @@ module fogwake_seq_tb;
     wait_cycles(40);
     pulse_rst(33.0, 10.0);
     wait_cycles(35);
+    at_phase(20.0);
+    en = 1'b0;
+    wait_cycles(2);
+
+    // lp moves during reset and just before its release, with en high
+    at_phase(5.0);
+    en = 1'b1;
+    wait_cycles(40);
+    pulse_rst(10.0, 3 * PERIOD);
+    at_phase(12.0);
+    lp = !lp;
+    wait_cycles(40);
+    at_phase(8.0);
+    rst_n = 1'b0;
+    wait_cycles(2);
+    at_phase(30.0);
+    lp = !lp;
+    wait_cycles(1);
+    at_phase(30.0);
+    lp = !lp;
+    at_phase(50.0);
+    rst_n = 1'b1;
+    wait_cycles(40);
     at_phase(20.0);
     en = 1'b0;
     wait_cycles(2);
@@ -223,6 +372,21 @@ module fogwake_seq_tb;
     idle(10);
     clock_on = 1'b1;
     wait_cycles(40);
+
+    // lp moved while the clock is stopped, once and there and back
+    stop_clock();
+    idle(10);
+    lp = !lp;
+    idle(10);
+    clock_on = 1'b1;
+    wait_cycles(40);
+    stop_clock();
+    lp = !lp;
+    idle(10);
+    lp = !lp;
+    idle(10);
+    clock_on = 1'b1;
+    wait_cycles(40);
     stop_clock();
     idle(20);
     en = 1'b0;
@@ -243,7 +407,7 @@ module fogwake_seq_tb;
 
     // random segments, fixed seed
     repeat (RANDOM_STEPS) begin
-      case (draw(8))
+      case (draw(12))
         0, 1, 2: begin
           at_phase(2.0 + draw(5900) / 100.0);
           en = !en;
@@ -264,6 +428,16 @@ module fogwake_seq_tb;
           idle(1 + draw(10));
           clock_on = 1'b1;
           wait_cycles(1 + draw(20));
+        end
+        7, 8: begin
+          at_phase(2.0 + draw(5900) / 100.0);
+          lp = !lp;
+          wait_cycles(1 + draw(40));
+        end
+        9: pulse_lp(2.0 + draw(5900) / 100.0, 0.5 + draw(15000) / 100.0);
+        10: begin
+          move_both(2.0 + draw(5900) / 100.0, draw(3) ? 0.5 + draw(20000) / 100.0 : 0.0, draw(2));
+          wait_cycles(1 + draw(40));
         end
         default: wait_cycles(1 + draw(20));
       endcase

@@ -18,9 +18,9 @@ TOP = "fogwake_top"
 
 # COMPLETE RUN
 # A run that stops early checks fewer; these are the counts of the whole sequences
-BENCH_CYCLES = 7422
-BENCH_EVENTS = 1897
-RESET_SAMPLES = 1000
+BENCH_CYCLES = 13553
+BENCH_EVENTS = 2628
+RESET_SAMPLES = 1300
 
 BENCH_DONE = re.compile(r"logic bench done: (\d+) cycles, (\d+) event checks, (\d+) mismatches")
 MISMATCH = re.compile(r"mismatch at \d+\.\d{3} ns \((cycle|clear|stopped)\): "
