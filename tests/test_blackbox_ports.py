@@ -7,6 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 BLACKBOX = ROOT / "rtl" / "fogwake_core.sv"
 SCHEMATIC = ROOT / "spice" / "fogwake_core.spice"
+PORTS = ROOT / "tests" / "cases" / "blackbox_core.spice"  # the core's ports with lp, for the planted slips
 CELL = "fogwake_core"
 sys.path.insert(0, str(ROOT / "scripts"))
 
@@ -54,10 +55,10 @@ def differences(blackbox, schematic=SCHEMATIC, cell=CELL):
     return problems
 
 
-def planted(tmp_path, old, new):
-    text = BLACKBOX.read_text()
+def planted(tmp_path, old, new, source=BLACKBOX):
+    text = source.read_text()
     assert text.count(old) == 1
-    copy = tmp_path / BLACKBOX.name
+    copy = tmp_path / source.name
     copy.write_text(text.replace(old, new))
     return copy
 
@@ -76,19 +77,41 @@ def test_supply_pins_are_inout_ports():
 
 
 # PLANTED SLIPS IN A COPY
+# Each slip is planted in a copy of the blackbox or of the ports case, which match before it
+
+def test_blackbox_matches_the_ports_case():
+    assert differences(BLACKBOX, PORTS) == []
+
 
 @pytest.mark.parametrize("old, new", [
-    ("    input  en,\n    input  fc\n", "    input  en\n"),
+    ("    input  fc,\n    input  lp\n", "    input  fc\n"),
+    ("    input  en,\n", ""),
     ("    inout  vss,\n", ""),
     ("    output rf_out,\n", "    inout  rf_out,\n"),
+    ("    input  lp\n", "    output lp\n"),
     ("    inout  vdd,\n", "    input  vdd,\n"),
-    ("    input  fc\n", "    input  fast_charge\n"),
+    ("    input  fc,\n", "    input  fast_charge,\n"),
     ("    input  rf_in,\n    inout  rf_src,\n", "    inout  rf_src,\n    input  rf_in,\n"),
-    ("    input  fc\n", "    input  fc,\n    input  lp\n"),
-], ids=["port_left_out", "ground_left_out", "wrong_direction", "supply_as_input", "renamed", "order",
-        "extra_port"])
+    ("    input  fc,\n    input  lp\n", "    input  lp,\n    input  fc\n"),
+    ("    input  lp\n", "    input  lp,\n    input  mode\n"),
+], ids=["lp_left_out", "port_left_out", "ground_left_out", "wrong_direction", "lp_as_output", "supply_as_input",
+        "renamed", "order", "lp_before_fc", "extra_port"])
 def test_slip_is_found(tmp_path, old, new):
-    assert differences(planted(tmp_path, old, new)) != []
+    assert differences(planted(tmp_path, old, new), PORTS) != []
+
+
+@pytest.mark.parametrize("edits", [
+    [(" fc lp\n", " fc\n"), (" lp:I\n", "\n")],
+    [(" lp:I\n", " lp:O\n")],
+], ids=["lp_not_on_subckt", "lp_as_output"])
+def test_schematic_slip_is_found(tmp_path, edits):
+    text = PORTS.read_text()
+    for old, new in edits:
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    schematic = tmp_path / PORTS.name
+    schematic.write_text(text)
+    assert differences(BLACKBOX, schematic) != []
 
 
 def test_supply_pins_under_ifdef_fail(tmp_path):
