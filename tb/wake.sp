@@ -9,6 +9,7 @@ fogwake wake-up with the sequencer in d_cosim, a -50 dBm 921 MHz tone into a wak
 .param vs=2m           ; -50 dBm available from 50 ohm
 .param t_en=100n       ; 50 % point of the enable edge
 .param t_stop=2.1u
+.param low_power = 0
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -22,14 +23,16 @@ vrst rst_src 0 pwl(0 0 5n 0 6n {vdd_dig})
 rrst rst_src rst_n 100
 ven en_src 0 pwl(0 0 {t_en - 0.5n} 0 {t_en + 0.5n} {vdd_dig})
 ren en_src en 100
+vlp lp_src 0 {low_power*vdd_dig}
+rlp lp_src lp 100
 
 * SEQUENCER
 * Equal thresholds keep the bridges from passing an unknown level, which Icarus would count as a second clock edge
 .model to_logic adc_bridge in_low={vdd_dig/2} in_high={vdd_dig/2}
 .model to_analog dac_bridge out_low=0 out_high={vdd_dig} t_rise=1n t_fall=1n
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fogwake_seq.vvp"]
-abridge_in [clk rst_n en] [clk_d rst_n_d en_d] to_logic
-aseq [clk_d rst_n_d en_d] [fc_d ready_d] sequencer
+abridge_in [clk rst_n en lp] [clk_d rst_n_d en_d lp_d] to_logic
+aseq [clk_d rst_n_d en_d lp_d] [fc_d ready_d] sequencer
 abridge_out [fc_d ready_d] [fc ready] to_analog
 * ready goes to the receiver's logic, here one buffer input
 xready ready ready_rx vdd_dig 0 dig_buffer
