@@ -9,7 +9,7 @@ The amplifier has three stages on a constant-gm bias and keeps every inductor of
                                                    M2 - out1 -|Cc2|- g2 - M3 - out2 -|Ccf|- gf - M4 - rf_out -- lna_replica
                Ls (Q 8) to ground -- rf_src -- source of M1      (R3 load)       (sink M5)
  lna_bias: vb1 vbc vb2 vbf vbn -- through Rb1 Rb2 Rbf to g1 g2 gf;  fc shorts Rb1 Rb2 Rbf;  en low pulls every gate off
- fogwake_seq: clk 16 MHz, rst_n, en -- fc, ready
+ fogwake_seq: clk 16 MHz, rst_n, en, lp -- fc, ready
  vdd_rf: R1, R3 and M4's drain, fed from vdd through 23 ohm and held by 40 pF of MIM to vss
 ```
 
@@ -127,7 +127,9 @@ M1's gate resistance, from its 100 drawn fingers of 3 um contacted at both ends,
 
 ### Sequencer
 
-The self-checking testbench (tb/logic/fogwake_seq_tb.sv) compares fc and ready with a cycle model inside the testbench at every clock edge and at every move of en or rst_n, over en pulses shorter than a clock, en toggling during the count, reset during the count, a stopped clock and long enables: 7422 cycles and 1897 event checks, no mismatch. fc and ready come from the synchroniser's second flop alone, so fc rises on the third clock edge after en, falls on the fifteenth, and ready rises on the thirty-first. An RTL simulation cannot show metastability; only that structure is checked there. The reset test (tb/logic/fogwake_seq_reset_tb.sv) samples four copies after reset, with en low or high and the clock running or stopped, 1000 times: no unknown output. The logic bench also elaborates the top module rtl/fogwake_top.sv, so a port-name slip between the core's blackbox and the sequencer fails it. flow/run.sh takes fogwake_seq through the stock ORFS flow on sky130hd at 16 MHz with a 5 % derate and CORNERS = slow fast (ss_100C_1v60 and ff_n40C_1v95), and the kit's KLayout DRC deck then runs on one thread on a copy of the routed GDS with its pins copied onto drawing metal (own row flow_drc). The slack and the violations are rows of the table above. The routed GDS stays in build/.
+fc and ready come from the synchroniser's second flop alone, so fc rises on the third clock edge after en, falls on the fifteenth, and ready rises on the thirty-first. lp has a two-flop synchroniser of its own, cleared by rst_n alone, so it is already valid when en's synchroniser releases. A change of lp while enabled restarts the sequence as at enable: fc rises and ready falls on the third clock edge after lp moves, fc stays high for 12 cycles, and ready rises 28 cycles after fc. An enable straight into lp is an ordinary enable, and a change while en is low does nothing.
+
+The self-checking testbench (tb/logic/fogwake_seq_tb.sv) compares fc and ready with a cycle model inside the testbench at every clock edge and at every move of en, lp or rst_n. It covers en pulses shorter than a clock, en toggling during the count, reset during the count, a stopped clock, long enables, and lp moving while enabled, while disabled, during fc, during the wait for ready, just before en rises, together with en and during reset. In `signoff sim signoff/fogwake.toml logic --corner tt` at commit f8217ab it ran 13553 cycles and 2628 event checks with no mismatch. An RTL simulation cannot show metastability; only that structure is checked there, and a clear of lp's synchroniser by en would give the same waveforms in it. The reset test (tb/logic/fogwake_seq_reset_tb.sv) samples eight copies after reset, with en and lp each low or high and the clock running or stopped, and through a change of lp enabled and disabled, 1300 times: no unknown output. The logic bench also elaborates the top module rtl/fogwake_top.sv, so a port-name slip between the core's blackbox and the sequencer fails it. flow/run.sh takes fogwake_seq through the stock ORFS flow on sky130hd at 16 MHz with a 5 % derate and CORNERS = slow fast (ss_100C_1v60 and ff_n40C_1v95), and the kit's KLayout DRC deck then runs on one thread on a copy of the routed GDS with its pins copied onto drawing metal (own row flow_drc). The slack and the violations are rows of the table above. The routed GDS stays in build/.
 
 ### Wake-up
 
@@ -170,7 +172,7 @@ An SoC places the macro from these views. Each is made from the sources, and onl
 | GDS | `make gds` | build/gds/fogwake_core.gds | the drawn core, one flat cell fogwake_core, for the SoC's GDS merge |
 | LEF abstract | `make lef` | build/lef/fogwake_core.lef | placement and routing: each pin on its own metal, every other piece of metal as obstruction, SIZE 320 by 356.91 um with ORIGIN 10 0 |
 | Verilog blackbox | committed | rtl/fogwake_core.sv | the core in the SoC netlist, with vdd and vss as inout ports (no ifdef) |
-| Top module | committed | rtl/fogwake_top.sv | fogwake_core beside fogwake_seq, fc from the sequencer to the core and en shared |
+| Top module | committed | rtl/fogwake_top.sv | fogwake_core beside fogwake_seq, fc from the sequencer to the core, en and lp shared |
 | Extracted netlist | `signoff extract signoff/fogwake_core.toml fogwake_core` | build/extracted/fogwake_core.spice | the flat netlist with wiring capacitance that every row simulates, with the schematic's port order and net names |
 | Touchstone | `make touchstone` | build/touchstone/fogwake_CORNER.s2p, fogwake_CORNER_package.s2p | S-parameters at every corner, bare and behind the assumed package, for the board's and the mixer's simulations |
 
