@@ -38,8 +38,8 @@ module fogwake_seq_tb;
   end
 
   // REFERENCE MODEL
-  // lp is taken at each clock edge, and a difference between two samples restarts the count on
-  // the edge after the later one, from the point where an enable first raises fc
+  // lp is sampled at each clock edge. Two samples in a row that differ restart the count two
+  // edges after the later one, at the point where an enable first raises fc.
   int         edges = 0;  // clock edges since rst_n and en were both last high, or since a restart
   logic [2:0] lp_seen = '0;  // lp at the last three clock edges, the newest in bit 0
   wire        mode_change = lp_seen[1] != lp_seen[2];
@@ -309,7 +309,7 @@ module fogwake_seq_tb;
     en = 1'b0;
     wait_cycles(2);
 
-    // lp moves during reset and just before its release, with en high
+    // lp moves just after a reset, during one and just before its release, with en high
     at_phase(5.0);
     en = 1'b1;
     wait_cycles(40);
