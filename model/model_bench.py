@@ -407,14 +407,10 @@ def main():
     if missing:
         print(f"model: {', '.join(missing)} not set; run it as signoff's model bench", file=sys.stderr)
         return 2
-    folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        for name, variable in (("header.spice", "SIGNOFF_HEADER"), ("cells.spice", "SIGNOFF_NETLIST")):
-            source = Path(os.environ[variable])
-            if source.resolve() != (folder / name).resolve():
-                (folder / name).write_text(source.read_text())
+        folder = decks.signoff_folder()
         figures = measure(folder, Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_TEMP"]) + 273.15)
-    except (BenchError, OSError, np.linalg.LinAlgError) as error:
+    except (BenchError, decks.DeckError, OSError, np.linalg.LinAlgError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
