@@ -110,3 +110,17 @@ Power-down gates on g1 at the full supply
 In power-down the pull-down on g1 had its gate at en_b with its drain on g1, and the PMOS of the fast-charge gate across Rb1 had its gate at fc_b with its source on g1. Both rested the full supply from gate to g1 at every corner. The pd_rest bench on that core read 1.0 of the supply at all five corners, and the overload bench found the powered-down input rating at -17.5 dBm at tt and at or below -30 dBm at ff_cold and ff_hot, set by those two pairs. Active at the fast corners, the same PMOS set the input rating at -5.8 dBm (ff_cold), ahead of M1.
 
 The pull-down on g1 is gone, and g1 now follows vb1, which its own switch grounds, through Rb1. The PMOS across Rb1 is gone too, because it was nearly off near 0.7 V and its well on vdd rests the full supply against g1 whatever its gate does. The NMOS in its isolated p-well carries the fast charge alone, and the wake bench gives g1 within 0.04 mV of vb1 when fc falls at ss_cold. pd_rest now reads at most 0.035 of the supply (ff_hot, M1's gate against x1).
+
+Low-power mode by R_B alone lost the match at ss_cold
+-----------------------------------------------------
+
+The first low-power circuit raised R_B by a switched series segment (and the vbc resistor with it) and doubled R1, as the plan first suggested. The runs were on the full-mode extraction with the new devices added unwired (``signoff sim`` with low_power=1). With R_B 1.5 times larger the supply current at tt was 3.40 mA, above the 3.0 mA target. At 2.7 times the R_B segment it was 2.95 mA, S11 was -8.25 dB at ss_cold and NF 3.91 dB at ss_hot. The constant-gm loop sits deeper in moderate inversion at the lower current, so the current spread grows: at ss_cold it fell to 2.02 mA and M1 to 0.83 mA, and Re(Zin) with it.
+
+The reference now stays as it is in full mode, and lp cuts off mirror units instead, so every corner keeps the full mode's spread and V_DS1, and the start-up is unchanged.
+
+Low-power mode with the follower starved
+----------------------------------------
+
+The first cut of mirror units kept half of M1 and cut M3 to 7/25 and the follower to 3/10. The supply current was 2.66 mA at tt, but NF at ss_hot was 4.32 dB. The noise breakdown at 921 MHz put 28 percent of the output noise in the sink M5, 24 percent in the follower M4 and 17 percent in M3, against 27 percent in M1. The follower's output noise rises faster than its current falls (the sink's noise current grows as its gm, and the follower's output impedance as 1/gm4).
+
+The follower now keeps half its current, R3 doubles with R1 so that stage 2 gains more in lp than in full mode, and M3 drops to 4/25. M1 keeps 7/12. With the same added-device netlist the supply current is 2.73 mA at tt, NF 3.53 dB at ss_hot and S11 -9.54 dB at ss_cold.
