@@ -78,19 +78,19 @@ xrb2 vb2 g2 vss sky130_fd_pr__res_high_po w=0.35 l=4
 * Five units into a 1/40 copy of M4 stacked on half a transconductor, so rf_out sits at the
 * transconductor gate bias. The copy of M4 has its body on its source like M4 (isolated p-well),
 * which keeps vbf near 1.47 V at ss_cold and leaves this PMOS 0.15 V of V_SD.
-* Three stay on in lp, near the follower's half, so rf_out moves little between modes.
-xpbf vbf vp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=3 ad=6.96 as=6.96 pd=0.87 ps=0.87
-xpbf_hi vbf_hi vp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=2 ad=4.64 as=9.28 pd=0.58 ps=33.16
+* Two stay on in lp, as the follower keeps 4/10, so rf_out moves little between modes.
+xpbf vbf vp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=2 ad=4.64 as=9.28 pd=0.58 ps=33.16
+xpbf_hi vbf_hi vp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=3 ad=6.96 as=6.96 pd=0.87 ps=0.87
 xsw_vbf vbf lp_r vbf_hi vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xm4r vbf vbf vtc vtc sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
 xmtr vtc vtc vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=2.32 ps=7.9
 xrbf vbf gf vss sky130_fd_pr__res_high_po w=0.35 l=55
 
 * VBN
-* Ten units into a 1/20 copy of M5, so the follower runs at about 0.9 mA. Half stay on in lp,
-* because the sink's noise at rf_out grows faster than its current falls and sets the NF there.
-xpbn vbn vp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=5 ad=11.6 as=11.6 pd=1.45 ps=1.45
-xpbn_hi vbn_hi vp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=5 ad=11.6 as=11.6 pd=1.45 ps=1.45
+* Ten units into a 1/20 copy of M5, so the follower runs at about 0.9 mA. Four stay on in lp,
+* because the follower's noise at rf_out grows faster than its current falls and sets the NF there.
+xpbn vbn vp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=4 ad=9.28 as=13.92 pd=1.16 ps=33.74
+xpbn_hi vbn_hi vp vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=1 nf=6 ad=13.92 as=18.56 pd=1.74 ps=34.32
 xsw_vbn vbn lp_r vbn_hi vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xm5r vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
 xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
