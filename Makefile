@@ -82,8 +82,8 @@ iip3-corners: deps rtl gds
 	    || { cat $$log; exit 1; }; \
 	done
 
-# Overload ratings, active and powered down, at every corner, three corners at a time, each on one
-# core. Every corner runs even when one fails, and the script then names what is missing.
+# Overload ratings, active in each mode and powered down, at every corner, three corners at a time,
+# each on one core. Every corner runs even when one fails, and the script then names what is missing.
 RATING_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 RATING_RUNS := $(addprefix rating-,$(RATING_CORNERS))
 .PHONY: $(RATING_RUNS)

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-STATES = ("active", "pd")
+STATES = ("active", "active_lp", "pd")
 BOUNDS = {"": "rating_dbm", "above": "rating_above_dbm", "at_or_below": "rating_at_or_below_dbm"}
 COLUMNS = ["state", "corner", "vdd", "temp_c", "rating_dbm", "bound", "pair", "at_supply",
            "cascode_dbm", "cascode_bound", "cascode_peak_v"]
@@ -40,7 +40,7 @@ def figures(log):
 
 
 def corner_rows(folder, corner):
-    """The overload bench's two rows at one corner, checked against the figures it printed."""
+    """The overload bench's row of each state at one corner, checked against the figures it printed."""
     run = folder / corner / "spec" / "overload" / corner
     summary = run / "overload_ratings.csv"
     if not summary.is_file():

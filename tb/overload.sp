@@ -1,6 +1,5 @@
 fogwake overload, a 921 MHz tone stepped up in available power through the 50 ohm source
 .include header.spice
-.include mode.spice
 .include cells.spice
 .include $ROOT/tb/lib/board.spice
 .include $ROOT/tb/lib/digital_io.spice
@@ -21,12 +20,12 @@ xdut vdd 0 rf_in rf_src rf_out en fc lp fogwake_core
 xload rf_out 0 mixer_load
 
 * CONTROL PINS
-* en holds its level from the operating point on, and the sequencer is idle, so fc stays low
+* en and lp hold their levels from the operating point on, and the sequencer is idle, so fc stays low
 ven en_pad 0 $EN
 xen en_pad en vdd_dig 0 dig_buffer
 vfc fc_pad 0 0
 xfc fc_pad fc vdd_dig 0 dig_buffer
-vlp lp_pad 0 {low_power*vdd_dig}
+vlp lp_pad 0 $LP
 xlp lp_pad lp vdd_dig 0 dig_buffer
 
 * TRANSIENT

@@ -11,7 +11,7 @@ from netlist import ROOT, BenchError
 from wrdata import MeasureError
 
 DECK = ROOT / "tb" / "overload.sp"
-STATES = {"active": "{vdd_dig}", "pd": "0"}  # level of en in each run
+STATES = {"active": ("{vdd_dig}", "0"), "active_lp": ("{vdd_dig}", "{vdd_dig}"), "pd": ("0", "0")}  # en and lp
 SUMMARY = "overload_ratings.csv"
 NEAR_LIMIT = 0.9  # share of the limit above which a pair that is still moving could cross it
 SUMMARY_COLUMNS = ["state", "corner", "vdd", "temp_c", "rating_dbm", "bound", "pair", "at_supply",
@@ -39,7 +39,8 @@ def plan(netlist_text, schematic=netlist.SCHEMATIC):
 def deck_text(state, probes):
     saves = " ".join(sorted({f"v({probe})" for probe in probes.values() if probe != "0"}))
     points = " ".join(f"{time:.9g} {volts:.9g}" for time, volts in stress.envelope())
-    values = {"ROOT": str(ROOT), "EN": STATES[state], "ENVELOPE": points, "STOP": f"{stress.stop_time():.9g}",
+    enable, low_power = STATES[state]
+    values = {"ROOT": str(ROOT), "EN": enable, "LP": low_power, "ENVELOPE": points, "STOP": f"{stress.stop_time():.9g}",
               "SAVES": saves, "TABLE": f"overload_{state}.txt"}
     return re.sub(r"\$([A-Z]+)", lambda match: values[match.group(1)], DECK.read_text())
 
@@ -47,11 +48,13 @@ def deck_text(state, probes):
 # FIGURES
 
 def counted_pairs(state, pairs):
-    """Pairs that set the rating: every held pair when active, and in power-down those on a node
-    that the input drives while stage 1 is off, less the cascode's drain-source, which rests at the
-    supply by the specification's power-down."""
+    """Pairs that set the rating: every held pair when active in either mode, and in power-down those
+    on a node that the input drives while stage 1 is off, less the cascode's drain-source, which rests
+    at the supply by the specification's power-down."""
+    if state not in STATES:
+        raise MeasureError(f"no state {state}")
     held = [pair for pair in pairs if pair.held]
-    if state == "active":
+    if state != "pd":
         return held
     return [pair for pair in held if stress.input_pair(pair) and not stress.by_power_down(pair)]
 
@@ -157,6 +160,9 @@ def main():
         if None in corner.values():
             raise BenchError("SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP must be set; run it as a signoff command bench")
         folder = decks.signoff_folder()
+        # Each state sets its own lp level, so a run asked for in one mode would measure both
+        if decks.low_power():
+            raise BenchError("the bench sets lp in each state itself; run it without low_power")
         devices, probes = plan((folder / "cells.spice").read_text())
         print(f"devices: {' '.join(device.name for device in devices)}")
         rows, late = [], []

@@ -3,6 +3,7 @@ import re
 
 import pytest
 
+import netlist
 import overload_bench
 import stress
 from conftest import ROOT
@@ -37,18 +38,33 @@ def test_plan_fails_when_an_rf_node_has_no_transistor():
         plan(text=text)
 
 
-@pytest.mark.parametrize("state, level", [("active", "{vdd_dig}"), ("pd", "0")])
-def test_deck_has_every_placeholder_filled(state, level):
+@pytest.mark.parametrize("state, enable, low_power", [("active", "{vdd_dig}", "0"),
+                                                      ("active_lp", "{vdd_dig}", "{vdd_dig}"),
+                                                      ("pd", "0", "0")])
+def test_deck_has_every_placeholder_filled(state, enable, low_power):
     _, probes = plan()
     deck = overload_bench.deck_text(state, probes)
     assert "$" not in deck
-    assert f"ven en_pad 0 {level}\n" in deck
+    assert f"ven en_pad 0 {enable}\n" in deck
+    assert f"vlp lp_pad 0 {low_power}\n" in deck
+    assert "low_power" not in deck
     assert f"wrdata overload_{state}.txt " in deck
     assert "v(xdut.xinput_x1)" in deck and "v(0)" not in deck
     envelope = re.search(r"pwl\(([^)]*)\)", deck).group(1).split()
     assert len(envelope) == 2 * (2 + 2 * len(stress.LEVELS_DBM))
     assert float(envelope[-1]) == pytest.approx(stress.open_amplitude(stress.LEVELS_DBM[-1]), rel=1e-6)
     assert f".tran 43p {stress.stop_time():.9g} 0 43p" in deck
+
+
+def test_lp_switches_sit_on_no_rf_node_so_the_plan_leaves_them_out():
+    schematic = netlist.with_includes(netlist.SCHEMATIC)
+    every = {path for path, _, _ in netlist.flatten(netlist.read_subckts(schematic))}
+    switches = {"xinput.xsw1", "xgain.xsw3", "xbias.xsw_vb1", "xbias.xsw_vb2", "xbias.xsw_vbf", "xbias.xsw_vbn"}
+    assert switches <= every
+    devices, _ = overload_bench.plan(schematic)
+    listed = {name for device in devices for name in device.name.split("+")}
+    assert {"xinput.xm1", "xinput.xm2", "xgain.xm3", "xfollow.xm4", "xfollow.xm5"} <= listed
+    assert not listed & switches
 
 
 # FIGURES
@@ -79,7 +95,19 @@ def results(changes=None):
 
 def test_counted_pairs_of_each_state():
     assert overload_bench.counted_pairs("active", PAIRS) == [LATER, RESTING, INPUT, CASCODE]
+    assert overload_bench.counted_pairs("active_lp", PAIRS) == [LATER, RESTING, INPUT, CASCODE]
     assert overload_bench.counted_pairs("pd", PAIRS) == [INPUT]
+    with pytest.raises(MeasureError):
+        overload_bench.counted_pairs("standby", PAIRS)
+
+
+def test_low_power_rating_is_named_for_its_state():
+    summary = overload_bench.summarize("active_lp", PAIRS, results(), 1.8, LEVELS)
+    assert summary["pair"] == LATER and summary["cascode"] is None and summary["beside"] == []
+    lines = overload_bench.figure_lines("active_lp", summary)
+    assert lines[0] == f"active_lp_rating_dbm = {-4 + 2 * 0.08 / 0.4:.4g}"
+    row = overload_bench.summary_row("active_lp", summary, "tt", "1.8", "27")
+    assert row["state"] == "active_lp" and row["cascode_dbm"] == "" and row["at_supply"] == ""
 
 
 def test_active_rating_takes_every_held_pair():
@@ -168,3 +196,15 @@ def test_summary_and_table_files(tmp_path):
     assert rows[0] == ["device", "pair", "first", "second", "counted", "rest_v", "-4", "-2", "0"]
     assert rows[3] == ["xbias.xtg1p", "gate-source", "fc_b", "g1", "1", "0.9", "1.5", "1.9", "2.1"]
     assert rows[5] == ["xbias.xpd_g1", "drain-body forward", "g1", "vss", "0", "0.5", "0.1", "0.2", "0.3"]
+
+
+def test_a_run_in_one_mode_is_refused(tmp_path, monkeypatch, capsys):
+    (tmp_path / "header.spice").write_text("* tt\n")
+    (tmp_path / "cells.spice").write_text((CASES / "overload_core_flat.spice").read_text())
+    for name, value in (("CORNER", "tt"), ("VDD", "1.8"), ("TEMP", "27"), ("DIR", tmp_path),
+                        ("HEADER", tmp_path / "header.spice"), ("NETLIST", tmp_path / "cells.spice"),
+                        ("LOW_POWER", "1.0")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    assert overload_bench.main() == 1
+    assert "sets lp in each state" in capsys.readouterr().err
+    assert not list(tmp_path.glob("overload_*.sp"))
