@@ -103,8 +103,8 @@ $(RATING_RUNS): rating-%:
 package-envelope: deps gds
 	python scripts/package_envelope.py --out build/package-envelope
 
-# Lg re-chosen for 0, 150 and 300 fF of the SoC's ESD at rf_in, on the bare board and behind the
-# package, with S11, NF and mu at every corner; at most three simulations at once
+# Lg re-chosen for each mode and for 0 to 300 fF of the SoC's ESD at rf_in, on the bare board and
+# behind the package, with S11, NF and mu at every corner; at most three simulations at once
 esd-budget: deps gds
 	python scripts/esd_budget.py --out build/esd-budget --jobs 3
 

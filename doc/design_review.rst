@@ -231,7 +231,7 @@ The plan was reviewed before design work by working concrete cases through it. E
    * - R44
      - lp lowers Re(Zin) by about 1.5, so the ESD budget and the packaged S11 measured in full mode only would not hold in lp.
      - wrong claim for lp
-     - open: the low-power work runs the ESD target and sp_package in lp too
-     - not run here
+     - the ESD target runs every setup and capacitance in full mode and in lp, each mode with its own Lg, from decks that ``signoff sim`` makes with low_power given as 0 or 1; every case echoes lp's source, and a level that does not fit its mode fails. The datasheet gives the ESD budget, the packaged S11 at every corner and the worst S11 with its margin, bare and packaged, for each mode
+     - tests/test_esd_budget.py (the mode column, a missing or unknown mode, an lp level of the other mode, the parameters that signoff appends after the control block) and tests/test_datasheet.py (each mode's tables, a missing mode). The target's deck preparation in lp at tt on the schematic: its sp deck at Lg 25.5 nH with no added capacitance gives S11 -8.136 dB with lp's source at 1.8 V, as signoff's own lp run of the sp bench (-8.1361 dB). ``make esd-budget`` itself not run yet, because the drawn core does not hold the lp devices
 
 Cases worked and found to hold in the first review: stack headroom at ss_cold outside the crossing, S11 over the corners, mu, power-down current, charge injection when fc opens, and the sequencer under short en pulses, toggling, reset and a missing clock. Of these, the power-down current (0.128 uA at ff_hot), S11 and mu have been simulated. The sequencer cases are run by the logic bench (tb/logic/fogwake_seq_tb.sv against a cycle model inside the testbench: en pulses shorter than a clock, en toggling during the count, reset during the count, a stopped clock and long enables, 7422 cycles and 1897 checks at asynchronous events since R26): no mismatch in ``make signoff``, and the planted off-by-one count is caught with 107 mismatches.

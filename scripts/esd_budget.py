@@ -23,6 +23,9 @@ CONFIG = "signoff/fogwake.toml"
 CORE = "fogwake_core"
 BOARD = "lna_board"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+MODES = {"full": 0, "lp": 1}  # low_power of each mode
+LP_SOURCE = "vlp"  # the decks' source of lp, read back in each case
+LP_HIGH_V = 1.62  # the lowest vdd_dig of the corners
 ESD_FF = [0, 50, 100, 150, 300]
 S11_LIMIT_DB = -8.0
 NF_LIMIT_DB = 4.5
@@ -48,20 +51,29 @@ def nh(tenths):
 
 
 # DECKS
-# Each bench's own deck from signoff at each corner, with the added capacitance at every copy's
-# rf_in and the control block replaced
+# Each bench's own deck from signoff at each corner in each mode, with the added capacitance at
+# every copy's rf_in and the control block replaced
 
-def signoff_deck(corner, bench, folder):
+def signoff_deck(mode, corner, bench, folder, schematic=False):
     out = folder / "signoff"
     log = folder / "signoff.log"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)]
+    # low_power is given in both modes, because without it the bench's rows in lp would add a second deck
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out),
+               "--at", f"low_power={MODES[mode]}"]
+    if schematic:
+        command.append("--schematic")
     with open(log, "w") as handle:
         result = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise BudgetError(f"signoff sim of {bench} at {corner} failed; see {log}")
+    # Only the deck is taken from this run. It exits 1 also when a row misses at the bench's own Lg,
+    # which lp's S11 rows can do before Lg is re-chosen, and every deck made from it is run here again.
+    if result.returncode not in (0, 1):
+        raise BudgetError(f"signoff sim of {bench} at {corner} in {mode} mode failed; see {log}")
     runs = list((out / "spec" / bench).glob(f"{corner}*/run.sp"))
     if len(runs) != 1:
-        raise BudgetError(f"{corner}: expected one {bench} deck, found {len(runs)}")
+        raise BudgetError(f"{corner} {mode}: expected one {bench} deck, found {len(runs)}; see {log}")
+    if result.returncode:
+        print(f"esd_budget: signoff sim of {bench} at {corner} in {mode} mode exited 1, and its deck is used; "
+              f"see {log}", file=sys.stderr)
     shutil.copy(runs[0].parent / "cells.spice", folder / "cells.spice")
     spiceinit = out / "spice" / ".spiceinit"
     if not spiceinit.is_file():
@@ -97,6 +109,12 @@ def prepare(text, cells, bench):
         raise BudgetError(f"the {bench} deck has no control block")
     head, control = text[:start + 1], text[start:end]
     lines = head.splitlines()
+    if not any(line.split()[:1] == [LP_SOURCE] for line in lines):
+        raise BudgetError(f"the {bench} deck has no {LP_SOURCE}, so its mode cannot be read back")
+
+    # signoff appends the run's parameters after the control block, where they override the deck's
+    # own default of low_power, so they must stay
+    tail = [line for line in text[end + len("\n.endc"):].splitlines()[1:] if line.strip().lower() != ".end"]
 
     ports = core_ports(cells)
     if "rf_in" not in ports or "vss" not in ports:
@@ -114,13 +132,15 @@ def prepare(text, cells, bench):
     if not boards:
         raise BudgetError(f"the {bench} deck has no {BOARD}")
     noise = [line.strip() for line in control.splitlines() if line.strip().startswith("noise ")]
-    return {"head": head + "\n".join(added) + "\n", "boards": boards, "noise": noise[0] if noise else None}
+    return {"head": head + "\n".join(added + tail) + "\n", "boards": boards, "noise": noise[0] if noise else None}
 
 
 def case_lines(deck, cesd_ff, tenths):
-    """Set one case, then echo each board's Lg part and series resistance as ngspice holds them."""
+    """Set one case, then echo lp's source and each board's Lg part and series resistance as ngspice
+    holds them."""
     tag = f"c{cesd_ff}_lg{tenths}"
-    lines = [f"alterparam cesd={cesd_ff}f", f"alterparam lg={nh(tenths):g}n", "reset"]
+    lines = [f"alterparam cesd={cesd_ff}f", f"alterparam lg={nh(tenths):g}n", "reset",
+             f"let lpsource = @{LP_SOURCE}[dc]", f'echo "lp {tag} v=$&lpsource"']
     for board in deck["boards"]:
         lines += [f"let lboard = @l.{board}.llg[inductance]", f"let rboard = @r.{board}.rlg[resistance]",
                   f'echo "board {tag} {board} l=$&lboard r=$&rboard"']
@@ -179,12 +199,36 @@ def board_parts(output):
     return parts
 
 
-def run(folder, name, text):
+def lp_levels(output, mode):
+    """{tag: lp source in V} from the echoed lp lines, each checked against the mode: 0 V in full
+    mode and at least the lowest vdd_dig of the corners in lp."""
+    levels = {}
+    for tag, text in re.findall(r"^lp (\S+) v=(\S+)\s*$", output, re.MULTILINE):
+        try:
+            volts = float(text)
+        except ValueError:
+            raise BudgetError(f"lp line of {tag} is not numeric") from None
+        held = abs(volts) < 1e-6 if not MODES[mode] else volts >= LP_HIGH_V
+        if not held:
+            raise BudgetError(f"{tag} ran with lp's source at {volts:g} V, which is not {mode} mode")
+        levels[tag] = volts
+    return levels
+
+
+def run(folder, name, text, mode):
+    """Board parts by case tag, once every case has echoed them and an lp level that fits the mode."""
     (folder / f"{name}.sp").write_text(text)
     try:
-        return board_parts(run_deck(folder, name))
+        output = run_deck(folder, name)
     except DeckError as error:
         raise BudgetError(str(error)) from None
+    parts, levels = board_parts(output), lp_levels(output, mode)
+    cases = re.findall(r'^echo "lp (\S+) v=', text, re.MULTILINE)
+    missing = sorted({tag for tag in cases if tag not in levels or tag not in parts})
+    if not cases or missing:
+        raise BudgetError(f"{folder / name}.sp: ngspice echoed no lp level or board part for "
+                          f"{', '.join(missing) or 'any case'}")
+    return parts
 
 
 # MEASUREMENT
@@ -250,42 +294,44 @@ def pool_map(function, items, jobs):
         return list(pool.map(function, items))
 
 
-def make_deck(top, corner, bench):
-    folder = top / corner / bench
+def make_deck(top, mode, corner, bench, schematic=False):
+    folder = top / mode / corner / bench
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    text = signoff_deck(corner, bench, folder)
+    text = signoff_deck(mode, corner, bench, folder, schematic)
     return prepare(text, (folder / "cells.spice").read_text(), bench)
 
 
-def sweep_setup(top, decks, grids, done, stage, corner, setup):
-    """S11 of every case of a setup at one corner, on each case's grid less the points already run."""
+def sweep_setup(top, decks, grids, done, stage, mode, corner, setup):
+    """S11 of every case of a setup at one corner in one mode, on each case's grid less the points
+    already run."""
     bench = SETUPS[setup][0]
-    folder = top / corner / bench
-    points = [(cesd_ff, tenths) for cesd_ff in ESD_FF for tenths in grids[(setup, cesd_ff)]
-              if (setup, cesd_ff, corner, tenths) not in done]
-    run(folder, f"sweep_{stage}", sweep_deck(decks[(corner, bench)], points))
-    return {(setup, cesd_ff, corner, tenths): value for cesd_ff in ESD_FF
+    folder = top / mode / corner / bench
+    points = [(cesd_ff, tenths) for cesd_ff in ESD_FF for tenths in grids[(mode, setup, cesd_ff)]
+              if (mode, setup, cesd_ff, corner, tenths) not in done]
+    run(folder, f"sweep_{stage}", sweep_deck(decks[(mode, corner, bench)], points), mode)
+    return {(mode, setup, cesd_ff, corner, tenths): value for cesd_ff in ESD_FF
             for tenths, value in read_s11(folder, cesd_ff, [t for c, t in points if c == cesd_ff]).items()}
 
 
-def final_bench(top, decks, choices, corner, bench):
-    """Every case that uses this bench at its chosen Lg: S11 and mu from a sweep deck, NF from a noise deck."""
-    folder = top / corner / bench
+def final_bench(top, decks, choices, mode, corner, bench):
+    """Every case that uses this bench at its chosen Lg in one mode: S11 and mu from a sweep deck,
+    NF from a noise deck."""
+    folder = top / mode / corner / bench
     roles = {(setup, role) for setup, pair in SETUPS.items() for role, name in zip(("sp", "noise"), pair)
              if name == bench}
     setups = sorted({setup for setup, _ in roles})
-    picks = [(cesd_ff, choices[(setup, cesd_ff)]) for setup in setups for cesd_ff in ESD_FF]
-    parts = run(folder, "final", final_deck(decks[(corner, bench)], picks, {role for _, role in roles}))
+    picks = [(cesd_ff, choices[(mode, setup, cesd_ff)]) for setup in setups for cesd_ff in ESD_FF]
+    parts = run(folder, "final", final_deck(decks[(mode, corner, bench)], picks, {role for _, role in roles}), mode)
 
     figures = {}
     for setup, role in roles:
         for cesd_ff in ESD_FF:
-            tag = f"c{cesd_ff}_lg{choices[(setup, cesd_ff)]}"
+            tag = f"c{cesd_ff}_lg{choices[(mode, setup, cesd_ff)]}"
             if tag not in parts:
-                raise BudgetError(f"{corner} {bench}: ngspice echoed no board part for {tag}")
-            entry = figures.setdefault((setup, cesd_ff, corner), {})
+                raise BudgetError(f"{mode} {corner} {bench}: ngspice echoed no board part for {tag}")
+            entry = figures.setdefault((mode, setup, cesd_ff, corner), {})
             entry.update(lg_board_nh=parts[tag][0] * 1e9, rlg_ohm=parts[tag][1])
             if role == "noise":
                 entry["nf_max_db"] = nf_max_db(folder / f"{tag}_noise.txt")
@@ -300,20 +346,21 @@ def final_bench(top, decks, choices, corner, bench):
 
 
 def budget(top, jobs):
-    """({case: tenths}, {(setup, cesd_ff, corner): figures}, {(setup, cesd_ff, corner, tenths): s11_db})."""
+    """({case: tenths}, {(mode, setup, cesd_ff, corner): figures},
+    {(mode, setup, cesd_ff, corner, tenths): s11_db}), a case being (mode, setup, cesd_ff)."""
     benches = sorted({bench for pair in SETUPS.values() for bench in pair})
-    items = [(corner, bench) for corner in CORNERS for bench in benches]
+    items = [(mode, corner, bench) for mode in MODES for corner in CORNERS for bench in benches]
     decks = dict(zip(items, pool_map(lambda item: make_deck(top, *item), items, jobs)))
 
-    # Coarse, then fine Lg sweeps. S11 at each corner and frequency is quasi-convex in Lg, because
-    # the board part adds an affine R + jX, so the worst over the corners is too and the best
-    # 0.1 nH point lies within 1 nH of the best 1 nH point.
-    cases = [(setup, cesd_ff) for setup in SETUPS for cesd_ff in ESD_FF]
+    # Coarse, then fine Lg sweeps, each mode with its own Lg. S11 at each corner and frequency is
+    # quasi-convex in Lg, because the board part adds an affine R + jX, so the worst over the
+    # corners is too and the best 0.1 nH point lies within 1 nH of the best 1 nH point.
+    cases = [(mode, setup, cesd_ff) for mode in MODES for setup in SETUPS for cesd_ff in ESD_FF]
     grids = {case: list(COARSE) for case in cases}
     s11 = {}
     for stage in ("coarse", "fine"):
-        pairs = [(corner, setup) for corner in CORNERS for setup in SETUPS]
-        for result in pool_map(lambda pair: sweep_setup(top, decks, grids, dict(s11), stage, *pair), pairs, jobs):
+        runs = [(mode, corner, setup) for mode in MODES for corner in CORNERS for setup in SETUPS]
+        for result in pool_map(lambda run: sweep_setup(top, decks, grids, dict(s11), stage, *run), runs, jobs):
             s11.update(result)
         choices = {}
         for case in cases:
@@ -335,70 +382,84 @@ def budget(top, jobs):
 
 
 def summarise(choices, results):
-    """One row a case. The board part must sit the same distance below the loop total in every case
-    of a setup and carry the same Q, or alterparam did not reach the board."""
+    """One row a case. Every mode and setup must have its cases. The board part must sit the same
+    distance below the loop total in every case of a setup and carry the same Q, or alterparam did
+    not reach the board."""
     rows = []
-    for (setup, cesd_ff), tenths in choices.items():
-        figures = {corner: results[(setup, cesd_ff, corner)] for corner in CORNERS}
+    for (mode, setup, cesd_ff), tenths in choices.items():
+        if mode not in MODES:
+            raise BudgetError(f"a case in the mode {mode!r}, which is neither {' nor '.join(MODES)}")
+        missing = [corner for corner in CORNERS if (mode, setup, cesd_ff, corner) not in results]
+        if missing:
+            raise BudgetError(f"{mode} {setup} {cesd_ff} fF has no figures at {', '.join(missing)}")
+        figures = {corner: results[(mode, setup, cesd_ff, corner)] for corner in CORNERS}
         board = figures[CORNERS[0]]["lg_board_nh"]
         if any(abs(entry["lg_board_nh"] - board) > 1e-4 for entry in figures.values()):
-            raise BudgetError(f"{setup} {cesd_ff} fF holds different Lg parts at different corners")
+            raise BudgetError(f"{mode} {setup} {cesd_ff} fF holds different Lg parts at different corners")
         rows.append({
-            "setup": setup, "cesd_ff": cesd_ff, "lg_loop_nh": nh(tenths), "lg_board_nh": board,
+            "mode": mode, "setup": setup, "cesd_ff": cesd_ff, "lg_loop_nh": nh(tenths), "lg_board_nh": board,
             "rlg_ohm": figures[CORNERS[0]]["rlg_ohm"],
             "s11": worst({corner: entry["s11_max_db"] for corner, entry in figures.items()}, highest=True),
             "nf": worst({corner: entry["nf_max_db"] for corner, entry in figures.items()}, highest=True),
             "mu": worst({corner: entry["mu_min"] for corner, entry in figures.items()}, highest=False),
         })
-    for setup in SETUPS:
-        own = [row for row in rows if row["setup"] == setup]
-        bonds = [row["lg_loop_nh"] - row["lg_board_nh"] for row in own]
-        ratios = [row["rlg_ohm"] / row["lg_board_nh"] for row in own]
-        if max(bonds) - min(bonds) > 1e-3 or max(ratios) - min(ratios) > 1e-4 * max(ratios):
-            raise BudgetError(f"the {setup} board does not follow lg: bond {bonds} nH, rlg/llg {ratios}")
+    for mode in MODES:
+        for setup in SETUPS:
+            own = [row for row in rows if row["mode"] == mode and row["setup"] == setup]
+            if sorted(row["cesd_ff"] for row in own) != sorted(ESD_FF):
+                raise BudgetError(f"the {setup} setup in {mode} mode has the cases "
+                                  f"{sorted(row['cesd_ff'] for row in own)} fF, not {ESD_FF} fF")
+            bonds = [row["lg_loop_nh"] - row["lg_board_nh"] for row in own]
+            ratios = [row["rlg_ohm"] / row["lg_board_nh"] for row in own]
+            if max(bonds) - min(bonds) > 1e-3 or max(ratios) - min(ratios) > 1e-4 * max(ratios):
+                raise BudgetError(f"the {setup} board in {mode} mode does not follow lg: bond {bonds} nH, "
+                                  f"rlg/llg {ratios}")
     return rows
 
 
-def largest_budget(rows, setup):
-    """Largest added capacitance up to which every listed case of the setup, each at its own Lg, keeps
-    S11, NF and mu within the specification's limits at every corner; None when even 0 fF misses."""
+def largest_budget(rows, mode, setup):
+    """Largest added capacitance up to which every listed case of the setup in the mode, each at its
+    own Lg, keeps S11, NF and mu within the specification's limits at every corner; None when even
+    0 fF misses."""
+    own = [row for row in rows if row["mode"] == mode and row["setup"] == setup]
+    if not own:
+        raise BudgetError(f"no case of the {setup} setup in {mode} mode")
     best = None
-    for row in sorted((row for row in rows if row["setup"] == setup), key=lambda row: row["cesd_ff"]):
+    for row in sorted(own, key=lambda row: row["cesd_ff"]):
         if row["s11"][1] > S11_LIMIT_DB or row["nf"][1] > NF_LIMIT_DB or row["mu"][1] <= 1:
             break
         best = row["cesd_ff"]
-    if not any(row["setup"] == setup for row in rows):
-        raise BudgetError(f"no case of the {setup} setup")
     return best
 
 
 def write_tables(top, choices, results, s11, rows):
-    sweep = ["setup,cesd_ff,corner,lg_loop_nh,s11_max_db"]
-    sweep += [f"{setup},{cesd_ff},{corner},{nh(tenths):g},{value:.3f}"
-              for (setup, cesd_ff, corner, tenths), value in sorted(s11.items())]
+    sweep = ["mode,setup,cesd_ff,corner,lg_loop_nh,s11_max_db"]
+    sweep += [f"{mode},{setup},{cesd_ff},{corner},{nh(tenths):g},{value:.3f}"
+              for (mode, setup, cesd_ff, corner, tenths), value in sorted(s11.items())]
     (top / "sweep.csv").write_text("\n".join(sweep) + "\n")
 
-    esd = ["setup,cesd_ff,corner,lg_loop_nh,lg_board_nh,rlg_ohm,s11_max_db,nf_max_db,mu_min,mu_min_at_ghz"]
-    for (setup, cesd_ff), tenths in choices.items():
+    esd = ["mode,setup,cesd_ff,corner,lg_loop_nh,lg_board_nh,rlg_ohm,s11_max_db,nf_max_db,mu_min,mu_min_at_ghz"]
+    for (mode, setup, cesd_ff), tenths in choices.items():
         for corner in CORNERS:
-            entry = results[(setup, cesd_ff, corner)]
-            esd.append(f"{setup},{cesd_ff},{corner},{nh(tenths):g},{entry['lg_board_nh']:.3f},"
+            entry = results[(mode, setup, cesd_ff, corner)]
+            esd.append(f"{mode},{setup},{cesd_ff},{corner},{nh(tenths):g},{entry['lg_board_nh']:.3f},"
                        f"{entry['rlg_ohm']:.4f},{entry['s11_max_db']:.3f},{entry['nf_max_db']:.3f},"
                        f"{entry['mu_min']:.4f},{entry['mu_min_at_ghz']:.4f}")
     (top / "esd.csv").write_text("\n".join(esd) + "\n")
 
-    summary = ["setup,cesd_ff,lg_board_nh,lg_loop_nh,s11_worst_db,s11_corner,nf_worst_db,nf_corner,"
+    summary = ["mode,setup,cesd_ff,lg_board_nh,lg_loop_nh,s11_worst_db,s11_corner,nf_worst_db,nf_corner,"
                "mu_least,mu_corner"]
     for row in rows:
-        summary.append(f"{row['setup']},{row['cesd_ff']},{row['lg_board_nh']:.1f},{row['lg_loop_nh']:.1f},"
-                       f"{row['s11'][1]:.3f},{row['s11'][0]},{row['nf'][1]:.3f},{row['nf'][0]},"
-                       f"{row['mu'][1]:.4f},{row['mu'][0]}")
+        summary.append(f"{row['mode']},{row['setup']},{row['cesd_ff']},{row['lg_board_nh']:.1f},"
+                       f"{row['lg_loop_nh']:.1f},{row['s11'][1]:.3f},{row['s11'][0]},{row['nf'][1]:.3f},"
+                       f"{row['nf'][0]},{row['mu'][1]:.4f},{row['mu'][0]}")
     (top / "summary.csv").write_text("\n".join(summary) + "\n")
 
-    lines = ["setup,budget_ff"]
-    for setup in SETUPS:
-        best = largest_budget(rows, setup)
-        lines.append(f"{setup},{'none' if best is None else best}")
+    lines = ["mode,setup,budget_ff"]
+    for mode in MODES:
+        for setup in SETUPS:
+            best = largest_budget(rows, mode, setup)
+            lines.append(f"{mode},{setup},{'none' if best is None else best}")
     (top / "budget.csv").write_text("\n".join(lines) + "\n")
 
 
@@ -412,23 +473,24 @@ def main():
     try:
         choices, results, s11 = budget(top, max(1, arguments.jobs))
         rows = summarise(choices, results)
+        write_tables(top, choices, results, s11, rows)
     except BudgetError as error:
         print(f"esd_budget: {error}", file=sys.stderr)
         return 1
-    write_tables(top, choices, results, s11, rows)
 
     print("Lg board is the part that is placed (lg - lbond); Lg loop runs from the source to the die's rf_in "
           "and equals it on the bare board")
-    print(f"{'setup':8s} {'ESD':>7s} {'Lg board':>9s} {'Lg loop':>8s}   {'worst S11':17s} {'worst NF':16s} "
-          f"{'least mu'}")
+    print(f"{'mode':5s} {'setup':8s} {'ESD':>7s} {'Lg board':>9s} {'Lg loop':>8s}   {'worst S11':17s} "
+          f"{'worst NF':16s} {'least mu'}")
     for row in rows:
-        print(f"{row['setup']:8s} {row['cesd_ff']:4d} fF {row['lg_board_nh']:6.1f} nH {row['lg_loop_nh']:5.1f} nH"
-              f"   {row['s11'][1]:6.2f} dB {row['s11'][0]:7s} {row['nf'][1]:5.2f} dB {row['nf'][0]:7s}"
-              f" {row['mu'][1]:6.3f} {row['mu'][0]}")
-    for setup in SETUPS:
-        best = largest_budget(rows, setup)
-        text = "none, not even 0 fF" if best is None else f"{best} fF"
-        print(f"{setup}: largest listed ESD capacitance with S11, NF and mu met at every corner: {text}")
+        print(f"{row['mode']:5s} {row['setup']:8s} {row['cesd_ff']:4d} fF {row['lg_board_nh']:6.1f} nH "
+              f"{row['lg_loop_nh']:5.1f} nH   {row['s11'][1]:6.2f} dB {row['s11'][0]:7s} {row['nf'][1]:5.2f} dB "
+              f"{row['nf'][0]:7s} {row['mu'][1]:6.3f} {row['mu'][0]}")
+    for mode in MODES:
+        for setup in SETUPS:
+            best = largest_budget(rows, mode, setup)
+            text = "none, not even 0 fF" if best is None else f"{best} fF"
+            print(f"{mode} {setup}: largest listed ESD capacitance with S11, NF and mu met at every corner: {text}")
     print(f"wrote {top / 'summary.csv'}, budget.csv, esd.csv and sweep.csv in {time.monotonic() - started:.0f} s")
     return 0
 

@@ -160,14 +160,19 @@ def test_worst_of_nothing_fails():
 
 # DECK
 
-def package_deck():
-    return (CASES / "esd_package_deck.sp").read_text(), (CASES / "esd_cells.spice").read_text()
+def package_deck(name="esd_package_deck.sp"):
+    return (CASES / name).read_text(), (CASES / "esd_cells.spice").read_text()
+
+
+def added_lines(head):
+    lines = head.splitlines()
+    start = lines.index(".param cesd=0")
+    return lines[start:start + 3]
 
 
 def test_capacitance_goes_from_each_copy_rf_in_to_its_own_vss():
     deck = esd_budget.prepare(*package_deck(), "sp_package")
-    added = deck["head"].splitlines()[-3:]
-    assert added == [".param cesd=0", "cesd_xdut rf_in vss {cesd}", "cesd_xdut_n rf_in_n vss_n {cesd}"]
+    assert added_lines(deck["head"]) == [".param cesd=0", "cesd_xdut rf_in vss {cesd}", "cesd_xdut_n rf_in_n vss_n {cesd}"]
     assert deck["boards"] == ["xboard", "xboard_n"]
     assert deck["noise"] == "noise v(rf_out_n, vss_n) vs lin 52 915meg 927.75meg 1"
     assert ".control" not in deck["head"]
@@ -176,7 +181,7 @@ def test_capacitance_goes_from_each_copy_rf_in_to_its_own_vss():
 def test_capacitance_follows_the_port_order_of_the_core():
     text, cells = package_deck()
     cells = cells.replace("fogwake_core vdd vss rf_in", "fogwake_core vss vdd rf_in")
-    added = esd_budget.prepare(text, cells, "sp_package")["head"].splitlines()[-2:]
+    added = added_lines(esd_budget.prepare(text, cells, "sp_package")["head"])[1:]
     assert added == ["cesd_xdut rf_in vdd {cesd}", "cesd_xdut_n rf_in_n vdd_n {cesd}"]
 
 
@@ -193,11 +198,32 @@ def test_a_deck_without_control_block_fails():
         esd_budget.prepare(text.replace(".control", "* control"), cells, "sp_package")
 
 
+def low_power_lines(text):
+    return [line.replace(" ", "") for line in text.splitlines() if line.replace(" ", "").startswith(".paramlow_power=")]
+
+
+@pytest.mark.parametrize("name, last", [("esd_package_deck.sp", ".paramlow_power=0"),
+                                        ("esd_package_deck_lp.sp", ".paramlow_power=1.0")])
+def test_parameters_after_the_control_block_stay_in_the_deck(name, last):
+    deck = esd_budget.prepare(*package_deck(name), "sp_package")
+    text = esd_budget.sweep_deck(deck, [(0, 255)])
+    assert low_power_lines(text)[-1] == last
+    assert text.rindex(".param vdd_dig=1.8") > text.index("vlp lp_pad")
+    assert text.count("\n.end\n") == 1 and text.endswith(".endc\n.end\n")
+
+
+def test_a_deck_without_the_lp_source_fails():
+    text, cells = package_deck()
+    with pytest.raises(BudgetError, match="no vlp"):
+        esd_budget.prepare(text.replace("vlp lp_pad", "vlow lp_pad"), cells, "sp_package")
+
+
 def test_sweep_deck_sets_each_case_before_its_sweep():
     deck = esd_budget.prepare(*package_deck(), "sp_package")
     lines = esd_budget.sweep_deck(deck, [(150, 243), (300, 212)]).splitlines()
     first = lines.index("alterparam cesd=150f")
     assert lines[first + 1:first + 3] == ["alterparam lg=24.3n", "reset"]
+    assert lines[first + 3:first + 5] == ["let lpsource = @vlp[dc]", 'echo "lp c150_lg243 v=$&lpsource"']
     second = lines.index("alterparam cesd=300f")
     assert lines[second + 1] == "alterparam lg=21.2n"
     assert lines.index("wrdata c150_lg243_band.txt s11r s11i s12r s12i s21r s21i s22r s22i") < second
@@ -217,31 +243,57 @@ def test_boards_that_disagree_fail():
         esd_budget.board_parts(output)
 
 
-def summary_results(bond_nh, q_slip=1.0):
+def summary_results(bond_nh, q_slip=1.0, modes=tuple(esd_budget.MODES)):
+    """Cases of every mode. S11 rises by 0.5 dB with each listed capacitance, and lp takes an Lg 1 nH
+    larger and S11 2 dB worse, with its worst S11 at ff_cold rather than ff_hot."""
     results = {}
     choices = {}
-    for setup in esd_budget.SETUPS:
-        for number, cesd_ff in enumerate(esd_budget.ESD_FF):
-            tenths = 255 - 20 * number
-            choices[(setup, cesd_ff)] = tenths
-            board = tenths / 10 - (bond_nh if setup == "package" else 0)
-            ratio = 0.1447 * (q_slip if cesd_ff == 300 else 1.0)
-            for rank, corner in enumerate(esd_budget.CORNERS):
-                results[(setup, cesd_ff, corner)] = {
-                    "lg_board_nh": board, "rlg_ohm": ratio * board, "s11_max_db": -12.0 + rank,
-                    "nf_max_db": 3.0 - 0.1 * rank, "mu_min": 2.0 - 0.1 * rank}
+    for mode in modes:
+        shift = 1 if mode == "lp" else 0
+        for setup in esd_budget.SETUPS:
+            for number, cesd_ff in enumerate(esd_budget.ESD_FF):
+                tenths = 255 - 20 * number + 10 * shift
+                choices[(mode, setup, cesd_ff)] = tenths
+                board = tenths / 10 - (bond_nh if setup == "package" else 0)
+                ratio = 0.1447 * (q_slip if cesd_ff == 300 else 1.0)
+                for rank, corner in enumerate(esd_budget.CORNERS):
+                    rank = (rank + shift) % len(esd_budget.CORNERS)
+                    results[(mode, setup, cesd_ff, corner)] = {
+                        "lg_board_nh": board, "rlg_ohm": ratio * board, "s11_max_db": -13.0 + rank + 0.5 * number + 2 * shift,
+                        "nf_max_db": 3.0 - 0.1 * rank, "mu_min": 2.0 - 0.1 * rank, "mu_min_at_ghz": 0.6}
     return choices, results
 
 
 def test_summary_gives_each_worst_with_its_corner():
     rows = esd_budget.summarise(*summary_results(1.0))
-    package = next(row for row in rows if row["setup"] == "package" and row["cesd_ff"] == 150)
+    package = next(row for row in rows if row["mode"] == "full" and row["setup"] == "package" and row["cesd_ff"] == 150)
     loop = (255 - 20 * esd_budget.ESD_FF.index(150)) / 10
     assert package["lg_loop_nh"] == pytest.approx(loop)
     assert package["lg_board_nh"] == pytest.approx(loop - 1.0)
-    assert package["s11"] == ("ff_hot", -8.0)
+    assert package["s11"] == ("ff_hot", -7.5)
     assert package["nf"] == ("tt", 3.0)
     assert package["mu"] == ("ff_hot", pytest.approx(1.6))
+
+
+def test_summary_keeps_each_mode_with_its_own_lg_and_worst():
+    rows = esd_budget.summarise(*summary_results(1.0))
+    assert sorted({row["mode"] for row in rows}) == ["full", "lp"]
+    lp = next(row for row in rows if row["mode"] == "lp" and row["setup"] == "board" and row["cesd_ff"] == 150)
+    full = next(row for row in rows if row["mode"] == "full" and row["setup"] == "board" and row["cesd_ff"] == 150)
+    assert lp["lg_loop_nh"] == pytest.approx(full["lg_loop_nh"] + 1.0)
+    assert lp["s11"] == ("ff_cold", -5.5) and full["s11"] == ("ff_hot", -7.5)
+
+
+def test_summary_with_a_mode_missing_fails():
+    with pytest.raises(BudgetError, match="lp mode"):
+        esd_budget.summarise(*summary_results(1.0, modes=("full",)))
+
+
+def test_summary_with_an_unknown_mode_fails():
+    choices, results = summary_results(1.0)
+    choices[("standby", "board", 0)] = 255
+    with pytest.raises(BudgetError, match="standby"):
+        esd_budget.summarise(choices, results)
 
 
 def test_summary_fails_when_rlg_does_not_follow_lg():
@@ -249,10 +301,43 @@ def test_summary_fails_when_rlg_does_not_follow_lg():
         esd_budget.summarise(*summary_results(1.0, q_slip=2.0))
 
 
+def test_tables_carry_the_mode(tmp_path):
+    choices, results = summary_results(1.0)
+    rows = esd_budget.summarise(choices, results)
+    s11 = {(mode, setup, cesd_ff, "tt", tenths): -10.0 for (mode, setup, cesd_ff), tenths in choices.items()}
+    esd_budget.write_tables(tmp_path, choices, results, s11, rows)
+    for name in ("summary.csv", "budget.csv", "esd.csv", "sweep.csv"):
+        table = list(csv.DictReader((tmp_path / name).open()))
+        assert list(table[0])[0] == "mode"
+        assert sorted({row["mode"] for row in table}) == ["full", "lp"]
+    budget = {(row["mode"], row["setup"]): row["budget_ff"] for row in csv.DictReader((tmp_path / "budget.csv").open())}
+    # full mode's worst S11 is -8 dB at 100 fF and -7.5 dB at 150 fF, and lp's -7 dB already at 0 fF
+    assert budget == {("full", "board"): "100", ("full", "package"): "100", ("lp", "board"): "none",
+                      ("lp", "package"): "none"}
+
+
+# LP LEVEL
+
+@pytest.mark.parametrize("mode, volts", [("full", "0"), ("lp", "1.8"), ("lp", "1.62")])
+def test_lp_level_that_fits_the_mode_is_read(mode, volts):
+    assert esd_budget.lp_levels(f"lp c0_lg255 v={volts}\n", mode) == {"c0_lg255": float(volts)}
+
+
+@pytest.mark.parametrize("mode, volts", [("full", "1.8"), ("lp", "0"), ("lp", "0.9")])
+def test_lp_level_of_the_other_mode_fails(mode, volts):
+    with pytest.raises(BudgetError, match="not .* mode"):
+        esd_budget.lp_levels(f"lp c0_lg255 v={volts}\n", mode)
+
+
+def test_lp_level_garbled_fails():
+    with pytest.raises(BudgetError, match="not numeric"):
+        esd_budget.lp_levels("lp c0_lg255 v=1.8x\n", "lp")
+
+
 # BUDGET
 
-def budget_row(setup, cesd_ff, s11=-10.0, nf=3.5, mu=1.5):
-    return {"setup": setup, "cesd_ff": cesd_ff, "s11": ("tt", s11), "nf": ("tt", nf), "mu": ("tt", mu)}
+def budget_row(setup, cesd_ff, s11=-10.0, nf=3.5, mu=1.5, mode="full"):
+    return {"mode": mode, "setup": setup, "cesd_ff": cesd_ff, "s11": ("tt", s11), "nf": ("tt", nf), "mu": ("tt", mu)}
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -260,17 +345,24 @@ def test_budget_is_the_last_capacitance_before_the_first_miss(reverse):
     rows = [budget_row("package", 0, s11=-9.0), budget_row("package", 50, s11=-8.1),
             budget_row("package", 100, s11=-7.9), budget_row("package", 150, s11=-8.5),
             budget_row("board", 0, s11=-7.0)]
+    rows += [budget_row("package", 0, mode="lp"), budget_row("package", 50, s11=-7.5, mode="lp")]
     rows = rows[::-1] if reverse else rows
-    assert esd_budget.largest_budget(rows, "package") == 50
-    assert esd_budget.largest_budget(rows, "board") is None
+    assert esd_budget.largest_budget(rows, "full", "package") == 50
+    assert esd_budget.largest_budget(rows, "full", "board") is None
+    assert esd_budget.largest_budget(rows, "lp", "package") == 0
 
 
 @pytest.mark.parametrize("miss", [{"nf": 4.6}, {"mu": 1.0}, {"s11": -7.99}])
 def test_budget_stops_at_each_limit(miss):
     rows = [budget_row("board", 0), budget_row("board", 150, **miss), budget_row("board", 300)]
-    assert esd_budget.largest_budget(rows, "board") == 0
+    assert esd_budget.largest_budget(rows, "full", "board") == 0
 
 
 def test_budget_of_a_setup_with_no_case_fails():
     with pytest.raises(BudgetError, match="no case"):
-        esd_budget.largest_budget([budget_row("board", 0)], "package")
+        esd_budget.largest_budget([budget_row("board", 0)], "full", "package")
+
+
+def test_budget_of_a_mode_with_no_case_fails():
+    with pytest.raises(BudgetError, match="lp mode"):
+        esd_budget.largest_budget([budget_row("board", 0)], "lp", "board")

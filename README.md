@@ -205,8 +205,8 @@ The project needs `signoff`, the sign-off command of these machines, with ngspic
 | `make idd-corners` | the supply currents at every corner (outside CI) |
 | `make iip3-corners` | the two-tone bench at every corner (outside CI) |
 | `make package-envelope` | the largest supply bonds for mu above 1 and S11 at most -8 dB, at every corner (outside CI) |
-| `make ratings` | the overload bench, active and powered down, at every corner, and build/ratings/ratings.csv for the datasheet's absolute maximum ratings (outside CI) |
-| `make esd-budget` | S11, NF and mu with 0 to 300 fF added at rf_in and Lg re-chosen, bare and behind the package, at every corner (outside CI) |
+| `make ratings` | the overload bench, active in each mode and powered down, at every corner, and build/ratings/ratings.csv for the datasheet's absolute maximum ratings (outside CI) |
+| `make esd-budget` | S11, NF and mu with 0 to 300 fF added at rf_in and Lg re-chosen, bare and behind the package, in full mode and in lp, at every corner (outside CI) |
 
 ## Benchmark
 
