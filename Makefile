@@ -132,8 +132,8 @@ plots: deps rtl gds
 	python scripts/plots.py $(PLOT_RUNS) doc/plots
 
 # DATASHEET
-# The datasheet and the README's tables come from the last make signoff, make iip3-corners and
-# make package-envelope, make ratings and make esd-budget; the schematic column is run here. RUN_NAME says in both which run that was.
+# The datasheet and the README's tables come from the last make signoff, make iip3-corners,
+# make package-envelope, make ratings, make esd-budget and make lp-corners; the schematic column is run here. RUN_NAME says in both which run that was.
 .PHONY: datasheet
 RUN_NAME ?= the last `make signoff` of this checkout
 datasheet: deps rtl gds

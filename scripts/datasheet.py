@@ -2,6 +2,7 @@
 import argparse
 import csv
 import json
+import math
 import re
 import sys
 import tomllib
@@ -43,9 +44,56 @@ def read_rows(values_csv):
     return rows
 
 
-def bench_figures(spec_folder, bench, corner):
+def split_where(where):
+    """(corner, low_power, the rest) of a place in values.csv, such as "tt", "tt low_power=1" (a row's
+    own at) or "tt low_power=1.0 sample 3" (from signoff sim --at)."""
+    words = where.split()
+    if not words or words[0] not in CORNERS:
+        raise DatasheetError(f"the place {where!r} names no corner")
+    low_power, rest = 0, []
+    for word in words[1:]:
+        if word.startswith("low_power="):
+            try:
+                low_power = float(word.split("=", 1)[1])
+            except ValueError:
+                raise DatasheetError(f"the place {where!r} has a garbled low_power") from None
+            if low_power not in (0, 1):
+                raise DatasheetError(f"the place {where!r} has low_power {low_power:g}, not 0 or 1")
+        else:
+            rest.append(word)
+    return words[0], int(low_power), " ".join(rest)
+
+
+def by_corner(found):
+    """{corner: value} of a row's values, whatever mode it was run in; two values at one corner fail."""
+    values = {}
+    for where, value in found.items():
+        corner, _, rest = split_where(where)
+        if rest or corner in values:
+            raise DatasheetError(f"more than one value of a row at {corner} ({where})")
+        values[corner] = value
+    return values
+
+
+def run_folder(spec_folder, bench, corner, low_power=False):
+    """A bench's folder at one corner, in full mode or with low_power = 1, whichever way signoff spelt it."""
+    if not low_power:
+        return spec_folder / bench / corner
+    found = []
+    for folder in (spec_folder / bench).glob(f"{corner}_low_power_*"):
+        try:
+            if float(folder.name[len(f"{corner}_low_power_"):]) == 1:
+                found.append(folder)
+        except ValueError:
+            continue
+    if len(found) != 1:
+        raise DatasheetError(f"{spec_folder / bench} holds {len(found)} runs at {corner} with low_power 1, not one")
+    return found[0]
+
+
+def bench_figures(spec_folder, bench, corner, low_power=False):
     """Every 'name = number' line that a bench printed at one corner, from its logs."""
-    folder = spec_folder / bench / corner
+    folder = run_folder(spec_folder, bench, corner, low_power)
     logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).is_file()]
     if not logs:
         raise DatasheetError(f"{folder} holds no run of {bench} at {corner}")
@@ -106,7 +154,8 @@ def rows_table(rows, values):
             worst_where = min(found, key=lambda where: margin(row, found[where]))
             cells[0] = f"{len(found)} samples, {number(min(found.values()))} to {number(max(found.values()))}"
         else:
-            cells = [number(found[corner]) if corner in found else "" for corner in CORNERS]
+            placed = by_corner(found)
+            cells = [number(placed[corner]) if corner in placed else "" for corner in CORNERS]
             worst_where = min(found, key=lambda where: margin(row, found[where]))
         worst = found[worst_where]
         kind = " (stretch)" if row.get("stretch") else ""
@@ -127,13 +176,14 @@ def margin(row, value):
     return min(margins)
 
 
-def corner_table(spec_folder, bench, columns):
+def corner_table(spec_folder, bench, columns, low_power=False):
     """One line per corner of chosen figures of a bench: columns is [(figure, heading, digits)]."""
     lines = ["| Corner | " + " | ".join(heading for _, heading, _ in columns) + " |",
              "|---|" + "---|" * len(columns)]
+    mode = " in lp" if low_power else ""
     for corner in CORNERS:
-        figures = bench_figures(spec_folder, bench, corner)
-        values = needed(figures, [name for name, _, _ in columns], f"{bench} at {corner}")
+        figures = bench_figures(spec_folder, bench, corner, low_power)
+        values = needed(figures, [name for name, _, _ in columns], f"{bench} at {corner}{mode}")
         lines.append(f"| {corner} | " + " | ".join(number(value, digits) for value, (_, _, digits)
                                                    in zip(values, columns)) + " |")
     return "\n".join(lines)
@@ -162,6 +212,12 @@ def current_table(spec_folder, values):
         lines.append(f"| {corner} | {number(op)} | {number(average) if average is not None else 'not run'} |")
     return "\n".join(lines)
 
+
+PACKAGE_COLUMNS = [
+    ("s11_max_db", "S11, worst in band (dB)", 3), ("nf_max_db", "NF (dB)", 3),
+    ("s21_band_db", "S21, 2 nH bonds (dB)", 3), ("s21_short_db", "S21, 0.01 nH bonds (dB)", 3),
+    ("peaking_db", "Largest S21 change (dB)", 3), ("mu_min", "mu, 2 nH", 3),
+    ("mu_vss_min", "mu, 3 nH on vss", 3), ("mu_3nh_min", "mu, 3 nH on both", 3)]
 
 OP_ROWS = [("i_m1_ma", "M1 and M2 (mA)", 4), ("i_m3_ma", "M3 (mA)", 4), ("i_m4_ma", "M4 (mA)", 4),
            ("i_m5_ma", "M5 (mA)", 4), ("i_bias_ma", "Bias core, rest of vdd (mA)", 3), ("idd_ma", "vdd total (mA)", 4),
@@ -253,7 +309,8 @@ def ratings_tables(folder):
         raise DatasheetError(f"{path} is missing; run make ratings first")
     columns = ["state", "corner", "vdd", "temp_c", "rating_dbm", "bound", "pair", "at_supply",
                "cascode_dbm", "cascode_bound", "cascode_peak_v"]
-    states = {"active": "active (en high)", "pd": "powered down (en low)"}
+    states = {"active": "active (en high, lp low)", "active_lp": "active in lp (en and lp high)",
+              "pd": "powered down (en low, lp low)"}
     found = {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
@@ -289,14 +346,19 @@ def ratings_tables(folder):
         # A rating only known to lie at or below the lowest level is the worst; one above the top the best
         return (record["bound"] != "at_or_below", record["value"], record["bound"] == "above")
 
-    worst = ["| State | Rating | Worst corner | Pair that reaches 1.98 V first |", "|---|---|---|---|"]
+    # One column a state, so the two modes stand side by side
     every = ["| State | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    least = {}
     for state, heading in states.items():
         records = [found[state, corner] for corner in CORNERS]
-        record = min(records, key=order)
-        worst.append(f"| {heading} | {text(record)} | {record['corner']} ({float(record['vdd']):g} V, "
-                     f"{float(record['temp_c']):g} C) | {record['pair'] or 'none'} |")
+        least[state] = min(records, key=order)
         every.append(f"| {heading} | " + " | ".join(text(entry) for entry in records) + " |")
+    worst = ["| | " + " | ".join(heading.capitalize() for heading in states.values()) + " |",
+             "|---|" + "---|" * len(states),
+             "| Input power at rf_in | " + " | ".join(text(least[state]) for state in states) + " |",
+             "| Worst corner | " + " | ".join(f"{least[state]['corner']} ({float(least[state]['vdd']):g} V, "
+                                               f"{float(least[state]['temp_c']):g} C)" for state in states) + " |",
+             "| Pair that reaches 1.98 V first | " + " | ".join(least[state]["pair"] or "none" for state in states) + " |"]
     pd = [found["pd", corner] for corner in CORNERS]
     every.append("| cascode drain-source, powered down, reaches 1.98 V | "
                  + " | ".join(text(entry, "cascode", "cascode_bound") for entry in pd) + " |")
@@ -311,52 +373,204 @@ def ratings_tables(folder):
 
 
 def esd_table(folder):
-    """Each case of make esd-budget with its Lg and worst figures, and the budget of each setup."""
+    """Each case of make esd-budget in each mode with its Lg and worst figures, and the budget of each
+    mode and setup."""
     summary, budget = folder / "summary.csv", folder / "budget.csv"
     for path in (summary, budget):
         if not path.is_file():
             raise DatasheetError(f"{path} is missing; run make esd-budget first")
+    modes = {"full": "full", "lp": "lp"}
     setups = {"board": "bare board", "package": "behind the assumed package"}
-    columns = ["setup", "cesd_ff", "lg_board_nh", "lg_loop_nh", "s11_worst_db", "s11_corner", "nf_worst_db",
+    columns = ["mode", "setup", "cesd_ff", "lg_board_nh", "lg_loop_nh", "s11_worst_db", "s11_corner", "nf_worst_db",
                "nf_corner", "mu_least", "mu_corner"]
-    lines = ["| Setup | Added at rf_in | Lg to fit | Worst S11 | Worst NF | Least mu |", "|---|---|---|---|---|---|"]
+    lines = ["| Mode | Setup | Added at rf_in | Lg to fit | Worst S11 | Worst NF | Least mu |",
+             "|---|---|---|---|---|---|---|"]
     with open(summary, newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames != columns:
             raise DatasheetError(f"{summary} has columns {reader.fieldnames}")
         records = list(reader)
-    for setup, heading in setups.items():
-        own = [record for record in records if record["setup"] == setup]
-        if not own:
-            raise DatasheetError(f"{summary} has no {setup} case")
-        for record in sorted(own, key=lambda record: float(record["cesd_ff"])):
-            try:
-                s11, nf, mu = (float(record[name]) for name in ("s11_worst_db", "nf_worst_db", "mu_least"))
-            except ValueError:
-                raise DatasheetError(f"{summary}: garbled line {record}") from None
-            lines.append(f"| {heading} | {record['cesd_ff']} fF | {record['lg_board_nh']} nH | "
-                         f"{s11:.2f} dB ({record['s11_corner']}) | {nf:.2f} dB ({record['nf_corner']}) | "
-                         f"{mu:.2f} ({record['mu_corner']}) |")
+    unknown = sorted({record["mode"] for record in records} - set(modes))
+    if unknown:
+        raise DatasheetError(f"{summary} has the unknown modes {', '.join(unknown)}")
+    for mode in modes:
+        for setup, heading in setups.items():
+            own = [record for record in records if record["mode"] == mode and record["setup"] == setup]
+            if not own:
+                raise DatasheetError(f"{summary} has no {setup} case in {mode} mode")
+            for record in sorted(own, key=lambda record: float(record["cesd_ff"])):
+                try:
+                    s11, nf, mu = (float(record[name]) for name in ("s11_worst_db", "nf_worst_db", "mu_least"))
+                except ValueError:
+                    raise DatasheetError(f"{summary}: garbled line {record}") from None
+                lines.append(f"| {mode} | {heading} | {record['cesd_ff']} fF | {record['lg_board_nh']} nH | "
+                             f"{s11:.2f} dB ({record['s11_corner']}) | {nf:.2f} dB ({record['nf_corner']}) | "
+                             f"{mu:.2f} ({record['mu_corner']}) |")
     with open(budget, newline="") as handle:
         reader = csv.DictReader(handle)
-        if reader.fieldnames != ["setup", "budget_ff"]:
+        if reader.fieldnames != ["mode", "setup", "budget_ff"]:
             raise DatasheetError(f"{budget} has columns {reader.fieldnames}")
-        budgets = {record["setup"]: record["budget_ff"] for record in reader}
+        budgets = {(record["mode"], record["setup"]): record["budget_ff"] for record in reader}
     lines.append("")
-    for setup, heading in setups.items():
-        if setup not in budgets:
-            raise DatasheetError(f"{budget} has no {setup} budget")
-        value = budgets[setup]
-        if value == "none":
-            lines.append(f"- {heading.capitalize()}: no listed case holds S11, NF and mu at every corner.")
-        elif not value.isdigit():
-            raise DatasheetError(f"{budget}: garbled budget {value}")
-        elif int(value) == 0:
-            lines.append(f"- {heading.capitalize()}: only the case with no added capacitance holds S11, NF and mu "
-                         "at every corner.")
-        else:
-            lines.append(f"- {heading.capitalize()}: every listed case up to {value} fF holds S11, NF and mu "
-                         "at every corner with its own Lg.")
+    for mode in modes:
+        for setup, heading in setups.items():
+            if (mode, setup) not in budgets:
+                raise DatasheetError(f"{budget} has no {setup} budget in {mode} mode")
+            value = budgets[mode, setup]
+            where = f"{heading.capitalize()} in {mode} mode"
+            if value == "none":
+                lines.append(f"- {where}: no listed case holds S11, NF and mu at every corner.")
+            elif not value.isdigit():
+                raise DatasheetError(f"{budget}: garbled budget {value}")
+            elif int(value) == 0:
+                lines.append(f"- {where}: only the case with no added capacitance holds S11, NF and mu "
+                             "at every corner.")
+            else:
+                lines.append(f"- {where}: every listed case up to {value} fF holds S11, NF and mu "
+                             "at every corner with its own Lg.")
+    return "\n".join(lines)
+
+
+# LOW-POWER MODE
+# A row in lp is beside the full-mode row of the same figure, named as the lp row less _lp where
+# no other name is given here
+
+LP_PARTNERS = {"idd_lp": "idd_active", "idd_lp_mismatch": "idd_active_mismatch"}
+LP_ONLY = ("mode_change",)  # rows of the lp work that have no full-mode row
+
+
+def in_lp(row):
+    return row.get("at", {}).get("low_power") == 1 or row["name"] in LP_ONLY
+
+
+def lp_pairs(rows):
+    """[(full row or None, lp row)] in the order of the lp rows."""
+    named = {row["name"]: row for row in rows}
+    pairs = []
+    for row in rows:
+        if not in_lp(row):
+            continue
+        if row["name"] in LP_ONLY:
+            pairs.append((None, row))
+            continue
+        partner = LP_PARTNERS.get(row["name"], row["name"].replace("_lp", "", 1))
+        if partner == row["name"] or partner not in named or in_lp(named[partner]):
+            raise DatasheetError(f"the lp row {row['name']} has no full-mode row {partner}")
+        pairs.append((named[partner], row))
+    if not pairs:
+        raise DatasheetError("the configuration has no row in lp")
+    return pairs
+
+
+def mode_cells(row, found):
+    """(cells by corner, worst text, margin text) of one row."""
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    where = min(found, key=lambda place: margin(row, found[place]))
+    worst = found[where]
+    if row.get("samples"):
+        cells = {"tt": f"{number(worst)} (worst of {len(found)})"}
+        shown = f"{number(worst)} (worst of {len(found)})"
+    else:
+        cells = {corner: number(value) for corner, value in by_corner(found).items()}
+        shown = f"{number(worst)} ({split_where(where)[0]})"
+    least = margin(row, worst)
+    room = f"{number(least, 3)}{unit}" if least >= 0 else f"missed by {number(-least, 3)}{unit}"
+    return cells, shown, room
+
+
+def lp_table(rows, values):
+    """Each row in lp beside its full-mode row at every corner, full mode first in each cell."""
+    lines = ["| Rows, full / lp | Limit | " + " | ".join(CORNERS) + " | Worst, full / lp | Margin, full / lp |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    for full, low in lp_pairs(rows):
+        sides = []
+        for row in (full, low):
+            if row is None:
+                continue
+            found = values.get(row["name"])
+            if not found:
+                raise DatasheetError(f"the run holds no value of the row {row['name']}")
+            sides.append((row, mode_cells(row, found)))
+        if full is None:
+            row, (cells, shown, room) = sides[0]
+            lines.append(f"| {row['name']} (lp only) | {limit_text(row)} | "
+                         + " | ".join(cells.get(corner, "") for corner in CORNERS) + f" | {shown} | {room} |")
+            continue
+        (_, (full_cells, full_worst, full_room)), (_, (low_cells, low_worst, low_room)) = sides
+        limits = [limit_text(full), limit_text(low)]
+        limit = limits[0] if limits[0] == limits[1] else " / ".join(limits)
+        corners = []
+        for corner in CORNERS:
+            if corner in full_cells or corner in low_cells:
+                corners.append(f"{full_cells.get(corner, 'not run')} / {low_cells.get(corner, 'not run')}")
+            else:
+                corners.append("")
+        lines.append(f"| {full['name']} / {low['name']} | {limit} | " + " | ".join(corners)
+                     + f" | {full_worst} / {low_worst} | {full_room} / {low_room} |")
+    return "\n".join(lines)
+
+
+S11_ROWS = {"full": ("s11", "s11_package"), "lp": ("s11_lp", "s11_package_lp")}
+
+
+def s11_modes_table(rows, values):
+    """S11 in each mode at its worst corner with its margin, on the bare board and behind the package."""
+    named = {row["name"]: row for row in rows}
+    lines = ["| Mode | Bare board, worst S11 | Margin | Behind the assumed package, worst S11 | Margin |",
+             "|---|---|---|---|---|"]
+    for mode, names in S11_ROWS.items():
+        cells = []
+        for name in names:
+            if name not in named or not values.get(name):
+                raise DatasheetError(f"the run holds no value of the row {name}")
+            row, found = named[name], values[name]
+            where = min(found, key=lambda place: margin(row, found[place]))
+            least = margin(row, found[where])
+            room = f"{least:.2f} dB" if least >= 0 else f"missed by {-least:.2f} dB"
+            cells += [f"{found[where]:.2f} dB ({split_where(where)[0]})", room]
+        lines.append(f"| {mode} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+LP_CORNER_COLUMNS = ["corner", "bench", "low_power", "gain_error_db", "gain_steady_db", "g1_vb1_fc_fall_mv", "ready_us"]
+
+
+def lp_corners_table(folder):
+    """Every corner of each wake-type bench and mode from make lp-corners' summary.csv."""
+    path = folder / "summary.csv"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; run make lp-corners first")
+    found = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != LP_CORNER_COLUMNS:
+            raise DatasheetError(f"{path} has columns {reader.fieldnames}")
+        for record in reader:
+            if record["corner"] not in CORNERS or not re.fullmatch(r"\w+", record["bench"] or ""):
+                raise DatasheetError(f"{path}: unknown corner or bench in {record}")
+            try:
+                figures = [float(record[name]) for name in LP_CORNER_COLUMNS[2:]]
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path}: garbled line {record}") from None
+            if figures[0] not in (0, 1) or not all(math.isfinite(value) for value in figures):
+                raise DatasheetError(f"{path}: garbled line {record}")
+            key = (record["bench"], int(figures[0]), record["corner"])
+            if key in found:
+                raise DatasheetError(f"{path} has {record['bench']} at {record['corner']} twice with low_power "
+                                     f"{key[1]}")
+            found[key] = figures[1:]
+    if not found:
+        raise DatasheetError(f"{path} holds no run")
+    lines = ["| Bench | low_power | Corner | Gain error at 2 us (dB) | Steady gain (dB) | "
+             "g1 - vb1 when fc falls (mV) | ready rises (us) |", "|---|---|---|---|---|---|---|"]
+    for bench, low_power in sorted({key[:2] for key in found}):
+        missing = [corner for corner in CORNERS if (bench, low_power, corner) not in found]
+        if missing:
+            raise DatasheetError(f"{path} has no {bench} with low_power {low_power} at {', '.join(missing)}")
+        for corner in CORNERS:
+            error, steady, offset, ready = found[bench, low_power, corner]
+            lines.append(f"| {bench} | {low_power} | {corner} | {number(error, 3)} | {number(steady)} | "
+                         f"{number(offset, 3)} | {number(ready, 3)} |")
     return "\n".join(lines)
 
 
@@ -375,8 +589,9 @@ def summary_table(rows, values):
         if row.get("samples"):
             typical, corner = f"{number(worst)}{unit} (worst of {len(found)})", ""
         else:
-            typical = f"{number(found['tt'])}{unit}" if "tt" in found else ""
-            corner = f"{number(worst)}{unit} ({where})" if set(found) != {"tt"} else ""
+            placed = by_corner(found)
+            typical = f"{number(placed['tt'])}{unit}" if "tt" in placed else ""
+            corner = f"{number(worst)}{unit} ({where})" if set(placed) != {"tt"} else ""
         least = margin(row, worst)
         room = f"{number(least, 3)}{unit}" if least >= 0 else f"missed by {number(-least, 3)}{unit}"
         label = row["name"] + (" (own)" if row.get("own") else "")
@@ -469,6 +684,7 @@ def main(arguments):
     parser.add_argument("--ratings", type=Path, default=ROOT / "build" / "ratings")
     parser.add_argument("--esd", type=Path, default=ROOT / "build" / "esd-budget")
     parser.add_argument("--iip3-corners", type=Path, default=ROOT / "build" / "iip3-corners")
+    parser.add_argument("--lp-corners", type=Path, default=ROOT / "build" / "lp-corners")
     parser.add_argument("--run-name", default="the last `make signoff` of this checkout",
                         help="how the documents name the run, such as `bash .ci/run` on a fresh clone")
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "datasheet.md")
@@ -496,13 +712,13 @@ def main(arguments):
             "model": model,
             "wake_model": corner_table(spec_folder, "model", [
                 ("wake_error_model_db", "Predicted (dB)", 3), ("wake_error_schematic_db", "Simulated, leaf schematics (dB)", 3)]),
-            "package": corner_table(spec_folder, "sp_package", [
-                ("s11_max_db", "S11, worst in band (dB)", 3), ("nf_max_db", "NF (dB)", 3),
-                ("s21_band_db", "S21, 2 nH bonds (dB)", 3), ("s21_short_db", "S21, 0.01 nH bonds (dB)", 3),
-                ("peaking_db", "Largest S21 change (dB)", 3), ("mu_min", "mu, 2 nH", 3),
-                ("mu_vss_min", "mu, 3 nH on vss", 3), ("mu_3nh_min", "mu, 3 nH on both", 3)]),
+            "package": corner_table(spec_folder, "sp_package", PACKAGE_COLUMNS),
+            "package_lp": corner_table(spec_folder, "sp_package", PACKAGE_COLUMNS, low_power=True),
             "envelope": envelope_table(options.envelope),
             "esd": esd_table(options.esd),
+            "s11_modes": s11_modes_table(rows, values),
+            "lp_rows": lp_table(rows, values),
+            "lp_corners": lp_corners_table(options.lp_corners),
             **ratings_tables(options.ratings),
             "wake": corner_table(spec_folder, "wake", [
                 ("fc_rise_us", "fc rises (us)", 3), ("fc_fall_us", "fc falls (us)", 3), ("ready_us", "ready rises (us)", 3),

@@ -89,17 +89,24 @@ def test_envelope_missing_or_short_fails(tmp_path):
 
 
 RATING_LINES = [
-    "active,{corner},1.8,27,{value},,xinput.xm1 gate-source (g1 to rf_src),",
+    "{state},{corner},1.8,27,{value},,{pair},",
     "pd,{corner},1.8,27,{value},{bound},xinput.xm1 gate-drain (g1 to xinput_x1),"
     "xgain.xm3 gate-drain (g2 to out2) rest -1.8 V peak 1.801 V; xfollow.xm4 gate-drain (gf to vdd_rf) rest -1.8 V peak 1.8 V,"
     "{cascode},{cascode_bound},2.3",
 ]
 
 
-def write_ratings(folder, active, pd, pd_bounds=None, cascode=-10.8):
+LP_RATINGS = [-16.2, -17.5, -15.0, -14.0, -16.0]
+
+
+def write_ratings(folder, active, pd, pd_bounds=None, cascode=-10.8, active_lp=LP_RATINGS):
     lines = ["state,corner,vdd,temp_c,rating_dbm,bound,pair,at_supply,cascode_dbm,cascode_bound,cascode_peak_v"]
     for corner, value in zip(datasheet.CORNERS, active):
-        lines.append(RATING_LINES[0].format(corner=corner, value=value) + ",,,")
+        lines.append(RATING_LINES[0].format(state="active", corner=corner, value=value,
+                                            pair="xinput.xm1 gate-source (g1 to rf_src)") + ",,,")
+    for corner, value in zip(datasheet.CORNERS, active_lp):
+        lines.append(RATING_LINES[0].format(state="active_lp", corner=corner, value=value,
+                                            pair="xbias.xtg2p gate-source (xbias.fc_b to g2)") + ",,,")
     for index, (corner, value) in enumerate(zip(datasheet.CORNERS, pd)):
         bound = pd_bounds[index] if pd_bounds else ""
         lines.append(RATING_LINES[1].format(corner=corner, value=value, bound=bound, cascode=cascode,
@@ -107,23 +114,34 @@ def write_ratings(folder, active, pd, pd_bounds=None, cascode=-10.8):
     (folder / "ratings.csv").write_text("\n".join(lines) + "\n")
 
 
+def cells(line):
+    return [cell.strip() for cell in line.split("|")[1:-1]]
+
+
 @pytest.mark.parametrize("reverse", [False, True])
 def test_ratings_take_the_lowest_corner_in_either_order(tmp_path, reverse):
     active = [-2.7, -2.2, -2.6, -5.8, -4.4]
     pd = [5.0, 3.0, 4.0, 2.0, 6.0]
+    active_lp = LP_RATINGS
     if reverse:
-        active, pd = active[::-1], pd[::-1]
-    write_ratings(tmp_path, active, pd)
+        active, pd, active_lp = active[::-1], pd[::-1], active_lp[::-1]
+    write_ratings(tmp_path, active, pd, active_lp=active_lp)
     tables = datasheet.ratings_tables(tmp_path)
     worst = tables["ratings"].splitlines()
-    expected = "ff_cold" if not reverse else "ss_cold"
-    assert f"| -5.8 dBm | {expected}" in worst[2]
-    assert f"+2.0 dBm | {expected}" in worst[3]
-    assert "xinput.xm1 gate-drain" in worst[3]
+    expected, expected_lp = ("ff_cold", "ss_cold") if not reverse else ("ss_cold", "ff_cold")
+    assert cells(worst[0])[1:] == ["Active (en high, lp low)", "Active in lp (en and lp high)",
+                                   "Powered down (en low, lp low)"]
+    assert cells(worst[2])[1:] == ["-5.8 dBm", "-17.5 dBm", "+2.0 dBm"]
+    assert cells(worst[3])[1:] == [f"{expected} (1.8 V, 27 C)", f"{expected_lp} (1.8 V, 27 C)",
+                                   f"{expected} (1.8 V, 27 C)"]
+    assert cells(worst[4])[2].startswith("xbias.xtg2p gate-source")
+    assert cells(worst[4])[3].startswith("xinput.xm1 gate-drain")
     corners = tables["ratings_corners"].splitlines()
     assert corners[2].count("dBm") == 5
-    assert corners[4].startswith("| cascode drain-source") and corners[4].count("-10.8 dBm") == 5
-    assert corners[5].count("2.30 V") == 5
+    assert cells(corners[3])[0] == "active in lp (en and lp high)"
+    assert cells(corners[3])[1:] == [f"{value:+.1f} dBm" for value in active_lp]
+    assert corners[5].startswith("| cascode drain-source") and corners[5].count("-10.8 dBm") == 5
+    assert corners[6].count("2.30 V") == 5
     assert "- xgain.xm3 gate-drain (g2 to out2) rest -1.8 V peak 1.801 V" in tables["ratings_resting"]
 
 
@@ -131,10 +149,10 @@ def test_ratings_bound_below_the_lowest_level_is_the_worst(tmp_path):
     write_ratings(tmp_path, [-2.0] * 5, [-28.0, -30.0, -20.0, -25.0, -22.0],
                   pd_bounds=["", "at_or_below", "", "", ""])
     worst = datasheet.ratings_tables(tmp_path)["ratings"].splitlines()
-    assert "| at or below -30.0 dBm | ss_cold" in worst[3]
+    assert cells(worst[2])[3] == "at or below -30.0 dBm" and cells(worst[3])[3].startswith("ss_cold")
     write_ratings(tmp_path, [-2.0] * 5, [10.0, 10.0, 4.0, 10.0, 10.0], pd_bounds=["above", "above", "", "above", "above"])
     worst = datasheet.ratings_tables(tmp_path)["ratings"].splitlines()
-    assert "| +4.0 dBm | ss_hot" in worst[3]
+    assert cells(worst[2])[3] == "+4.0 dBm" and cells(worst[3])[3].startswith("ss_hot")
 
 
 def test_ratings_missing_garbled_or_short_fail(tmp_path):
@@ -152,51 +170,78 @@ def test_ratings_missing_garbled_or_short_fail(tmp_path):
     write_ratings(tmp_path, [-2.0] * 5, [-10.0] * 5, cascode="")
     with pytest.raises(datasheet.DatasheetError, match="garbled cascode"):
         datasheet.ratings_tables(tmp_path)
+    write_ratings(tmp_path, [-2.0] * 5, [-10.0] * 5, active_lp=[])
+    with pytest.raises(datasheet.DatasheetError, match="no rating for active_lp tt"):
+        datasheet.ratings_tables(tmp_path)
 
 
-ESD_COLUMNS = "setup,cesd_ff,lg_board_nh,lg_loop_nh,s11_worst_db,s11_corner,nf_worst_db,nf_corner,mu_least,mu_corner"
+ESD_COLUMNS = "mode,setup,cesd_ff,lg_board_nh,lg_loop_nh,s11_worst_db,s11_corner,nf_worst_db,nf_corner,mu_least,mu_corner"
+ESD_BUDGET = ("full,board,300", "full,package,none", "lp,board,150", "lp,package,none")
 
 
-def write_esd(folder, lines, budget=("board,300", "package,none")):
+def write_esd(folder, lines, budget=ESD_BUDGET):
     (folder / "summary.csv").write_text(ESD_COLUMNS + "\n" + "\n".join(lines) + "\n")
-    (folder / "budget.csv").write_text("setup,budget_ff\n" + "\n".join(budget) + "\n")
+    (folder / "budget.csv").write_text("mode,setup,budget_ff\n" + "\n".join(budget) + "\n")
 
 
-ESD_LINES = ["package,150,20.2,21.2,-5.800,ss_cold,3.490,ss_hot,1.7090,ss_cold",
-             "board,150,22.1,22.1,-10.450,ss_cold,3.530,ss_hot,1.7100,ss_cold",
-             "board,0,25.6,25.6,-13.390,ff_cold,3.380,ss_hot,1.7100,ss_cold",
-             "package,0,23.3,24.3,-8.770,ss_cold,3.300,ss_hot,1.7090,ss_cold"]
+ESD_LINES = ["full,package,150,20.2,21.2,-5.800,ss_cold,3.490,ss_hot,1.7090,ss_cold",
+             "full,board,150,22.1,22.1,-10.450,ss_cold,3.530,ss_hot,1.7100,ss_cold",
+             "full,board,0,25.6,25.6,-13.390,ff_cold,3.380,ss_hot,1.7100,ss_cold",
+             "full,package,0,23.3,24.3,-8.770,ss_cold,3.300,ss_hot,1.7090,ss_cold",
+             "lp,package,0,24.1,25.1,-7.420,ss_cold,3.610,ss_hot,1.4500,ss_cold",
+             "lp,board,0,26.4,26.4,-10.120,ss_cold,3.700,ss_hot,1.4600,ss_cold"]
 
 
 def test_esd_puts_each_case_in_order_with_its_board_part(tmp_path):
     write_esd(tmp_path, ESD_LINES)
     table = datasheet.esd_table(tmp_path).splitlines()
-    assert table[2] == "| bare board | 0 fF | 25.6 nH | -13.39 dB (ff_cold) | 3.38 dB (ss_hot) | 1.71 (ss_cold) |"
-    assert table[3].startswith("| bare board | 150 fF | 22.1 nH | -10.45 dB (ss_cold)")
-    assert table[4].startswith("| behind the assumed package | 0 fF | 23.3 nH | -8.77 dB")
-    assert table[5].startswith("| behind the assumed package | 150 fF | 20.2 nH | -5.80 dB")
-    assert "up to 300 fF" in table[7]
-    assert "no listed case" in table[8]
-    write_esd(tmp_path, ESD_LINES, budget=("board,0", "package,50"))
+    assert table[2] == "| full | bare board | 0 fF | 25.6 nH | -13.39 dB (ff_cold) | 3.38 dB (ss_hot) | 1.71 (ss_cold) |"
+    assert table[3].startswith("| full | bare board | 150 fF | 22.1 nH | -10.45 dB (ss_cold)")
+    assert table[4].startswith("| full | behind the assumed package | 0 fF | 23.3 nH | -8.77 dB")
+    assert table[5].startswith("| full | behind the assumed package | 150 fF | 20.2 nH | -5.80 dB")
+    assert table[6].startswith("| lp | bare board | 0 fF | 26.4 nH | -10.12 dB (ss_cold)")
+    assert table[7].startswith("| lp | behind the assumed package | 0 fF | 24.1 nH | -7.42 dB")
+    assert "in full mode" in table[9] and "up to 300 fF" in table[9]
+    assert "no listed case" in table[10]
+    assert "in lp mode" in table[11] and "up to 150 fF" in table[11]
+    write_esd(tmp_path, ESD_LINES, budget=("full,board,0", "full,package,50", "lp,board,none", "lp,package,0"))
     table = datasheet.esd_table(tmp_path).splitlines()
-    assert "only the case with no added capacitance" in table[7]
-    assert "up to 50 fF" in table[8]
+    assert "only the case with no added capacitance" in table[9]
+    assert "up to 50 fF" in table[10]
+    assert table[11].startswith("- Bare board in lp mode: no listed case")
+    assert table[12].startswith("- Behind the assumed package in lp mode: only the case")
 
 
 def test_esd_missing_garbled_or_short_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="make esd-budget"):
         datasheet.esd_table(tmp_path)
-    write_esd(tmp_path, ESD_LINES[1:3])
-    with pytest.raises(datasheet.DatasheetError, match="no package case"):
+    write_esd(tmp_path, ESD_LINES[1:3] + ESD_LINES[4:])
+    with pytest.raises(datasheet.DatasheetError, match="no package case in full mode"):
         datasheet.esd_table(tmp_path)
     write_esd(tmp_path, [ESD_LINES[0].replace("-5.800", "low")] + ESD_LINES[1:])
     with pytest.raises(datasheet.DatasheetError, match="garbled"):
         datasheet.esd_table(tmp_path)
-    write_esd(tmp_path, ESD_LINES, budget=("board,300",))
-    with pytest.raises(datasheet.DatasheetError, match="no package budget"):
+    write_esd(tmp_path, ESD_LINES, budget=ESD_BUDGET[:1] + ESD_BUDGET[2:])
+    with pytest.raises(datasheet.DatasheetError, match="no package budget in full mode"):
         datasheet.esd_table(tmp_path)
-    write_esd(tmp_path, ESD_LINES, budget=("board,300", "package,many"))
+    write_esd(tmp_path, ESD_LINES, budget=ESD_BUDGET[:3] + ("lp,package,many",))
     with pytest.raises(datasheet.DatasheetError, match="garbled budget"):
+        datasheet.esd_table(tmp_path)
+
+
+def test_esd_without_a_mode_fails(tmp_path):
+    write_esd(tmp_path, ESD_LINES[:4])
+    with pytest.raises(datasheet.DatasheetError, match="no board case in lp mode"):
+        datasheet.esd_table(tmp_path)
+    write_esd(tmp_path, ESD_LINES, budget=ESD_BUDGET[:2])
+    with pytest.raises(datasheet.DatasheetError, match="no board budget in lp mode"):
+        datasheet.esd_table(tmp_path)
+    (tmp_path / "summary.csv").write_text(ESD_COLUMNS.split(",", 1)[1] + "\n"
+                                          + "\n".join(line.split(",", 1)[1] for line in ESD_LINES) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="columns"):
+        datasheet.esd_table(tmp_path)
+    write_esd(tmp_path, ESD_LINES + ["standby,board,0,26.4,26.4,-10.120,ss_cold,3.700,ss_hot,1.4600,ss_cold"])
+    with pytest.raises(datasheet.DatasheetError, match="unknown modes standby"):
         datasheet.esd_table(tmp_path)
 
 
@@ -331,3 +376,172 @@ def test_iip3_corners_come_from_the_summary_lines(tmp_path):
     (tmp_path / "ff_hot.log").write_text("iip3 ss_hot: iip3_dbm=-8, iip3_out1_dbm=1, iip3_out2_dbm=1, im3_slope=3, gain_db=1\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.iip3_corners_table(tmp_path)
+
+
+# LOW-POWER MODE
+
+LP_CORNERS = ROOT / "tests" / "cases" / "lp_corners_summary.csv"
+
+
+@pytest.mark.parametrize("where, place", [("tt", ("tt", 0, "")), ("tt low_power=1", ("tt", 1, "")),
+                                          ("ss_cold low_power=1.0", ("ss_cold", 1, "")),
+                                          ("ff_hot low_power=1.0 sample 3", ("ff_hot", 1, "sample 3")),
+                                          ("tt sample 12", ("tt", 0, "sample 12"))])
+def test_place_gives_corner_and_mode(where, place):
+    assert datasheet.split_where(where) == place
+
+
+@pytest.mark.parametrize("where", ["", "hot_tt", "tt low_power=x", "tt low_power=2"])
+def test_garbled_place_fails(where):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.split_where(where)
+
+
+def test_rows_table_puts_an_lp_row_under_its_corners():
+    row = dict(GAIN, name="gain_lp", at={"low_power": 1})
+    line = datasheet.rows_table([row], {"gain_lp": {"tt low_power=1": 17.2, "ss_cold low_power=1": 16.1}})
+    assert cells(line.splitlines()[-1])[2:4] == ["17.2", "16.1"]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.rows_table([row], {"gain_lp": {"tt low_power=1": 17.2, "tt low_power=1.0": 17.3}})
+
+
+def lp_rows():
+    return [GAIN, dict(GAIN, name="gain_lp", at={"low_power": 1}),
+            {"name": "idd_active", "max": 7.5, "unit": "mA", "corners": ["tt"]},
+            {"name": "idd_lp", "max": 3.0, "unit": "mA", "corners": ["tt"], "at": {"low_power": 1}},
+            dict(GAIN, name="gain_mismatch", samples=30),
+            dict(GAIN, name="gain_lp_mismatch", samples=30, at={"low_power": 1}),
+            {"name": "mode_change", "max": 1, "unit": "dB", "corners": ["tt", "ss_cold"]}]
+
+
+def lp_values(swap=False):
+    gain_lp = {"tt low_power=1": 17.0, "ss_cold low_power=1": 15.5, "ff_hot low_power=1": 16.5}
+    if swap:
+        gain_lp["ss_cold low_power=1"], gain_lp["ff_hot low_power=1"] = 16.5, 15.5
+    return {"gain": {"tt": 21.4, "ss_cold": 20.8, "ff_hot": 21.0}, "gain_lp": gain_lp,
+            "idd_active": {"tt": 6.1}, "idd_lp": {"tt low_power=1": 2.7},
+            "gain_mismatch": {f"tt sample {index}": 21.0 - index / 100 for index in range(1, 31)},
+            "gain_lp_mismatch": {f"tt low_power=1 sample {index}": 16.0 + index / 100 for index in range(1, 31)},
+            "mode_change": {"tt": 0.12, "ss_cold": 0.3}}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_lp_rows_stand_beside_their_full_mode_rows(swap):
+    lines = datasheet.lp_table(lp_rows(), lp_values(swap)).splitlines()
+    assert cells(lines[0])[:3] == ["Rows, full / lp", "Limit", "tt"]
+    gain = cells(lines[2])
+    assert gain[:3] == ["gain / gain_lp", "at least 14 dB", "21.4 / 17"]
+    low, high = ("15.5", "16.5") if not swap else ("16.5", "15.5")
+    assert gain[3] == f"20.8 / {low}" and gain[6] == f"21 / {high}"
+    assert gain[4] == "" and gain[5] == ""
+    assert gain[7] == ("20.8 (ss_cold) / 15.5 (ss_cold)" if not swap else "20.8 (ss_cold) / 15.5 (ff_hot)")
+    assert gain[8] == "6.8 dB / 1.5 dB"
+    idd = cells(lines[3])
+    assert idd[:3] == ["idd_active / idd_lp", "at most 7.5 mA / at most 3 mA", "6.1 / 2.7"]
+    assert idd[8] == "1.4 mA / 0.3 mA"
+    samples = cells(lines[4])
+    assert samples[0] == "gain_mismatch / gain_lp_mismatch"
+    assert samples[2] == "20.7 (worst of 30) / 16.01 (worst of 30)"
+    assert cells(lines[5])[:4] == ["mode_change (lp only)", "at most 1 dB", "0.12", "0.3"]
+
+
+def test_lp_cell_of_a_corner_that_one_mode_leaves_out_says_so():
+    values = lp_values()
+    del values["gain_lp"]["ff_hot low_power=1"]
+    gain = cells(datasheet.lp_table(lp_rows(), values).splitlines()[2])
+    assert gain[6] == "21 / not run"
+
+
+def test_lp_row_missed_says_by_how_much():
+    values = lp_values()
+    values["idd_lp"] = {"tt low_power=1": 3.2}
+    assert cells(datasheet.lp_table(lp_rows(), values).splitlines()[3])[8] == "1.4 mA / missed by 0.2 mA"
+
+
+def test_lp_row_without_its_full_mode_row_or_values_fails():
+    rows = [row for row in lp_rows() if row["name"] != "idd_active"]
+    with pytest.raises(datasheet.DatasheetError, match="idd_lp has no full-mode row idd_active"):
+        datasheet.lp_table(rows, lp_values())
+    values = lp_values()
+    del values["gain_lp"]
+    with pytest.raises(datasheet.DatasheetError, match="gain_lp"):
+        datasheet.lp_table(lp_rows(), values)
+    with pytest.raises(datasheet.DatasheetError, match="no row in lp"):
+        datasheet.lp_table([GAIN], lp_values())
+
+
+S11_ROW_LIST = [dict(name=name, max=-8, unit="dB", **({"at": {"low_power": 1}} if "lp" in name else {}))
+                for name in ("s11", "s11_package", "s11_lp", "s11_package_lp")]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_s11_of_each_mode_gives_its_worst_corner_and_margin(reverse):
+    values = {"s11": {"tt": -16.9, "ff_cold": -12.9}, "s11_package": {"tt": -10.6, "ss_cold": -8.5},
+              "s11_lp": {"tt low_power=1": -12.0, "ss_cold low_power=1": -8.6},
+              "s11_package_lp": {"tt low_power=1": -9.0, "ss_cold low_power=1": -7.4}}
+    if reverse:
+        values = {name: dict(reversed(list(found.items()))) for name, found in values.items()}
+    lines = datasheet.s11_modes_table(S11_ROW_LIST, values).splitlines()
+    assert cells(lines[2]) == ["full", "-12.90 dB (ff_cold)", "4.90 dB", "-8.50 dB (ss_cold)", "0.50 dB"]
+    assert cells(lines[3]) == ["lp", "-8.60 dB (ss_cold)", "0.60 dB", "-7.40 dB (ss_cold)", "missed by 0.60 dB"]
+
+
+def test_s11_of_a_mode_without_values_fails():
+    with pytest.raises(datasheet.DatasheetError, match="s11_package_lp"):
+        datasheet.s11_modes_table(S11_ROW_LIST, {"s11": {"tt": -16.9}, "s11_package": {"tt": -10.6},
+                                                 "s11_lp": {"tt low_power=1": -12.0}})
+
+
+def test_package_table_in_lp_reads_the_lp_runs(tmp_path):
+    for index, corner in enumerate(datasheet.CORNERS):
+        write_log(tmp_path / "sp_package" / corner, "".join(f"{name} = 1\n" for name, _, _ in datasheet.PACKAGE_COLUMNS))
+        write_log(tmp_path / "sp_package" / f"{corner}_low_power_1",
+                  "".join(f"{name} = {index + 2}\n" for name, _, _ in datasheet.PACKAGE_COLUMNS))
+    lines = datasheet.corner_table(tmp_path, "sp_package", datasheet.PACKAGE_COLUMNS, low_power=True).splitlines()
+    assert cells(lines[2]) == ["tt"] + ["2"] * len(datasheet.PACKAGE_COLUMNS)
+    assert cells(lines[6]) == ["ff_hot"] + ["6"] * len(datasheet.PACKAGE_COLUMNS)
+    assert cells(datasheet.corner_table(tmp_path, "sp_package", datasheet.PACKAGE_COLUMNS).splitlines()[2])[1] == "1"
+    write_log(tmp_path / "sp_package" / "ss_hot_low_power_1.0", "s11_max_db = 3\n")
+    with pytest.raises(datasheet.DatasheetError, match="2 runs at ss_hot"):
+        datasheet.corner_table(tmp_path, "sp_package", datasheet.PACKAGE_COLUMNS, low_power=True)
+    for folder in (tmp_path / "sp_package").glob("ss_hot_low_power_*"):
+        for log in folder.iterdir():
+            log.unlink()
+        folder.rmdir()
+    with pytest.raises(datasheet.DatasheetError, match="0 runs at ss_hot"):
+        datasheet.corner_table(tmp_path, "sp_package", datasheet.PACKAGE_COLUMNS, low_power=True)
+
+
+def copy_lp_corners(folder, change=None):
+    text = LP_CORNERS.read_text()
+    (folder / "summary.csv").write_text(change(text) if change else text)
+
+
+def test_lp_corners_go_by_bench_mode_and_corner(tmp_path):
+    copy_lp_corners(tmp_path)
+    lines = datasheet.lp_corners_table(tmp_path).splitlines()
+    assert len(lines) == 2 + 3 * len(datasheet.CORNERS)
+    assert cells(lines[2]) == ["mode_change", "0", "tt", "0.11", "21", "-3.5", "1.88"]
+    assert cells(lines[3])[:3] == ["mode_change", "0", "ss_cold"]
+    assert cells(lines[7]) == ["mode_change", "1", "tt", "0.111", "17", "6.5", "1.88"]
+    assert cells(lines[16]) == ["wake", "1", "ff_hot", "0.051", "16.2", "2.5", "1.92"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("ss_hot,wake,1,0.031,16.6,4.5,1.9\n", ""), "no wake with low_power 1 at ss_hot"),
+    (lambda text: text.replace("0.031", "0.03x"), "garbled"),
+    (lambda text: text.replace("ss_hot,wake,1", "ss_hot,wake,2"), "garbled"),
+    (lambda text: text.replace("ss_hot,wake,1", "tt,wake,1"), "twice"),
+    (lambda text: text.replace("ss_hot,wake,1", "hot,wake,1"), "unknown corner"),
+    (lambda text: text.replace("ready_us", "ready"), "columns"),
+    (lambda text: text.splitlines()[0] + "\n", "no run"),
+])
+def test_lp_corners_short_or_garbled_fail(tmp_path, change, message):
+    copy_lp_corners(tmp_path, change)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.lp_corners_table(tmp_path)
+
+
+def test_lp_corners_missing_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="make lp-corners"):
+        datasheet.lp_corners_table(tmp_path)

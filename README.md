@@ -197,7 +197,7 @@ The project needs `signoff`, the sign-off command of these machines, with ngspic
 | `make gds` | the drawn core, build/gds/fogwake_core.gds |
 | `make lef` | the core's LEF abstract, build/lef/fogwake_core.lef |
 | `make signoff` | both configurations whole, then the pending list |
-| `make datasheet` | the schematic runs at tt, then doc/datasheet.md and the README's generated tables from the last `make signoff`, `make iip3-corners`, `make package-envelope`, `make ratings` and `make esd-budget` (RUN_NAME names that run in both) |
+| `make datasheet` | the schematic runs at tt, then doc/datasheet.md and the README's generated tables from the last `make signoff`, `make iip3-corners`, `make package-envelope`, `make ratings`, `make esd-budget` and `make lp-corners` (RUN_NAME names that run in both) |
 | `make plots` | the plots in doc/plots from fresh runs (outside CI) |
 | `make touchstone` | build/touchstone/fogwake_CORNER.s2p and fogwake_CORNER_package.s2p at every corner (outside CI) |
 | `make flow-only` | the sequencer through the flow in build/flow |

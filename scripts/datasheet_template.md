@@ -11,7 +11,7 @@ fogwake is a 921 MHz low-noise amplifier macro on sky130A 1.8 V devices for the 
                                                    M2 - out1 -|Cc2|- g2 - M3 - out2 -|Ccf|- gf - M4 - rf_out -- mixer transconductors
                Ls (Q 8) to ground -- rf_src -- source of M1      (R3 load)       (sink M5)
  lna_bias: vb1 vbc vb2 vbf vbn -- through Rb1 Rb2 Rbf to g1 g2 gf;  fc shorts Rb1 Rb2 Rbf;  en low pulls every gate off
- fogwake_seq: clk 16 MHz, rst_n, en -- fc, ready
+ fogwake_seq: clk 16 MHz, rst_n, en, lp -- fc, ready
  vdd_rf: R1, R3 and M4's drain, fed from vdd through 23 ohm and held by 40 pF of MIM to vss
 ```
 
@@ -29,6 +29,7 @@ The drawn core is 320 x 357 um. rf_in and rf_src leave at the left edge, rf_out 
 | rf_out | output | RF | follower output, DC-coupled to the mixer transconductors, which it biases |
 | en | input | vdd_dig | 1 active, 0 power-down |
 | fc | input | vdd_dig | 1 shorts the bias resistors, from fogwake_seq |
+| lp | input | vdd_dig | 1 low-power mode, 0 full mode |
 
 Where each pin lies, from the LEF abstract that `make lef` writes with Magic from the drawn GDS (build/lef/fogwake_core.lef). Positions are in um along the named edge from the macro's lower left corner, and the macro is 320 x 356.91 um with its origin 10 um in from the left edge (LEF ORIGIN 10 0). Every other piece of metal in the LEF is obstruction.
 
@@ -39,6 +40,7 @@ Where each pin lies, from the LEF abstract that `make lef` writes with Magic fro
 | clk | input | 16 MHz clock |
 | rst_n | input | asynchronous reset, active low |
 | en | input | enable, asynchronous; low clears fc and ready at once |
+| lp | input | low-power mode, synchronised; a change while en is high restarts fc and ready as at enable |
 | fc | output | high for 12 clock cycles, from the third rising clock edge after en rises |
 | ready | output | high from 28 cycles after fc rises while en stays high |
 
@@ -60,11 +62,11 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and cap
 | Parameter | Rating |
 |---|---|
 | vdd to vss | 1.98 V, the top of the operating range, since every device is a 1.8 V device |
-| en, fc | vss to vdd_dig, with vdd_dig at most 1.98 V |
+| en, fc, lp | vss to vdd_dig, with vdd_dig at most 1.98 V |
 | Input power at rf_in | the available power of a 921 MHz tone from 50 ohm through the board's Lg, in the table below |
 | ESD at rf_in | none on the die; the SoC must add its own, within the capacitance budget under ESD at rf_in |
 
-The input rating is the available power at which the first terminal pair of a device on the signal path reaches 1.98 V at its peak. `make ratings` (outside CI) runs the overload bench at every corner on the extracted core: a 921 MHz tone stepped from -30 to +10 dBm in 2 dB steps of 150 ns, with the peaks read over the last 20 ns of each step, and the crossing interpolated between the two steps that straddle it. The pairs held to 1.98 V are gate to drain, source and body and drain to source of every transistor with a terminal on rf_in, g1, rf_src, x1, out1, g2, out2, gf or rf_out. Junctions to the body are printed with their forward bias and are not held to 1.98 V. Powered down, only pairs with a terminal on rf_in, g1, rf_src or x1 count, because those are the nodes that the input drives while stage 1 is off.
+The input rating is the available power at which the first terminal pair of a device on the signal path reaches 1.98 V at its peak. `make ratings` (outside CI) runs the overload bench at every corner on the extracted core: a 921 MHz tone stepped from -30 to +10 dBm in 2 dB steps of 150 ns, with the peaks read over the last 20 ns of each step, and the crossing interpolated between the two steps that straddle it. The pairs held to 1.98 V are gate to drain, source and body and drain to source of every transistor with a terminal on rf_in, g1, rf_src, x1, out1, g2, out2, gf or rf_out. Junctions to the body are printed with their forward bias and are not held to 1.98 V. The bench runs three states at each corner: active in full mode, active in lp and powered down with lp low. Active in lp counts the same pairs as active in full mode. The lp switches on the loads and the bias mirrors have no terminal on those nodes, so the bench lists none of them. Powered down, only pairs with a terminal on rf_in, g1, rf_src or x1 count, because those are the nodes that the input drives while stage 1 is off.
 
 {{ratings}}
 
@@ -90,9 +92,13 @@ The pad has no ESD protection, so the SoC must give rf_in its own protection and
 
 ## ESD at rf_in
 
-The SoC's ESD protection at rf_in adds capacitance at the die's rf_in, which the board's Lg must then absorb. `make esd-budget` (outside CI) adds 0 to 300 fF from rf_in to the die's vss and re-chooses Lg on a 0.1 nH grid for each case so that the worst S11 over the five corners is as low as it can be, on the bare board and behind the assumed package. The Lg given is the part that is placed; behind the package the 1 nH bond on rf_in adds to it. The figures are from the sp, noise and sp_package decks on the extracted core at every corner, each at its own Lg.
+The SoC's ESD protection at rf_in adds capacitance at the die's rf_in, which the board's Lg must then absorb. `make esd-budget` (outside CI) adds 0 to 300 fF from rf_in to the die's vss and re-chooses Lg on a 0.1 nH grid for each case so that the worst S11 over the five corners is as low as it can be, on the bare board and behind the assumed package, in full mode and in lp. Each mode gets its own Lg, because lp lowers the real part of the input impedance. The Lg given is the part that is placed; behind the package the 1 nH bond on rf_in adds to it. The figures are from the sp, noise and sp_package decks on the extracted core at every corner, each at its own Lg.
 
 {{esd}}
+
+With the board's Lg of 25.5 nH and no added capacitance, the rows s11 and s11_lp (bare board) and s11_package and s11_package_lp (behind the assumed package, 24.5 nH) give S11 in each mode at its worst corner:
+
+{{s11_modes}}
 
 Behind the assumed package the match holds only with no ESD capacitance at rf_in, because the package alone already takes most of the S11 margin at ss_cold. With the assumed bonds, an SoC that adds ESD at rf_in gets S11 above the specification's -8 dB at the slow corners. The package envelope below shows that the vss bond sets S11 there; budgets with other bonds or with the ESD returned elsewhere than the die's vss have not been run.
 
@@ -124,6 +130,10 @@ sp_package bench: the bond wires, the pad and the board's Lg less 1 nH, at every
 
 {{package}}
 
+The same bench in lp (rows mu_package_lp, mu_package_vss_lp, mu_package_3nh_lp, package_peaking_lp and s11_package_lp):
+
+{{package_lp}}
+
 Envelope from `make package-envelope` (outside CI): the largest bond up to which mu stays above 1 from 10 MHz to 5 GHz and S11 at most -8 dB in band, with the other supply bond at 0.01 nH or at the same value, swept over 0.01, 0.5, 1, 1.5, 2, 3, 4, 5, 6, 8 and 10 nH with the rest of the package as above.
 
 {{envelope}}
@@ -137,6 +147,16 @@ Two tones at 920 and 922 MHz, -50 and -40 dBm each, IM3 read at 918 and 924 MHz 
 Over the corners, from `make iip3-corners` on the same core (outside CI; the stretch row holds tt only):
 
 {{iip3_corners}}
+
+## Low-power mode
+
+lp high cuts off part of each bias mirror and doubles R1 and R3 through PMOS switches, so the amplifier draws less than half of the full mode's current. Every row held in lp stands here beside the full-mode row of the same figure, full mode first in each cell. A cell with one side "not run" is at a corner that the other mode's row does not hold.
+
+{{lp_rows}}
+
+Wake-up and mode change at every corner, from `make lp-corners` (outside CI):
+
+{{lp_corners}}
 
 ## Supply current
 
