@@ -7,7 +7,8 @@ xcdc1 g1 rf_in sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xcdc2 g1 rf_in sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xcdc3 g1 rf_in sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xcdc4 g1 rf_in sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-* Cex tops the gate up to C_t near 1.1 pF, so with Ls 1.8 nH the input reads near 50 ohm at tt.
+* Cex tops the gate up to C_t near 1.1 pF, where Ls of 2.4 nH on the board centres Re(Zin) between ss_cold in lp
+* and the fast corners in full mode.
 * It is sized for the drawn core, whose wiring adds about 90 fF at g1 (17.5 um; 20.2 um on the schematic).
 xcex g1 rf_src sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 

@@ -2,9 +2,10 @@
 
 * MATCHING INDUCTORS
 * Lg is a 0402-class part with Q 40 and Ls a bond-and-trace model with Q 8, both at 921 MHz.
-* Their series resistances are w0*L/Q at that frequency. Ls of 1.8 nH and Lg of 25.5 nH center
-* the match at tt, so the MIM and gm1 spread of the slow and fast corners stay inside -8 dB.
-.param lg=25.5n ls=1.8n
+* Their series resistances are w0*L/Q at that frequency. Ls of 2.4 nH and Lg of 24.9 nH keep the
+* match inside -8 dB at every corner in both modes, behind the package too. Re(Zin) = gm1*Ls/C_t is
+* lowest at ss_cold in lp, and with Ls of 1.8 nH S11 there was -6.6 dB behind the package.
+.param lg=24.9n ls=2.4n
 .param rlg={2*3.14159265*921e6*lg/40} rls={2*3.14159265*921e6*ls/8}
 
 * Behind the package the part is smaller by the bond wire on rf_in (lbond), at the same Q

@@ -82,10 +82,10 @@ With en low the specification's power-down grounds every NMOS gate while the loa
 
 | Part | Value |
 |---|---|
-| Lg | 25.5 nH, 0402 class, Q 40 at 921 MHz, from the source to rf_in |
-| Ls | 1.8 nH, Q 8, from rf_src to ground |
+| Lg | 24.9 nH, 0402 class, Q 40 at 921 MHz, from the source to rf_in |
+| Ls | 2.4 nH, Q 8, from rf_src to ground |
 | Bond wires assumed | 2 nH and 0.1 ohm on each of vdd and vss, 1 nH on rf_in |
-| Lg behind that package | 24.5 nH, so the bond on rf_in completes it; the package rows hold at this value, and the ESD table under ESD at rf_in gives the value that centres S11 (23.5 nH) |
+| Lg behind that package | 23.9 nH, so the bond on rf_in completes it; the package rows hold at this value, and the ESD table under ESD at rf_in gives the value that centres S11 in each mode |
 | Pad | the kit's analog pad, 29 fF to its isolated deep n-well, no ESD |
 
 The pad has no ESD protection, so the SoC must give rf_in its own protection and keep its capacitance in the match. The resistive loads and the follower's drain sit on an inner rail, vdd_rf, which is fed from vdd through 23 ohm and held to vss by 40 pF of MIM on the die. Each stage's signal current then returns through that MIM, and only stage 1's, which leaves through Ls, crosses the bond wires. vdd_rf sits about 0.14 V below vdd at tt, from the 5.9 mA of the three stages through 23 ohm.
@@ -96,7 +96,7 @@ The SoC's ESD protection at rf_in adds capacitance at the die's rf_in, which the
 
 {{esd}}
 
-With the board's Lg of 25.5 nH and no added capacitance, the rows s11 and s11_lp (bare board) and s11_package and s11_package_lp (behind the assumed package, 24.5 nH) give S11 in each mode at its worst corner:
+With the board's Lg of 24.9 nH and no added capacitance, the rows s11 and s11_lp (bare board) and s11_package and s11_package_lp (behind the assumed package, 23.9 nH) give S11 in each mode at its worst corner:
 
 {{s11_modes}}
 
