@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from devices import MIM_PLATE, RES_HEAD, joined, label, mim_cap, mos, rect, res_high_po, snap, via_stack
+from devices import MIM_PLATE, RES_HEAD, joined, label, mim_cap, mos, rect, res_high_po, snap, tap_contact, via_stack
 from spice_sizes import sizes
 
 OUT2_PIN = (74.5, 77.5)  # out2 pin height in both blocks, so one straight met3 wire joins them
@@ -11,6 +11,7 @@ def draw_gain_stage(cell, x, y):
     name = "lna_gain_stage"
     coupling, gain = sizes(name, "xcc2a"), sizes(name, "xm3")
     degeneration, load = sizes(name, "xrs3a"), sizes(name, "xr3a")
+    sw3 = sizes(name, "xsw3")
 
     # RAILS
     vss = rect(cell, "met3", x, y, x + 80, y + 3)
@@ -51,8 +52,28 @@ def draw_gain_stage(cell, x, y):
     drain = via_stack(cell, joined(cell, [head for head, _ in segments]), "met1", "met2")
     rect(cell, "met2", m3["drain"].left, m3["drain"].bottom, m3["drain"].right, drain.top)
     label(cell, "out2", drain, "met2", pin=False)
-    supply = via_stack(cell, joined(cell, [head for _, head in segments]), "met1", "met3")
+    supply = via_stack(cell, joined(cell, [head for _, head in segments[:2]]), "met1", "met3")
     rect(cell, "met3", supply.left, supply.bottom, supply.left + 4, y + 110)
+    r3s = via_stack(cell, joined(cell, [head for _, head in segments[2:]]), "met1", "met2")
+
+    # LOW-POWER SWITCH
+    # Beside the vdd ends of R3c and R3d, drain bus level with them, so r3s is a short met2 stub
+    switch_y = snap(r3s.top + 0.03 - sw3["w"] / sw3["nf"])
+    switch = mos(cell, "p", sw3["w"], sw3["l"], sw3["nf"], r3s.right + 2.0, switch_y, gate="top", gate_width=0.5)
+    drain_bus, source_bus = switch["drain"], switch["source"]
+    rect(cell, "met2", r3s.right - 0.5, max(r3s.bottom, drain_bus.bottom), drain_bus.left + 0.5, r3s.top)
+    riser = snap(drain_bus.right + 1.0)
+    rect(cell, "met2", source_bus.right - 0.1, source_bus.bottom, riser + 2, source_bus.top)
+    via_stack(cell, db.DBox(riser, source_bus.bottom, riser + 2, source_bus.top), "met2", "met3")
+    body = switch["body"][0]
+    rect(cell, "met1", body.right - 0.1, body.bottom, riser, body.top)
+    contact = tap_contact(cell, body, riser, riser + 2, -0.3, "met3")
+    rect(cell, "met3", riser, contact.bottom, riser + 2, y + 110)
+
+    # lp_r drops from the top edge onto the right end of the gate bar
+    bar = switch["gate"][0]
+    lp_r = via_stack(cell, db.DBox(bar.right - 0.6, bar.bottom, bar.right - 0.1, bar.top), "met1", "met2")
+    rect(cell, "met2", lp_r.left, lp_r.bottom, lp_r.right, y + 110)
 
     # OUT2 PIN
     rect(cell, "met2", drain.right - 0.5, drain.bottom, x + 80, drain.top)
@@ -60,4 +81,5 @@ def draw_gain_stage(cell, x, y):
     out2 = via_stack(cell, db.DBox(x + 78, y + OUT2_PIN[0], x + 80, y + OUT2_PIN[1]), "met2", "met3")
 
     return {"box": db.DBox(x, y, x + 80, y + 110), "vdd": vdd, "vss": vss, "out1": out1,
-            "g2": db.DBox(g2.left, g2.top - 2, g2.right, g2.top), "out2": out2}
+            "g2": db.DBox(g2.left, g2.top - 2, g2.right, g2.top), "out2": out2,
+            "lp_r": db.DBox(lp_r.left, y + 108, lp_r.right, y + 110)}

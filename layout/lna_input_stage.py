@@ -1,10 +1,11 @@
 from devices import (EDGE, MIM_PLATE, MIM_SPACE, RES_HEAD, STRIP, box, draw, label, mim_cap, mim_unit, mos,
-                     res_high_po, tap_ring, via_stack)
+                     res_high_po, snap, tap_contact, tap_ring, via_stack)
 from spice_sizes import array_sizes, sizes
 
 RAIL = 1.5  # vss and vdd bars
 GATE_WIDTH = 0.5
 GATE_DEPTH = 0.16 + GATE_WIDTH  # diffusion edge to the outer edge of a gate bar
+P_GATE_DEPTH = 0.205 + GATE_WIDTH  # the same on a PMOS
 RING_SPACE = 0.4
 CAPM_SPACE = 1.34  # unrelated met3 to capm
 
@@ -15,6 +16,7 @@ def draw_input_stage(cell, x, y):
     cex = sizes(block, "xcex")
     m1, m2 = sizes(block, "xm1"), sizes(block, "xm2")
     r1 = array_sizes(block, ["xr1a", "xr1b", "xr1c", "xr1d"])
+    sw1 = sizes(block, "xsw1")
 
     # CEX
     cex_top, cex_tab = mim_unit(cell, x + EDGE + MIM_PLATE, y + RAIL + MIM_SPACE + MIM_PLATE, cex["w"], cex["l"])
@@ -68,8 +70,19 @@ def draw_input_stage(cell, x, y):
     (first_low, first_high), (last_low, last_high) = segments[0], segments[-1]
     r1_out = via_stack(cell, box(first_high.left, first_high.bottom, last_high.right, first_high.top),
                        "met1", "met3")
-    r1_vdd = via_stack(cell, box(first_low.left, first_low.bottom, last_low.right, first_low.top),
+    r1_vdd = via_stack(cell, box(first_low.left, first_low.bottom, segments[1][0].right, first_low.top),
                        "met1", "met4")
+    r1s = via_stack(cell, box(segments[2][0].left, first_low.bottom, last_low.right, first_low.top),
+                    "met1", "met2")
+
+    # LOW-POWER SWITCH
+    # Right under the vdd ends of R1c and R1d, so r1s is no longer than the switch's own drain bus
+    length = sw1["nf"] * sw1["l"] + (sw1["nf"] + 1) * STRIP
+    switch_y = snap(r1s.bottom - 1.0 - P_GATE_DEPTH - sw1["w"] / sw1["nf"])
+    switch = mos(cell, "p", sw1["w"], sw1["l"], sw1["nf"], snap(r1s.center().x - length / 2), switch_y,
+                 gate="top", gate_width=GATE_WIDTH)
+    drain_bus = switch["drain"]
+    draw(cell, "met2", box(drain_bus.left, drain_bus.bottom, drain_bus.right, r1s.top))
 
     # CDC
     cdc_x, cdc_y = x + EDGE + MIM_PLATE, ring[1].top + 0.3 + MIM_SPACE + MIM_PLATE + 1.0
@@ -81,7 +94,7 @@ def draw_input_stage(cell, x, y):
                                         cdc_y + MIM_PLATE + 1.0))
 
     # RIGHT COLUMN
-    riser_left = max(r1_vdd.right - 2.0, cdc_top.right + 0.5)
+    riser_left = max(last_low.right - 2.0, cdc_top.right + 0.5)
     vbc_x = max(r1_out.right, riser_left + 2.0) + 1.5
     right = vbc_x + 3.0
     out1 = draw(cell, "met3", box(drain.right - 1.0, drain.bottom, right, drain.top))
@@ -95,9 +108,21 @@ def draw_input_stage(cell, x, y):
     draw(cell, "met2", box(vbc_rail.left, vbc_rail.bottom, vbc_x + 2.0, vbc_rail.top))
     draw(cell, "met2", box(vbc_x, vbc_rail.bottom, vbc_x + 2.0, top))
 
+    # lp_r comes down on met1 between the vdd riser and vbc, crossing out1 only once
+    lp_r = draw(cell, "met2", box(vbc_x - 0.75, top - 1.0, vbc_x - 0.25, top))
+    via_stack(cell, lp_r, "met1", "met2")
+    bar = switch["gate"][0]
+    draw(cell, "met1", box(lp_r.left + 0.05, bar.bottom, lp_r.right - 0.05, top))
+    draw(cell, "met1", box(bar.right - 0.1, bar.bottom, lp_r.right - 0.05, bar.top))
+
     # SUPPLIES
+    # The vdd riser also takes the switch's source and body
     vdd = draw(cell, "met3", box(g1_top.right + 1.0, top - RAIL, vbc_x - 1.0, top))
-    riser = draw(cell, "met4", box(riser_left, r1_vdd.bottom, riser_left + 2.0, top))
+    tap = switch["body"][0]
+    body = tap_contact(cell, tap, riser_left, tap.right, -0.3, "met4")
+    riser = draw(cell, "met4", box(riser_left, body.bottom, riser_left + 2.0, top))
+    source_bus = switch["source"]
+    via_stack(cell, box(riser.left, source_bus.bottom, source_bus.right, source_bus.top), "met2", "met4")
     draw(cell, "met4", box(r1_vdd.left, r1_vdd.bottom, riser.right, r1_vdd.top))
     via_stack(cell, box(riser.left, vdd.bottom, riser.right, vdd.top), "met3", "met4")
     vss = draw(cell, "met3", box(x, y, right, y + RAIL))
@@ -115,4 +140,5 @@ def draw_input_stage(cell, x, y):
         "g1": box(g1_top.left, top - 1.0, g1_top.right, top),
         "vbc": box(vbc_x, top - 1.0, vbc_x + 2.0, top),
         "out1": out1_pin,
+        "lp_r": lp_r,
     }
