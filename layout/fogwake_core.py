@@ -88,7 +88,7 @@ def draw_core(cell):
     for this, after in zip(rows, rows[1:]):
         join(cell, "met3", this["vdd"], after["vdd"])
         join(cell, "met3", this["vss"], after["vss"])
-    bias = draw_bias(cell, 0, BIAS_Y)
+    bias = draw_bias(cell, 0, BIAS_Y, [first["lp_r"], gain["lp_r"]])
     rail = draw_rail(cell, 0, bias["box"].top + 4)
 
     # CHANNEL
@@ -97,6 +97,10 @@ def draw_core(cell):
     order = tracks(pairs)
     for index, (lower, upper) in enumerate(pairs):
         channel(cell, lower, upper, order[index])
+
+    # lp_r rises straight from each stage to the bias pin above it, off the channel's tracks
+    for lower, upper in zip((first["lp_r"], gain["lp_r"]), bias["lp_r"]):
+        rect(cell, "met2", lower.left, lower.bottom, lower.right, upper.top)
 
     # SUPPLY STRAPS
     # The left vdd strap feeds the bias and the rail's resistors. The right one is vdd_rf, which
@@ -127,7 +131,7 @@ def draw_core(cell):
     for net in ("rf_in", "rf_src"):
         pin = first[net]
         label(cell, net, rect(cell, "met3", LEFT_VSS, pin.bottom, pin.left + 1, pin.top), "met3")
-    for net in ("en", "fc"):
+    for net in ("en", "fc", "lp"):
         pin = bias[net]
         label(cell, net, rect(cell, "met2", LEFT_VSS, pin.bottom, pin.left + 1, pin.top), "met2")
 

@@ -12,26 +12,29 @@ TRACK = 0.5
 TRACK_PITCH = 1.0
 FIRST_TRACK = 12.5
 TRACKS = ["en_b", "fc_r", "local0", "local1", "local2", "local3", "local4",
-          "vb2", "vbf", "vbn", "fc_b", "en_r", "vss", "vdd"]
+          "vb2", "vbf", "vbn", "fc_b", "en_r", "lp_r", "vss", "vdd"]
 LOCAL_TRACKS = {  # nets that share a track index, each within its own stretch of the block
-    "en": 0, "fc": 2,
-    "xc": 0, "g1": 1, "vbc": 2, "x1r": 3, "vb1": 4,
+    "en": 0, "fc": 2, "lp": 4, "lp_b": 0,
+    "xc": 0, "g1": 1, "vbc": 2, "x1r": 3, "vb1": 4, "vb1_hi": 3,
     "vp": 0, "vn": 1, "nrb": 2, "st": 3,
-    "g2": 0, "s3r": 1,
+    "vb2_hi": 0, "g2": 0, "s3r": 1, "vbf_hi": 3, "vbn_hi": 2,
     "vtc": 0, "gf": 1, "rf_out": 2,
 }
 ROW_N = 4.0  # diffusion of the NMOS row
-ROW_P = 27.6  # diffusion of the small PMOS row above the channel
-RESISTORS = 26.5  # poly of the resistors
+ROW_P = 28.6  # diffusion of the small PMOS row above the channel
+RESISTORS = 27.5  # poly of the resistors
 SEGMENT = 34.0  # longest resistor segment; longer ones are cut into an even number
 RING = 0.6  # inner edge of the substrate ring from the box
 JOG = 0.8  # from a resistor head to the landing beside it
 TOP_TAP = 1.195  # diffusion top to the top of a PMOS's upper tap, with 0.5 um gate bars
 MIRROR_N = 80.0
 MIRROR_P = 40.0
-CAPACITORS = 32.4  # capm of both MIM units
-DROPS = {"xpb1": 51.66, "xmp2": 101.0}  # drain drops moved off their default place near the right end
-VDD_DROPS = (38.5, 141.0, 255.0)
+CAPACITORS = 33.4  # capm of both MIM units
+DROPS = {  # drain drops moved off their default place near the right end
+    "xpb1": 51.66, "xpbc": 74.13, "xmp1": 88.3, "xmp2": 101.0, "xpb2": 108.0, "xpb2_hi": 131.0,
+}
+SWITCHES = {"xsw_vb1": 55.0, "xsw_vb2": 128.0, "xsw_vbf": 144.5, "xsw_vbn": 188.0}
+VDD_DROPS = (38.5, 140.1, 255.0)
 RING_VIAS = (8.0, 30.0, 77.0, 128.0, 200.0, 290.0)
 PINS = {"g1": 57.0, "vbc": 72.0, "g2": 146.0, "gf": 243.0, "vbn": 256.0, "rf_out": 266.0}
 
@@ -99,7 +102,8 @@ def nets_of(name):
     return schematic()[BIAS][name][:4]
 
 
-def draw_bias(cell, x, y):
+def draw_bias(cell, x, y, lp_r):
+    """lp_r lists the signal-row pins of lp_r; each gets a bias pin straight above it."""
     outline = box(x, y, x + BIAS_WIDTH, y + BIAS_HEIGHT)
     channel = Channel(cell, y)
     ring = tap_ring(cell, "p", outline.enlarged(-RING, -RING))
@@ -184,13 +188,14 @@ def draw_bias(cell, x, y):
 
     # LEVEL RESTORE
     for index, (n_name, p_name) in enumerate((("xien_n", "xien_p"), ("xier_n", "xier_p"),
-                                              ("xifb_n", "xifb_p"), ("xifr_n", "xifr_p"))):
+                                              ("xifb_n", "xifb_p"), ("xifr_n", "xifr_p"),
+                                              ("xilb_n", "xilb_p"), ("xilr_n", "xilr_p"))):
         nmos(n_name, 5.0 + 4.0 * index)
         pmos(p_name, 5.0 + 4.0 * index)
 
-    # en and fc enter on their tracks at the left edge
+    # en, fc and lp enter on their tracks at the left edge
     pins = {}
-    for net, low in (("en", -1.2), ("fc", -0.8)):
+    for net, low in (("en", -1.2), ("fc", -0.8), ("lp", -0.4)):
         level = channel.level(net)
         pins[net] = draw(cell, "met2", box(x, level + low, x + 1.0, level + low + 2.0))
         channel.reach[net].append(x + 0.2)
@@ -247,14 +252,20 @@ def draw_bias(cell, x, y):
         nmos(name, px)
     pmos("xtgfp", 226.0)
 
+    # LOW-POWER SWITCHES
+    for name, px in SWITCHES.items():
+        pmos(name, px)
+
     # MIRROR PMOS
-    # Every unit has the same fingers and orientation; sources rise to vdd, drains drop to the channel
+    # Every unit has the same fingers and orientation; sources rise to vdd, drains drop to the channel.
+    # The part of a unit that lp cuts off (_hi) sits right beside it.
     unit = sizes(BIAS, "xmp1")
     finger = unit["w"] / unit["nf"]
     py = y + BIAS_HEIGHT - RING - 1.2 - (finger + TOP_TAP)
     px = x + MIRROR_P
     row, bars = [], []
-    for name in ["dummy", "xpb1", "xpbc", "xmp1", "xmp2", "xpb2", "xpbf", "xpbn", "dummy"]:
+    for name in ["dummy", "xpb1", "xpb1_hi", "xpbc", "xmp1", "xmp2", "xpb2", "xpb2_hi", "xpbf", "xpbf_hi",
+                 "xpbn", "xpbn_hi", "dummy"]:
         size = unit if name == "dummy" else sizes(BIAS, name)
         nf = 1 if name == "dummy" else size["nf"]
         if name != "dummy" and (size["l"] != unit["l"] or size["w"] / nf != finger):
@@ -354,6 +365,11 @@ def draw_bias(cell, x, y):
         draw(cell, "met2", box(x + px, y, x + px + 2.0, y + 2.8))
         channel.riser(net, x + px + 1.0, y + 2.5, "met2")
         pins[net] = box(x + px, y, x + px + 2.0, y + 1.0)
+    pins["lp_r"] = []
+    for below in lp_r:
+        draw(cell, "met2", box(below.left, y, below.right, y + 2.8))
+        channel.riser("lp_r", below.center().x, y + 2.5, "met2")
+        pins["lp_r"].append(box(below.left, y, below.right, y + 1.0))
 
     spans = channel.finish()
     for net in ("nrb", "vb1", "vbf"):
