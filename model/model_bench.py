@@ -323,6 +323,7 @@ def bias_networks(amp, nodes, frequency):
 def simulated_wake(folder):
     """The wake decks on the leaf schematics, whose pair of runs gives the gain error at 2 us."""
     try:
+        decks.write_mode(folder, decks.low_power())
         # Anything but each copy on the leaf schematics would simulate the extracted core under its name
         for name, copy in wake_bench.COPIES.items():
             decks.write_deck(folder, name, flat=False, copies={copy}, core="core_schematic",

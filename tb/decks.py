@@ -8,6 +8,7 @@ from wrdata import flat_name
 ROOT = Path(__file__).resolve().parents[1]
 CORE = "fogwake_core"
 KIT_DEVICE = "sky130_fd_pr__"
+MODE = "mode.spice"
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -36,7 +37,7 @@ def signoff_folder():
         if source.resolve() != (folder / name).resolve():
             (folder / name).write_text(source.read_text())
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "mode.spice").write_text(f".param low_power = {low_power()}\n")
+    write_mode(folder, low_power())
     return folder
 
 
@@ -50,6 +51,13 @@ def low_power():
     if value not in (0.0, 1.0):
         raise DeckError(f"SIGNOFF_LOW_POWER is {text!r}, not 0 or 1")
     return int(value)
+
+
+def write_mode(folder, value, name=MODE):
+    """The mode file that a deck includes after header.spice, with low_power at 0 or 1."""
+    if value not in (0, 1):
+        raise DeckError(f"low_power {value!r} is not 0 or 1")
+    (Path(folder) / name).write_text(f".param low_power = {value}\n")
 
 
 def flat_core(netlist, core=CORE):
@@ -69,11 +77,12 @@ def flat_core(netlist, core=CORE):
 
 # DECKS
 
-def deck_text(name, flat, copies=None, core=CORE, includes=()):
+def deck_text(name, flat, copies=None, core=CORE, includes=(), mode=None):
     """tb/NAME.sp for a run folder that holds header.spice and cells.spice.
 
     flat spells inner probes as the extracted core names them. copies puts exactly those
-    instances of fogwake_core on core instead, and the deck must have no other."""
+    instances of fogwake_core on core instead, and the deck must have no other. mode names
+    the file that the deck includes in place of mode.spice."""
     path = ROOT / "tb" / f"{name}.sp"
     if not path.is_file():
         raise DeckError(f"{path} is missing")
@@ -92,6 +101,10 @@ def deck_text(name, flat, copies=None, core=CORE, includes=()):
         if found != set(copies) or others:
             raise DeckError(f"tb/{name}.sp no longer has {' and '.join(sorted(copies))} as its only "
                             f"copies of {CORE}")
+    if mode is not None:
+        if f".include {MODE}" not in lines:
+            raise DeckError(f"tb/{name}.sp does not include {MODE}")
+        lines[lines.index(f".include {MODE}")] = f".include {mode}"
     if ".include cells.spice" not in lines:
         raise DeckError(f"tb/{name}.sp does not include cells.spice")
     after = lines.index(".include cells.spice") + 1

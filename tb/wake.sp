@@ -1,5 +1,6 @@
 fogwake wake-up with the sequencer in d_cosim, a -50 dBm 921 MHz tone into a waking copy
 .include header.spice
+.include mode.spice
 .include cells.spice
 .include $ROOT/tb/lib/board.spice
 .include $ROOT/tb/lib/digital_io.spice
@@ -9,7 +10,6 @@ fogwake wake-up with the sequencer in d_cosim, a -50 dBm 921 MHz tone into a wak
 .param vs=2m           ; -50 dBm available from 50 ohm
 .param t_en=100n       ; 50 % point of the enable edge
 .param t_stop=2.1u
-.param low_power = 0
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -41,10 +41,11 @@ xready ready ready_rx vdd_dig 0 dig_buffer
 * The running copy that gives the steady gain is in tb/wake_steady.sp, a short run of its own
 xdrv_enw en enw vdd_dig 0 dig_buffer
 xdrv_fcw fc fcw vdd_dig 0 dig_buffer
+xdrv_lpw lp lpw vdd_dig 0 dig_buffer
 vtone_w tone_w 0 sin(0 {vs} {f0})
 rsrc_w tone_w src_w 50
 xboard_w src_w rfw_in rfw_src 0 lna_board
-xwake vdd 0 rfw_in rfw_src rfw_out enw fcw fogwake_core
+xwake vdd 0 rfw_in rfw_src rfw_out enw fcw lpw fogwake_core
 xload_w rfw_out 0 mixer_load
 
 * TRANSIENT

@@ -1,5 +1,6 @@
 fogwake running copy from its operating point with a -50 dBm 921 MHz tone, the steady gain of the wake bench
 .include header.spice
+.include mode.spice
 .include cells.spice
 .include $ROOT/tb/lib/board.spice
 .include $ROOT/tb/lib/digital_io.spice
@@ -12,15 +13,17 @@ fogwake running copy from its operating point with a -50 dBm 921 MHz tone, the s
 * SUPPLIES
 vvdd vdd 0 {vdd}
 vdig vdd_dig 0 {vdd_dig}
+vlp lp_s 0 {low_power*vdd_dig}
 
 * RUNNING COPY
 * en is high and fc low from t = 0, so the operating point is the running one
 xdrv_ens vdd_dig ens vdd_dig 0 dig_buffer
 xdrv_fcs 0 fcs vdd_dig 0 dig_buffer
+xdrv_lps lp_s lps vdd_dig 0 dig_buffer
 vtone_s tone_s 0 sin(0 {vs} {f0})
 rsrc_s tone_s src_s 50
 xboard_s src_s rfs_in rfs_src 0 lna_board
-xsteady vdd 0 rfs_in rfs_src rfs_out ens fcs fogwake_core
+xsteady vdd 0 rfs_in rfs_src rfs_out ens fcs lps fogwake_core
 xload_s rfs_out 0 mixer_load
 
 * TRANSIENT

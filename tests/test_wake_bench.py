@@ -43,9 +43,9 @@ def test_steady_run_keeps_the_step_and_tolerances_of_the_waking_run():
     assert "set xtrtol=7" in settings("wake")
 
 
-# The running copy is the waking copy with en tied high and fc tied low
+# The running copy is the waking copy with en tied high, fc tied low and lp from its own source
 STEADY_NAMES = {"xdrv_enw": "xdrv_ens", "en": "vdd_dig", "enw": "ens", "xdrv_fcw": "xdrv_fcs", "fc": "0",
-                "fcw": "fcs", "vtone_w": "vtone_s", "tone_w": "tone_s", "rsrc_w": "rsrc_s", "src_w": "src_s",
+                "fcw": "fcs", "xdrv_lpw": "xdrv_lps", "lp": "lp_s", "lpw": "lps", "vtone_w": "vtone_s", "tone_w": "tone_s", "rsrc_w": "rsrc_s", "src_w": "src_s",
                 "xboard_w": "xboard_s", "rfw_in": "rfs_in", "rfw_src": "rfs_src", "xwake": "xsteady",
                 "rfw_out": "rfs_out", "xload_w": "xload_s"}
 
@@ -53,7 +53,7 @@ STEADY_NAMES = {"xdrv_enw": "xdrv_ens", "en": "vdd_dig", "enw": "ens", "xdrv_fcw
 def copy_lines(name, copy):
     lines = element_lines(name)
     core = next(number for number, line in enumerate(lines) if line.startswith(copy + " "))
-    return lines[core - 5:core + 2]
+    return lines[core - 6:core + 2]
 
 
 def test_running_copy_has_the_source_board_load_and_drivers_of_the_waking_copy():
@@ -80,7 +80,7 @@ def test_extracted_spelling_flattens_inner_probes_only():
     assert "v(xwake.g1)" in text and "v(rfw_out)" in text
     assert "$ROOT" not in text
     assert f"{ROOT}/build/rtl/fogwake_seq.vvp" in text
-    assert text.splitlines()[1:3] == [".include header.spice", ".include cells.spice"]
+    assert text.splitlines()[1:4] == [".include header.spice", ".include mode.spice", ".include cells.spice"]
 
 
 def test_schematic_spelling_keeps_the_hierarchy():
@@ -92,8 +92,9 @@ def test_copy_goes_onto_another_core_after_the_cells():
     text = decks.deck_text("wake_steady", flat=False, copies={"xsteady"}, core="core_schematic",
                            includes=["core_schematic.spice"])
     lines = text.splitlines()
-    assert lines[1:4] == [".include header.spice", ".include cells.spice", ".include core_schematic.spice"]
-    assert "xsteady vdd 0 rfs_in rfs_src rfs_out ens fcs core_schematic" in lines
+    assert lines[1:5] == [".include header.spice", ".include mode.spice", ".include cells.spice",
+                          ".include core_schematic.spice"]
+    assert "xsteady vdd 0 rfs_in rfs_src rfs_out ens fcs lps core_schematic" in lines
     assert not [line for line in lines if line.endswith(" fogwake_core")]
 
 
