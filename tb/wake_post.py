@@ -62,10 +62,10 @@ def read_waves(path, columns):
     return waves
 
 
-def read_pair(folder, waking=WAKING_RUN, steady=STEADY_RUN):
+def read_pair(folder, waking=WAKING_RUN, steady=STEADY_RUN, columns=WAKING_COLUMNS):
     """Waves of a waking run and of its steady run, from NAME.txt in the run folder."""
     folder = Path(folder)
-    return (read_waves(folder / f"{waking}.txt", WAKING_COLUMNS),
+    return (read_waves(folder / f"{waking}.txt", columns),
             read_waves(folder / f"{steady}.txt", STEADY_COLUMNS))
 
 
@@ -139,10 +139,10 @@ def period_phasors(time, wave, start):
     return (spline(grid) * phase).reshape(count, SAMPLES_PER_PERIOD).sum(axis=1)
 
 
-def wake_envelope(waves, enable):
+def wake_envelope(waves, enable, output="out_wake", tone="tone_wake"):
     """End times and gains in dB of the sliding windows on the waking copy, from enable on."""
-    output = period_phasors(waves["time"], waves["out_wake"], enable)
-    source = period_phasors(waves["time"], waves["tone_wake"], enable)
+    source = period_phasors(waves["time"], waves[tone], enable)
+    output = period_phasors(waves["time"], waves[output], enable)
     starts = np.arange(0, output.size - ENVELOPE_PERIODS + 1, ENVELOPE_STEP_PERIODS)
 
     def window_sums(phasors):
@@ -151,7 +151,7 @@ def wake_envelope(waves, enable):
 
     output_sums, source_sums = window_sums(output), window_sums(source)
     if np.any(source_sums <= 0):
-        raise MeasureError(f"no tone on {WAKING_COLUMNS['tone_wake']} in a window after enable")
+        raise MeasureError(f"no tone on {PROBES.get(tone, tone)} in a window after {enable * 1e6:.4g} us")
     with np.errstate(divide="ignore"):
         gain = 20 * np.log10(output_sums / (source_sums / 2))
     return enable + (starts + ENVELOPE_PERIODS) * PERIOD, gain
