@@ -12,7 +12,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 include mk/rtl.mk
 
-.PHONY: all typical test signoff pending deps gds lef crossing idd-corners iip3-corners package-envelope esd-budget ratings flow-only $(BENCHES)
+.PHONY: all typical test signoff pending deps gds lef crossing idd-corners iip3-corners package-envelope esd-budget ratings lp-corners flow-only $(BENCHES)
 
 all: typical
 
@@ -97,6 +97,28 @@ $(RATING_RUNS): rating-%:
 	@echo "signoff sim $(CONFIG) overload --corner $*"
 	@signoff sim $(CONFIG) overload --corner $* --samples 0 -j 1 --out build/ratings/$* \
 	  > build/ratings/$*.log 2>&1 || { cat build/ratings/$*.log; exit 1; }
+
+# Wake-up straight into lp and the mode change from either mode, at every corner, three runs at a
+# time, each on one core. Every run goes on when one fails, and the script then names what is
+# missing. LP_CORNERS and LP_JOBS take fewer corners or runs at once, and LP_SIM_FLAGS=--schematic
+# runs the schematic core, which needs no drawn core.
+LP_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
+LP_JOBS ?= 3
+LP_SIM_FLAGS ?=
+LP_RUNS := $(foreach corner,$(LP_CORNERS),lp-run.wake.1.$(corner) lp-run.mode_change.0.$(corner) \
+  lp-run.mode_change.1.$(corner))
+.PHONY: $(LP_RUNS)
+
+lp-corners: deps rtl $(if $(findstring --schematic,$(LP_SIM_FLAGS)),,gds)
+	@rm -rf build/lp-corners && mkdir -p build/lp-corners
+	@$(MAKE) --no-print-directory -k -j $(LP_JOBS) $(LP_RUNS); status=$$?; \
+	  python scripts/lp_corners.py build/lp-corners $(LP_CORNERS) && exit $$status
+
+$(LP_RUNS): lp-run.%:
+	@echo "signoff sim $(CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 3,$(subst ., ,$*)) --at low_power=$(word 2,$(subst ., ,$*))"
+	@signoff sim $(CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 3,$(subst ., ,$*)) --samples 0 -j 1 \
+	  --at low_power=$(word 2,$(subst ., ,$*)) $(LP_SIM_FLAGS) --out build/lp-corners/$* \
+	  > build/lp-corners/$*.log 2>&1 || { cat build/lp-corners/$*.log; exit 1; }
 
 # Largest bond on each supply, alone and with the other, for which mu stays above 1 and S11 at
 # most -8 dB, at every corner, from the sp_package deck with its bonds swept
