@@ -135,6 +135,12 @@ The self-checking testbench (tb/logic/fogwake_seq_tb.sv) compares fc and ready w
 
 The wake bench (tb/wake_bench.py) writes two decks through the sign-off header and netlist and runs them one after the other. tb/wake.sp runs the waking copy for 2.1 us with the sequencer in ngspice's d_cosim: en rises at 0.1 us just after a clock edge, and the gain window is 1.9 to 2.0 us after en. tb/wake_steady.sp runs a copy that starts in its running state (en high, fc low) for 0.3 us with the same options, step and sources; its window from 0.2 us gives the steady gain, and its drift from the window before it is the own row wake_steady_drift. The datasheet's Wake-up table gives fc's edges, ready and the time to within 1 dB at every corner.
 
+Both decks include mode.spice, which tb/decks.py writes from $SIGNOFF_LOW_POWER, and drive the core's lp pin from it, as tb/wake.sp also drives the sequencer's. The own rows wake_lp, function_lp and wake_steady_drift_lp therefore run the same bench with lp high from the start, an enable straight into lp.
+
+The mode-change bench (tb/mode_change_bench.py) has the same structure. tb/mode_change.sp starts a copy enabled and running in the mode given by low_power, with the sequencer released from reset and enabled at the start. The sequencer's enable pulse raises ready at 1.91 us, so lp moves to the other mode at 1.975 us, 1.5 ns after a clock crossing, on the sequencer's input and through a buffer on the core's pin, and the run ends 2.0 us later. The steady gain of the new mode comes from tb/wake_steady.sp with mode_after.spice in place of mode.spice. The bench prints the gain error of the 100 ns window ending 2 us after the lp edge, ready's fall, fc's edges and ready's rise from the lp edge, the time to within 1 dB and g1 - vb1 and gf - vbf at fc's fall. It fails when ready is not high at the lp edge or does not fall, when fc does not pulse, or when any edge is missing. The own row mode_change holds the gain error to 1 dB from either mode, where low_power is the mode before the change.
+
+On the schematic core at tt (`signoff sim signoff/fogwake.toml mode_change --corner tt --schematic --at low_power=0` and `=1` at commit 484dc51), the gain error was 0.017 dB into lp and 0.009 dB out of it. Ready fell and fc rose 0.189 us after the lp edge, fc fell at 0.939 us and ready rose at 1.939 us.
+
 ### Planted faults
 
 Each fault is a patch applied to a copy of the project by signoff's faults check; its first lines say that it is a deliberate test bug.
@@ -207,6 +213,7 @@ The project needs `signoff`, the sign-off command of these machines, with ngspic
 | `make package-envelope` | the largest supply bonds for mu above 1 and S11 at most -8 dB, at every corner (outside CI) |
 | `make ratings` | the overload bench, active and powered down, at every corner, and build/ratings/ratings.csv for the datasheet's absolute maximum ratings (outside CI) |
 | `make esd-budget` | S11, NF and mu with 0 to 300 fF added at rf_in and Lg re-chosen, bare and behind the package, at every corner (outside CI) |
+| `make lp-corners` | the wake bench in lp and the mode-change bench from either mode, at every corner, and build/lp-corners/summary.csv (outside CI) |
 
 ## Benchmark
 
@@ -220,6 +227,7 @@ Measured on this machine, not a timed test. Each .ci/run ran alone on a fresh cl
 | `bash .ci/run`, 2 cores (taskset -c 0,1) | 1313 s (21.9 min) |
 | spec and faults of signoff/fogwake.toml inside it | 1061 s and 130 s |
 | wake bench a corner, 8-core run | 141 to 161 s (tt 155 s, ss_cold 161 s), against its 30 minute time-out |
+| mode_change bench a run, schematic core at 484dc51, one run at a time beside other work | 65 s at tt (59 s switching run, 4 s steady run), against the wake bench in lp at 42 s (37 s waking run) |
 | iip3 bench at tt, 8-core run | 389 s, against its 30 minute time-out |
 | model bench a corner, 8-core run | 27 to 33 s |
 | pd_rest bench a corner, 8-core run | 2 to 3 s |
