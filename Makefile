@@ -82,8 +82,8 @@ iip3-corners: deps rtl gds
 	    || { cat $$log; exit 1; }; \
 	done
 
-# Overload ratings, active and powered down, at every corner, three corners at a time, each on one
-# core. Every corner runs even when one fails, and the script then names what is missing.
+# Overload ratings, active in each mode and powered down, at every corner, three corners at a time,
+# each on one core. Every corner runs even when one fails, and the script then names what is missing.
 RATING_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 RATING_RUNS := $(addprefix rating-,$(RATING_CORNERS))
 .PHONY: $(RATING_RUNS)
@@ -125,8 +125,8 @@ $(LP_RUNS): lp-run.%:
 package-envelope: deps gds
 	python scripts/package_envelope.py --out build/package-envelope
 
-# Lg re-chosen for 0, 150 and 300 fF of the SoC's ESD at rf_in, on the bare board and behind the
-# package, with S11, NF and mu at every corner; at most three simulations at once
+# Lg re-chosen for each mode and for 0 to 300 fF of the SoC's ESD at rf_in, on the bare board and
+# behind the package, with S11, NF and mu at every corner; at most three simulations at once
 esd-budget: deps gds
 	python scripts/esd_budget.py --out build/esd-budget --jobs 3
 
@@ -154,8 +154,8 @@ plots: deps rtl gds
 	python scripts/plots.py $(PLOT_RUNS) doc/plots
 
 # DATASHEET
-# The datasheet and the README's tables come from the last make signoff, make iip3-corners and
-# make package-envelope, make ratings and make esd-budget; the schematic column is run here. RUN_NAME says in both which run that was.
+# The datasheet and the README's tables come from the last make signoff, make iip3-corners,
+# make package-envelope, make ratings, make esd-budget and make lp-corners; the schematic column is run here. RUN_NAME says in both which run that was.
 .PHONY: datasheet
 RUN_NAME ?= the last `make signoff` of this checkout
 datasheet: deps rtl gds
