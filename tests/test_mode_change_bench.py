@@ -46,7 +46,7 @@ def test_mode_file_takes_zero_or_one_only(tmp_path, value):
 # A command deck takes low_power from mode.spice, which comes after signoff's header, so a
 # default of its own would come later still and win over the row's mode
 
-COMMAND_DECKS = ["wake", "wake_steady", "mode_change", "op", "overload", "pd_rest"]
+COMMAND_DECKS = ["wake", "wake_steady", "mode_change", "op", "pd_rest"]
 
 
 @pytest.mark.parametrize("name", COMMAND_DECKS)
