@@ -141,15 +141,15 @@ def period_phasors(time, wave, start):
 
 def wake_envelope(waves, enable, output="out_wake", tone="tone_wake"):
     """End times and gains in dB of the sliding windows on the waking copy, from enable on."""
-    source = period_phasors(waves["time"], waves[tone], enable)
-    output = period_phasors(waves["time"], waves[output], enable)
-    starts = np.arange(0, output.size - ENVELOPE_PERIODS + 1, ENVELOPE_STEP_PERIODS)
+    outputs = period_phasors(waves["time"], waves[output], enable)
+    sources = period_phasors(waves["time"], waves[tone], enable)
+    starts = np.arange(0, outputs.size - ENVELOPE_PERIODS + 1, ENVELOPE_STEP_PERIODS)
 
     def window_sums(phasors):
         running = np.concatenate(([0], np.cumsum(phasors)))
         return np.abs(running[starts + ENVELOPE_PERIODS] - running[starts])
 
-    output_sums, source_sums = window_sums(output), window_sums(source)
+    output_sums, source_sums = window_sums(outputs), window_sums(sources)
     if np.any(source_sums <= 0):
         raise MeasureError(f"no tone on {PROBES.get(tone, tone)} in a window after {enable * 1e6:.4g} us")
     with np.errstate(divide="ignore"):

@@ -139,7 +139,7 @@ Both decks include mode.spice, which tb/decks.py writes from $SIGNOFF_LOW_POWER,
 
 The mode-change bench (tb/mode_change_bench.py) has the same structure. tb/mode_change.sp starts a copy enabled and running in the mode given by low_power, with the sequencer released from reset and enabled at the start. The sequencer's enable pulse raises ready at 1.91 us, so lp moves to the other mode at 1.975 us, 1.5 ns after a clock crossing, on the sequencer's input and through a buffer on the core's pin, and the run ends 2.0 us later. The steady gain of the new mode comes from tb/wake_steady.sp with mode_after.spice in place of mode.spice. The bench prints the gain error of the 100 ns window ending 2 us after the lp edge, ready's fall, fc's edges and ready's rise from the lp edge, the time to within 1 dB and g1 - vb1 and gf - vbf at fc's fall. It fails when ready is not high at the lp edge or does not fall, when fc does not pulse, or when any edge is missing. The own row mode_change holds the gain error to 1 dB from either mode, where low_power is the mode before the change.
 
-On the schematic core at tt (`signoff sim signoff/fogwake.toml mode_change --corner tt --schematic --at low_power=0` and `=1` at commit 484dc51), the gain error was 0.017 dB into lp and 0.009 dB out of it. Ready fell and fc rose 0.189 us after the lp edge, fc fell at 0.939 us and ready rose at 1.939 us.
+On the schematic core at tt (`signoff sim signoff/fogwake.toml mode_change --corner tt --schematic --at low_power=0` and `=1` at commit 852bb89), the gain error was 0.015 dB into lp and 0.008 dB out of it. Ready fell and fc rose 0.189 us after the lp edge, fc fell at 0.939 us and ready rose at 1.939 us.
 
 ### Planted faults
 
@@ -227,7 +227,7 @@ Measured on this machine, not a timed test. Each .ci/run ran alone on a fresh cl
 | `bash .ci/run`, 2 cores (taskset -c 0,1) | 1313 s (21.9 min) |
 | spec and faults of signoff/fogwake.toml inside it | 1061 s and 130 s |
 | wake bench a corner, 8-core run | 141 to 161 s (tt 155 s, ss_cold 161 s), against its 30 minute time-out |
-| mode_change bench a run, schematic core at 484dc51, one run at a time beside other work | 65 s at tt (59 s switching run, 4 s steady run), against the wake bench in lp at 42 s (37 s waking run) |
+| mode_change bench a run, schematic core at 852bb89, beside other work | 63 to 66 s at tt and 71 to 72 s at ss_cold, against 35 to 36 s for the wake bench in lp |
 | iip3 bench at tt, 8-core run | 389 s, against its 30 minute time-out |
 | model bench a corner, 8-core run | 27 to 33 s |
 | pd_rest bench a corner, 8-core run | 2 to 3 s |
