@@ -9,8 +9,8 @@ fogwake mode change while enabled, lp switched through the sequencer, a -50 dBm 
 * low_power is the mode before the change
 .param f0=921meg
 .param vs=2m           ; -50 dBm available from 50 ohm
-.param t_lp=1975n      ; 50 % point of the lp edge
-.param t_stop=3.975u
+.param t_lp=975n       ; 50 % point of the lp edge
+.param t_stop=2.975u
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -18,10 +18,11 @@ vdig vdd_dig 0 {vdd_dig}
 
 * CLOCK, RESET, ENABLE AND MODE
 * en is high from t = 0, so the copy starts in the running state of the first mode. The sequencer
-* makes its enable pulse from the reset release and raises ready on the 31st clock edge, at 1.91 us.
-* lp must move after that so that ready can drop, and it moves 1.5 ns after the 32nd crossing, so
-* the synchroniser waits for the next edge as en does in the wake bench.
-vclk clk_src 0 pulse(0 {vdd_dig} {t_lp - 1.5n - 0.5n - 31*62.5n} 1n 1n 30.25n 62.5n)
+* makes its enable pulse from the reset release, with fc falling on the 15th clock edge at 0.91 us.
+* lp moves 1.5 ns after the 16th crossing, so the synchroniser waits for the next edge as en does in
+* the wake bench. ready is then still low and the change restarts its count. Waiting for the enable's
+* ready at 1.91 us made the run 1 us longer.
+vclk clk_src 0 pulse(0 {vdd_dig} {t_lp - 1.5n - 0.5n - 15*62.5n} 1n 1n 30.25n 62.5n)
 rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 5n 0 6n {vdd_dig})
 rrst rst_src rst_n 100

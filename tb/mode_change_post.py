@@ -59,14 +59,18 @@ def figures(waves, steady_waves, before):
         raise MeasureError(f"the core's lp moves {(core_change - change) * 1e9:.3g} ns after lp")
 
     # SEQUENCER EDGES
-    if level(time, waves["ready"], change) < threshold:
-        raise MeasureError("ready is low at the lp edge, so the change does not come while ready")
+    # lp moves while the enable's count waits for ready, so the restart shows as ready rising
+    # after the new fc pulse, not on the enable's count
+    if level(time, waves["ready"], change) >= threshold:
+        raise MeasureError("ready is high at the lp edge, but the bench moves lp before the enable's ready")
     if level(time, waves["fc"], change) >= threshold:
         raise MeasureError("fc is high at the lp edge, so the enable pulse has not ended")
-    ready_drop = crossing(time, waves["ready"], threshold, change, rising=False)
     fc_rise = crossing(time, waves["fc"], threshold, change, rising=True)
     fc_fall = crossing(time, waves["fc"], threshold, fc_rise, rising=False)
-    ready = crossing(time, waves["ready"], threshold, ready_drop, rising=True)
+    ready = crossing(time, waves["ready"], threshold, change, rising=True)
+    if ready <= fc_fall:
+        raise MeasureError(f"ready rises {(ready - change) * 1e6:.4g} us after the lp edge, before fc falls "
+                           f"at {(fc_fall - change) * 1e6:.4g} us, so the change did not restart its count")
 
     # GAIN
     steady_early = gain_db(steady_waves, "out_steady", "tone_steady", STEADY_WINDOWS[0])
@@ -83,7 +87,6 @@ def figures(waves, steady_waves, before):
         "gain_window_db": window,
         "gain_error_db": abs(window - steady),
         "steady_drift_db": abs(steady_early - steady),
-        "ready_drop_us": (ready_drop - change) * 1e6,
         "fc_rise_us": (fc_rise - change) * 1e6,
         "fc_fall_us": (fc_fall - change) * 1e6,
         "ready_us": (ready - change) * 1e6,

@@ -13,20 +13,19 @@ from test_wake_measure import GAIN, OUTPUT, TONE, VDD, grid, step_after, steady_
 POST = Path(__file__).resolve().parents[1] / "tb" / "mode_change_post.py"
 
 # PLANTED EDGES
-# The enable pulse runs from the start, and lp moves once ready is high. Each edge after the
+# The enable pulse runs from the start, and lp moves after its fc falls, while ready is still low. Each edge after the
 # change has its own delay, so a swapped edge reads another figure.
-LP = 1.975e-6
-STOP = 3.975e-6
+LP = 0.975e-6
+STOP = 2.975e-6
 CORE_DELAY = 0.2e-9
 ENABLE_FC = (0.16e-6, 0.911e-6)
-ENABLE_READY = 1.913e-6
-READY_DROP = 0.185e-6
+ENABLE_READY = 1.913e-6  # where ready would rise without the restart
 FC_RISE = 0.19e-6
 FC_FALL = 0.94e-6
 READY = 1.94e-6
 BEFORE_DB = 4.0  # gain of the old mode above the new one
 
-NAMES = ["gain_steady_db", "gain_window_db", "gain_error_db", "steady_drift_db", "ready_drop_us", "fc_rise_us",
+NAMES = ["gain_steady_db", "gain_window_db", "gain_error_db", "steady_drift_db", "fc_rise_us",
          "fc_fall_us", "ready_us", "settle_1db_us", "g1_vb1_fc_fall_mv", "gf_vbf_fc_fall_mv"]
 WINDOW_US = wake_post.ENVELOPE_PERIODS / wake_post.TONE_HZ * 1e6
 
@@ -49,7 +48,7 @@ def switching_columns(before, step=40e-12, stop=STOP):
         "v(lp)": levels(time, before, LP),
         "v(lpc)": levels(time, before, LP + CORE_DELAY),
         "v(fc)": levels(time, 0, *ENABLE_FC, LP + FC_RISE, LP + FC_FALL),
-        "v(ready)": levels(time, 0, ENABLE_READY, LP + READY_DROP, LP + READY),
+        "v(ready)": levels(time, 0, LP + READY),
         "v(tone_c)": tone(time, TONE),
         "v(rfc_out)": tone(time, OUTPUT, 2.0) * step_after(time, LP, -BEFORE_DB) * 10 ** (BEFORE_DB / 20),
         "v(xchange.g1)": 0.612 - 8e3 * time + tone(time, 5e-3, 0.4),  # g1 - vb1 = 12 mV - 8 mV/us
@@ -129,7 +128,6 @@ def test_settled_at_the_change_gives_zero(tmp_path):
 
 def test_edge_times_are_taken_from_the_lp_edge(plain_run):
     results = measure(*plain_run)
-    assert results["ready_drop_us"] == pytest.approx(READY_DROP * 1e6, abs=1e-6)
     assert results["fc_rise_us"] == pytest.approx(FC_RISE * 1e6, abs=1e-6)
     assert results["fc_fall_us"] == pytest.approx(FC_FALL * 1e6, abs=1e-6)
     assert results["ready_us"] == pytest.approx(READY * 1e6, abs=1e-6)
@@ -145,16 +143,16 @@ def test_residues_are_read_at_the_fc_fall_after_the_change(plain_run):
 
 # FAILING INPUTS
 
-def ready_never_falls(columns, before):
+def ready_on_the_enable_count(columns, before):
     columns["v(ready)"] = levels(columns["time"], 0, ENABLE_READY)
 
 
-def ready_low_at_the_change(columns, before):
-    columns["v(ready)"] = levels(columns["time"], 0, LP + READY)
+def ready_high_at_the_change(columns, before):
+    columns["v(ready)"] = levels(columns["time"], 0, LP - 0.1e-6, LP + 0.185e-6, LP + READY)
 
 
-def ready_never_returns(columns, before):
-    columns["v(ready)"] = levels(columns["time"], 0, ENABLE_READY, LP + READY_DROP)
+def ready_never_rises(columns, before):
+    columns["v(ready)"] = levels(columns["time"], 0)
 
 
 def fc_does_not_pulse(columns, before):
@@ -198,7 +196,7 @@ def no_tone(columns, before):
 
 
 @pytest.mark.parametrize("before", [0, 1])
-@pytest.mark.parametrize("spoil", [ready_never_falls, ready_low_at_the_change, ready_never_returns, fc_does_not_pulse,
+@pytest.mark.parametrize("spoil", [ready_on_the_enable_count, ready_high_at_the_change, ready_never_rises, fc_does_not_pulse,
                                    fc_never_falls, fc_high_at_the_change, lp_never_moves, core_lp_never_moves,
                                    core_lp_late, lp_starts_in_the_other_mode, en_falls, en_never_high, no_tone])
 def test_missing_or_misplaced_edge_fails(tmp_path, spoil, before):
@@ -237,7 +235,7 @@ def test_either_run_missing_fails(tmp_path, run):
         mode_change_post.read_runs(tmp_path)
 
 
-@pytest.mark.parametrize("step, stop", [(40e-12, 3.95e-6), (50e-12, STOP)])
+@pytest.mark.parametrize("step, stop", [(40e-12, STOP - 25e-9), (50e-12, STOP)])
 def test_data_short_or_coarse_fail(tmp_path, step, stop):
     with pytest.raises(mode_change_post.MeasureError):
         measure(write_runs(tmp_path, switching_columns(0, step, stop)), 0)
