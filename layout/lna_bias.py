@@ -241,9 +241,8 @@ def draw_bias(cell, x, y, lp_r):
     isolated("xtg1n", 52.0)
 
     # VB2 AND G2
-    for name, px in (("xtg2n", 132.0), ("xpd_vb2", 137.0), ("xpd_g2", 141.0), ("xm3r", 165.0)):
+    for name, px in (("xpd_vb2", 137.0), ("xpd_g2", 141.0), ("xm3r", 165.0)):
         nmos(name, px)
-    pmos("xtg2p", 132.44)
 
     # VBF, VTC, GF, VBN AND RF_OUT
     isolated("xm4r", 210.0)

@@ -100,8 +100,8 @@ xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 * 46 kohm at ss_cold, and g1 lagged vb1 by 8 mV when fc fell. It has no PMOS beside it, because
 * a PMOS with its well on vdd rests the full supply from its gate or its well to g1 in power-down.
 xtg1n vb1 fc_r g1 vb1 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-xtg2n vb2 fc_r g2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-xtg2p vb2 fc_b g2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+* g2 has no gate, as Rb2 of 4.9 kohm with Cc2 settles in about 15 ns. The PMOS that was there rested
+* vdd - g2 from its gate to g2 (1.03 V in lp at tt), and the lp input rating fell to -16 dBm on it.
 * gf sits near 1.4 V, where the PMOS carries the charge
 xtgfn vbf fc_r gf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xtgfp vbf fc_b gf vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
