@@ -427,7 +427,7 @@ def esd_table(folder):
                              "at every corner.")
             else:
                 lines.append(f"- {where}: every listed case up to {value} fF holds S11, NF and mu "
-                             "at every corner with its own Lg.")
+                             "at every corner with its Lg.")
     return "\n".join(lines)
 
 

@@ -279,6 +279,20 @@ def choose_lg(tables, corners=CORNERS):
     return best
 
 
+def shared_lg(s11, grids, setup, cesd_ff, modes=MODES, corners=CORNERS):
+    """One Lg for both modes: the least worst S11 over the corners of every mode, from
+    {(mode, setup, cesd_ff, corner, tenths): s11_db} on each mode's grid."""
+    tables = {}
+    for mode in modes:
+        for corner in corners:
+            try:
+                tables[(mode, corner)] = {tenths: s11[(mode, setup, cesd_ff, corner, tenths)]
+                                          for tenths in grids[(mode, setup, cesd_ff)]}
+            except KeyError:
+                raise BudgetError(f"no sweep of {setup} {cesd_ff} fF at {corner} in {mode} mode") from None
+    return choose_lg(tables, corners=list(tables))
+
+
 def worst(values, highest):
     """(corner, value) of the highest or lowest value in {corner: value}; a tie goes to the first corner."""
     if not values:
@@ -352,7 +366,8 @@ def budget(top, jobs):
     items = [(mode, corner, bench) for mode in MODES for corner in CORNERS for bench in benches]
     decks = dict(zip(items, pool_map(lambda item: make_deck(top, *item), items, jobs)))
 
-    # Coarse, then fine Lg sweeps, each mode with its own Lg. S11 at each corner and frequency is
+    # Coarse, then fine Lg sweeps. One board serves both modes, so each setup and capacitance gets
+    # one Lg for the worst S11 over the corners of both modes. S11 at each corner and frequency is
     # quasi-convex in Lg, because the board part adds an affine R + jX, so the worst over the
     # corners is too and the best 0.1 nH point lies within 1 nH of the best 1 nH point.
     cases = [(mode, setup, cesd_ff) for mode in MODES for setup in SETUPS for cesd_ff in ESD_FF]
@@ -363,10 +378,10 @@ def budget(top, jobs):
         for result in pool_map(lambda run: sweep_setup(top, decks, grids, dict(s11), stage, *run), runs, jobs):
             s11.update(result)
         choices = {}
-        for case in cases:
-            tables = {corner: {tenths: s11[(*case, corner, tenths)] for tenths in grids[case]}
-                      for corner in CORNERS}
-            choices[case] = choose_lg(tables)
+        for _, setup, cesd_ff in cases:
+            best = shared_lg(s11, grids, setup, cesd_ff)
+            for mode in MODES:
+                choices[(mode, setup, cesd_ff)] = best
         if stage == "coarse":
             grids = {case: sorted(set(grids[case]) | set(range(best - FINE_REACH, best + FINE_REACH + 1)))
                      for case, best in choices.items()}

@@ -54,6 +54,32 @@ def test_tie_goes_to_the_smaller_lg(reverse):
     assert esd_budget.choose_lg(tables) == 211
 
 
+def shared_tables(full_db, lp_db):
+    """V-shaped S11 against Lg: full mode at its best at 24.0 nH at tt, lp at 23.0 nH at ss_cold."""
+    grid = list(range(220, 251))
+    s11 = {}
+    for mode, corner, best, floor in (("full", "tt", 240, full_db), ("lp", "ss_cold", 230, lp_db)):
+        for other in esd_budget.CORNERS:
+            for tenths in grid:
+                value = 0.5 * abs(tenths - best) + floor if other == corner else -30.0
+                s11[(mode, "board", 0, other, tenths)] = value
+    return s11, {(mode, "board", 0): grid for mode in esd_budget.MODES}
+
+
+@pytest.mark.parametrize("floors, expected", [((-20, -18), 233), ((-18, -20), 237)])
+def test_one_lg_serves_both_modes(floors, expected):
+    # Full mode alone would pick 24.0 nH and lp alone 23.0 nH
+    s11, grids = shared_tables(*floors)
+    assert esd_budget.shared_lg(s11, grids, "board", 0) == expected
+
+
+def test_a_mode_without_its_sweep_fails():
+    s11, grids = shared_tables(-20, -18)
+    del s11[("lp", "board", 0, "ff_hot", 231)]
+    with pytest.raises(BudgetError, match="ff_hot in lp mode"):
+        esd_budget.shared_lg(s11, grids, "board", 0)
+
+
 def test_a_missing_corner_fails():
     tables = lg_table("esd_lg_minimax.csv")
     del tables["ff_cold"]

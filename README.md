@@ -8,7 +8,7 @@ The amplifier has three stages on a constant-gm bias and keeps every inductor of
  source 50R -- Lg (Q 40) -- rf_in -|Cdc|- g1 - M1 -+          +- R1 - vdd_rf
                                                    M2 - out1 -|Cc2|- g2 - M3 - out2 -|Ccf|- gf - M4 - rf_out -- lna_replica
                Ls (Q 8) to ground -- rf_src -- source of M1      (R3 load)       (sink M5)
- lna_bias: vb1 vbc vb2 vbf vbn -- through Rb1 Rb2 Rbf to g1 g2 gf;  fc shorts Rb1 Rb2 Rbf;  en low pulls every gate off
+ lna_bias: vb1 vbc vb2 vbf vbn -- through Rb1 Rb2 Rbf to g1 g2 gf;  fc shorts Rb1 Rbf;  en low pulls every gate off;  lp cuts mirror units
  fogwake_seq: clk 16 MHz, rst_n, en, lp -- fc, ready
  vdd_rf: R1, R3 and M4's drain, fed from vdd through 23 ohm and held by 40 pF of MIM to vss
 ```
@@ -17,14 +17,14 @@ The amplifier has three stages on a constant-gm bias and keeps every inductor of
 
 | File | Block |
 |---|---|
-| spice/lna_input_stage.spice | cascode common-source input M1/M2 with the off-chip Ls at rf_src, R1 load of 90 ohm, Cdc and Cex |
-| spice/lna_gain_stage.spice | AC-coupled common source M3 with Cc2, a 47 ohm degeneration and a 220 ohm R3 load |
+| spice/lna_input_stage.spice | cascode common-source input M1/M2 with the off-chip Ls at rf_src, R1 load of 90 ohm (180 ohm in lp), Cdc and Cex |
+| spice/lna_gain_stage.spice | AC-coupled common source M3 with Cc2, a 47 ohm degeneration and a 220 ohm R3 load (440 ohm in lp) |
 | spice/lna_follower.spice | AC-coupled NMOS follower M4 (body on its source) with sink M5 |
-| spice/lna_bias.spice | beta multiplier with start-up, the bias copies, the fast-charge gates and the power-down switches |
+| spice/lna_bias.spice | beta multiplier with start-up, the bias copies with the mirror units that lp cuts off, the fast-charge gates and the power-down switches |
 | spice/lna_replica.spice | the two mixer transconductors that load rf_out, schematic only |
 | spice/fogwake_core.spice | the core, with the signal rail vdd_rf (eight 186 ohm segments from vdd, twenty 2 pF MIM units to vss) |
 | layout/ | the drawn core, one klayout.db file a block as in spice/, every size taken from spice/ |
-| rtl/fogwake_seq.sv | wake-up sequencer (fc for 12 cycles, ready at 28) |
+| rtl/fogwake_seq.sv | wake-up sequencer (fc for 12 cycles, ready at 28, again at each change of lp) |
 | rtl/fogwake_core.sv, rtl/fogwake_top.sv | the core's Verilog blackbox and the top module that places it beside the sequencer |
 | model/fogwake_model.py | the model of gain, noise and wake-up settling; model/model_bench.py runs it against the transistors |
 | tb/ | the benches, one plain ngspice deck or command bench each, with their measurement scripts |
@@ -41,6 +41,7 @@ The amplifier has three stages on a constant-gm bias and keeps every inductor of
 | rf_out | output | RF | follower output, DC-coupled to the mixer transconductors |
 | en | input | vdd_dig | 1 active, 0 power-down |
 | fc | input | vdd_dig | 1 shorts the bias resistors (from fogwake_seq) |
+| lp | input | vdd_dig | 1 low-power mode, 0 full mode; change it only through fogwake_seq |
 
 ## Layout
 
@@ -137,9 +138,7 @@ The wake bench (tb/wake_bench.py) writes two decks through the sign-off header a
 
 Both decks include mode.spice, which tb/decks.py writes from $SIGNOFF_LOW_POWER, and drive the core's lp pin from it, as tb/wake.sp also drives the sequencer's. The own rows wake_lp, function_lp and wake_steady_drift_lp therefore run the same bench with lp high from the start, an enable straight into lp.
 
-The mode-change bench (tb/mode_change_bench.py) has the same structure. tb/mode_change.sp starts a copy enabled and running in the mode given by low_power, with the sequencer released from reset and enabled at the start. The sequencer's enable pulse raises ready at 1.91 us, so lp moves to the other mode at 1.975 us, 1.5 ns after a clock crossing, on the sequencer's input and through a buffer on the core's pin, and the run ends 2.0 us later. The steady gain of the new mode comes from tb/wake_steady.sp with mode_after.spice in place of mode.spice. The bench prints the gain error of the 100 ns window ending 2 us after the lp edge, ready's fall, fc's edges and ready's rise from the lp edge, the time to within 1 dB and g1 - vb1 and gf - vbf at fc's fall. It fails when ready is not high at the lp edge or does not fall, when fc does not pulse, or when any edge is missing. The own row mode_change holds the gain error to 1 dB from either mode, where low_power is the mode before the change.
-
-On the schematic core at tt (`signoff sim signoff/fogwake.toml mode_change --corner tt --schematic --at low_power=0` and `=1` at commit 852bb89), the gain error was 0.015 dB into lp and 0.008 dB out of it. Ready fell and fc rose 0.189 us after the lp edge, fc fell at 0.939 us and ready rose at 1.939 us.
+The mode-change bench (tb/mode_change_bench.py) has the same structure. tb/mode_change.sp starts a copy enabled and running in the mode given by low_power, with the sequencer released from reset and enabled at the start, so the sequencer makes its enable pulse on a copy that is already at its running state. Its fc falls at 0.91 us, and lp moves to the other mode at 0.975 us, 1.5 ns after a clock crossing, on the sequencer's input and through a buffer on the core's pin. ready is then still low, so the change restarts its count, and the run ends 2.0 us after the lp edge. The steady gain of the new mode comes from tb/wake_steady.sp with mode_after.spice in place of mode.spice. The bench prints the gain error of the 100 ns window ending 2 us after the lp edge, fc's edges and ready's rise from the lp edge, the time to within 1 dB and g1 - vb1 and gf - vbf at fc's fall. It fails when ready is high at the lp edge or rises before the new fc pulse ends, when fc does not pulse, or when any edge is missing. That ready falls when lp moves after ready is the logic bench's to show. The own row mode_change holds the gain error to 1 dB from either mode, where low_power is the mode before the change.
 
 ### Planted faults
 

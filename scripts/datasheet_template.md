@@ -92,7 +92,7 @@ The pad has no ESD protection, so the SoC must give rf_in its own protection and
 
 ## ESD at rf_in
 
-The SoC's ESD protection at rf_in adds capacitance at the die's rf_in, which the board's Lg must then absorb. `make esd-budget` (outside CI) adds 0 to 300 fF from rf_in to the die's vss and re-chooses Lg on a 0.1 nH grid for each case so that the worst S11 over the five corners is as low as it can be, on the bare board and behind the assumed package, in full mode and in lp. Each mode gets its own Lg, because lp lowers the real part of the input impedance. The Lg given is the part that is placed; behind the package the 1 nH bond on rf_in adds to it. The figures are from the sp, noise and sp_package decks on the extracted core at every corner, each at its own Lg.
+The SoC's ESD protection at rf_in adds capacitance at the die's rf_in, which the board's Lg must then absorb. `make esd-budget` (outside CI) adds 0 to 300 fF from rf_in to the die's vss and re-chooses Lg on a 0.1 nH grid for each case so that the worst S11 over the five corners is as low as it can be, on the bare board and behind the assumed package, in full mode and in lp. One board serves both modes, so each case gets one Lg, the one with the least worst S11 over the corners of both modes; lp lowers the real part of the input impedance, so it often sets that Lg. The Lg given is the part that is placed; behind the package the 1 nH bond on rf_in adds to it. The figures are from the sp, noise and sp_package decks on the extracted core at every corner, each at its own Lg.
 
 {{esd}}
 
