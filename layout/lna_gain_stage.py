@@ -57,11 +57,17 @@ def draw_gain_stage(cell, x, y):
     r3s = via_stack(cell, joined(cell, [head for _, head in segments[2:]]), "met1", "met2")
 
     # LOW-POWER SWITCH
-    # Beside the vdd ends of R3c and R3d, drain bus level with them, so r3s is a short met2 stub
-    switch_y = snap(r3s.top + 0.03 - sw3["w"] / sw3["nf"])
+    # Beside the vdd ends of R3c and R3d, drain bus level with them, so r3s is a short met2 stub.
+    # Short segments would bring it down onto out2's wire to the pin, so it stays clear of that.
+    switch_y = snap(max(r3s.top + 0.03 - sw3["w"] / sw3["nf"], drain.top + 2.5))
     switch = mos(cell, "p", sw3["w"], sw3["l"], sw3["nf"], r3s.right + 2.0, switch_y, gate="top", gate_width=0.5)
     drain_bus, source_bus = switch["drain"], switch["source"]
-    rect(cell, "met2", r3s.right - 0.5, max(r3s.bottom, drain_bus.bottom), drain_bus.left + 0.5, r3s.top)
+    low = max(r3s.bottom, drain_bus.bottom)
+    if r3s.top - low >= 0.4:
+        rect(cell, "met2", r3s.right - 0.5, low, drain_bus.left + 0.5, r3s.top)
+    else:
+        rect(cell, "met2", r3s.right - 0.5, r3s.bottom, r3s.right + 0.5, drain_bus.top)
+        rect(cell, "met2", r3s.right - 0.5, drain_bus.bottom, drain_bus.left + 0.5, drain_bus.top)
     riser = snap(drain_bus.right + 1.0)
     rect(cell, "met2", source_bus.right - 0.1, source_bus.bottom, riser + 2, source_bus.top)
     via_stack(cell, db.DBox(riser, source_bus.bottom, riser + 2, source_bus.top), "met2", "met3")
