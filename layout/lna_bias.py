@@ -31,7 +31,7 @@ MIRROR_N = 80.0
 MIRROR_P = 40.0
 CAPACITORS = 33.4  # capm of both MIM units
 DROPS = {  # drain drops moved off their default place near the right end
-    "xpb1": 51.66, "xpbc": 74.13, "xmp1": 88.3, "xmp2": 101.0, "xpb2": 108.0, "xpb2_hi": 131.0,
+    "xpb1": 47.0, "xpbc": 74.13, "xmp1": 88.3, "xmp2": 101.0, "xpb2": 108.0, "xpb2_hi": 131.0,
 }
 SWITCHES = {"xsw_vb1": 55.0, "xsw_vb2": 128.0, "xsw_vbf": 144.5, "xsw_vbn": 188.0}
 VDD_DROPS = (38.5, 140.1, 255.0)

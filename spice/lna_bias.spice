@@ -39,9 +39,10 @@ xsu_kick vp st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd
 * VB1
 * Twelve units, 54 uA at tt, into a 1/50 cascoded copy of M1 and M2, so M1 carries about 2.7 mA.
 * No capacitor here, because g1 is charged from this branch while fc is high.
-* In lp the five _hi units are cut off, and M1 runs at 7/12 of its current for gm1, and so Re(Zin), at ss_cold
-xpb1 vb1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=1 nf=7 ad=16.24 as=16.24 pd=2.03 ps=2.03
-xpb1_hi vb1_hi vp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=5 ad=11.6 as=11.6 pd=1.45 ps=1.45
+* In lp the six _hi units are cut off and M1 runs at half its current. At 7/12 the lp current reached
+* 3.10 mA in one of the 30 mismatch samples, mostly through this 1/50 copy.
+xpb1 vb1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=1 nf=6 ad=13.92 as=18.56 pd=1.74 ps=34.32
+xpb1_hi vb1_hi vp vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=1 nf=6 ad=13.92 as=18.56 pd=1.74 ps=34.32
 * Each PMOS switch sits between its units and the node and is on with lp_r low. Off, it leaves the
 * units' drains at vdd with no current; on, it takes only the units' own headroom.
 xsw_vb1 vb1 lp_r vb1_hi vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
