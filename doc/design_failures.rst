@@ -123,4 +123,18 @@ Low-power mode with the follower starved
 
 The first cut of mirror units kept half of M1 and cut M3 to 7/25 and the follower to 3/10. The supply current was 2.66 mA at tt, but NF at ss_hot was 4.32 dB. The noise breakdown at 921 MHz put 28 percent of the output noise in the sink M5, 24 percent in the follower M4 and 17 percent in M3, against 27 percent in M1. The follower's output noise rises faster than its current falls (the sink's noise current grows as its gm, and the follower's output impedance as 1/gm4).
 
-The follower now keeps half its current, R3 doubles with R1 so that stage 2 gains more in lp than in full mode, and M3 drops to 4/25. M1 keeps 7/12. With the same added-device netlist the supply current is 2.73 mA at tt, NF 3.53 dB at ss_hot and S11 -9.54 dB at ss_cold.
+The follower then kept half its current, R3 doubled with R1 so that stage 2 gains more in lp than in full mode, and M3 dropped to 4/25, with M1 at 7/12. With the same added-device netlist the supply current was 2.73 mA at tt, NF 3.53 dB at ss_hot and S11 -9.54 dB at ss_cold.
+
+Low-power current over the mismatch samples
+-------------------------------------------
+
+With M1 at 7/12, M3 at 4/25 and the follower at 4/10, the drawn core drew 2.62 mA at tt in lp, but one of the 30 mismatch samples of the idd bench drew 3.10 mA (``signoff run signoff/fogwake.toml``, row idd_lp_mismatch, values from 2.25 to 3.10 mA). In lp the branch currents sit deeper in moderate inversion, where gm/I is higher, so the Vt mismatch of the small copies (M1's 1/50 copy of 6 um, M3's of 2.4 um) moves them further than in full mode. On the added-device netlist the spread of M1's current over the samples was 6.7 percent (one sigma), against 4.8 for the follower's.
+
+M1 now runs at half its current in lp (six of the twelve vb1 units switched). On the drawn core with one unit moved in its extraction, the samples then ran from 2.07 to 2.85 mA, with NF 4.31 dB at ss_hot and S11 -8.42 dB behind the package at ss_cold, both inside their rows. Cutting the follower or M3 further costs more NF for each milliampere.
+
+A PMOS gate on g2 set the lp input rating
+-----------------------------------------
+
+The overload bench in lp on the schematic gave an active input rating of -16.2 dBm against -2.4 dBm in full mode. The PMOS of the fast-charge gate across Rb2 had its gate at fc_b, the supply, while g2 rests at 0.77 V in lp (1.03 V in full mode), so its gate-source pair rested at 1.03 V and any swing on g2 took it past 1.98 V.
+
+Rb2 has been 4.9 kohm since the intercept work, and with Cc2 it settles g2 in about 15 ns, so g2 needs no fast-charge gate. Both devices of that gate are gone. Without them, and with M1 still at 7/12 in lp, the wake bench on the extracted core gave a gain error of 0.0074 dB at ss_cold and 0.0094 dB at ff_cold in full mode and 0.014 dB at tt in lp, and the overload bench at tt gave ratings of -2.32 dBm active, -2.35 dBm active in lp and -1.51 dBm powered down.
