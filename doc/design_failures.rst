@@ -128,7 +128,7 @@ The follower then kept half its current, R3 doubled with R1 so that stage 2 gain
 Low-power current over the mismatch samples
 -------------------------------------------
 
-With M1 at 7/12, M3 at 4/25 and the follower at 4/10, the drawn core drew 2.62 mA at tt in lp, but one of the 30 mismatch samples of the idd bench drew 3.10 mA (``signoff run signoff/fogwake.toml``, row idd_lp_mismatch, values from 2.25 to 3.10 mA). In lp the branch currents sit deeper in moderate inversion, where gm/I is higher, so the Vt mismatch of the small copies (M1's 1/50 copy of 6 um, M3's of 2.4 um) moves them further than in full mode. On the added-device netlist the spread of M1's current over the samples was 6.7 percent (one sigma), against 4.8 for the follower's.
+With M1 at 7/12, M3 at 4/25 and the follower at 4/10, the drawn core drew 2.62 mA at tt in lp, but one of the 30 mismatch samples of the idd bench drew 3.10 mA (``signoff run signoff/fogwake.toml`` at a0220f9, row idd_lp_mismatch, values from 2.25 to 3.10 mA). In lp the branch currents sit deeper in moderate inversion, where gm/I is higher, so the Vt mismatch of the small copies (M1's 1/50 copy of 6 um, M3's of 2.4 um) moves them further than in full mode. On the added-device netlist the spread of M1's current over the samples was 6.7 percent (one sigma), against 4.8 for the follower's.
 
 M1 now runs at half its current in lp (six of the twelve vb1 units switched). On the drawn core with one unit moved in its extraction, the samples then ran from 2.07 to 2.85 mA, with NF 4.31 dB at ss_hot and S11 -8.42 dB behind the package at ss_cold, both inside their rows. Cutting the follower or M3 further costs more NF for each milliampere.
 

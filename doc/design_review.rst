@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it. Each fault found is kept here with the run that covers it. R1 to R11 give results from the schematic with estimated wire loads, in the whole run ``signoff run signoff/fogwake.toml`` of that time, unless a row names another run. R10 and R11 came from a second reading of the plan against the specification. R12 to R18 came from a review of the first landing and R19 to R23 from a reading of the package, linearity, layout and model plans. R24 to R29 came from running the drawn core behind bond wires, at large inputs, through its sequencer and on a loaded machine, R30 to R35 from a reading of the plan's package, linearity, ratings, low-power and views sections and from runs with the board parts moved, R36 to R39 from a review of the supply-loop landing, and R40 to R44 from a reading of the layout-and-views, ratings and low-power work before it began. Each names its own run.
+The plan was reviewed before design work by working concrete cases through it. Each fault found is kept here with the run that covers it. R1 to R11 give results from the schematic with estimated wire loads, in the whole run ``signoff run signoff/fogwake.toml`` of that time, unless a row names another run. R10 and R11 came from a second reading of the plan against the specification. R12 to R18 came from a review of the first landing and R19 to R23 from a reading of the package, linearity, layout and model plans. R24 to R29 came from running the drawn core behind bond wires, at large inputs, through its sequencer and on a loaded machine, R30 to R35 from a reading of the plan's package, linearity, ratings, low-power and views sections and from runs with the board parts moved, R36 to R39 from a review of the supply-loop landing, R40 to R44 from a reading of the layout-and-views, ratings and low-power work before it began, and R45 from the overload bench in lp. Each names its own run.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The plan was reviewed before design work by working concrete cases through it. E
    * - R3
      - An NMOS switch across Rbf stops conducting near 0.8 V, while gf must reach about 1.4 V.
      - costs margin
-     - transmission gates across Rb1, Rb2 and Rbf on fc and fc_b restored on vdd
+     - transmission gates across Rb1, Rb2 and Rbf on fc and fc_b restored on vdd; since R45 g2 has none, as Rb2 is 4.9 kohm
      - wake bench, gf - vbf: tt -0.043 mV at fc fall and -0.018 mV at ready, ss_cold -0.038 mV and -0.001 mV (pass)
    * - R4
      - The gain budget left out the Cc2 and Ccf dividers, the Lg and Ls losses and the follower's body effect.
@@ -166,18 +166,18 @@ The plan was reviewed before design work by working concrete cases through it. E
    * - R31
      - idd_lp at most 3.0 mA contradicts "about half" once the full mode rises toward 6.5 mA.
      - blocks idd_lp as first planned
-     - open: the low-power mode is later work; the full mode now draws 6.14 mA at tt
-     - not run here
+     - lp keeps the reference and cuts off mirror units: M1 at 6/12 of its current, M3 at 4/25, the follower at 4/10 and its vbf copy at 2/5; the beta multiplier and the vbc branch run as in full mode. R1 and R3 double through PMOS switches (R32). M1 at 7/12 missed the mismatch run (design failure note on the lp current)
+     - ``bash .ci/run`` on a fresh clone of 7af91db (8 cores): own row idd_lp 2.406 mA at tt, idd_lp_mismatch 2.076 to 2.866 mA over 30 samples (limit 3.0 mA), full mode 6.034 mA. With M1 at 7/12 a whole ``signoff run signoff/fogwake.toml`` at a0220f9 reached 3.098 mA in one sample
    * - R32
      - With the loads unchanged, lp costs about 4 dB of gain and puts NF near 5 dB at ss_hot.
      - blocks nf_lp
-     - open: the low-power mode is later work
-     - not run here
+     - R1 and R3 each lose two of their four segments in lp through a PMOS at the vdd end (xsw1 120 um, xsw3 60 um), so out1 and out2 keep their levels and stage 2 gains more in lp than in full mode; M1 at half its current and the follower at 4/10 after the noise breakdown (design failure notes). The board's Ls went from 1.8 to 2.4 nH and Lg from 25.5 to 24.9 nH (R44)
+     - noise breakdown on the added-device netlist at ss_hot with the follower at 3/10: 28 percent of the output noise in M5, 24 in M4, 17 in M3, 27 in M1, NF 4.32 dB. In the CI run of 7af91db: nf_lp 4.314 dB at ss_hot (worst, limit 4.5), 2.942 dB at tt; gain_lp 21.01 dB at ss_cold (worst), 21.93 dB worst of the 30 mismatch samples at tt; full mode nf 3.437 dB at ss_hot, gain 20.96 dB at ff_hot
    * - R33
      - Switching R_B halves V_DS1 in lp and may leave the start-up's kick on.
      - M1 and M2 out of saturation at ss_cold
-     - open: the low-power mode is later work
-     - lp not run here. The op bench (tb/op_bench.py) now prints V_DS - V_dsat of M1 and M2 over their drawn fingers at every corner, held above zero by the own row stack_saturation: in full mode the least is 148 mV for M1 at ss_cold (``signoff sim signoff/fogwake.toml op`` at each corner).
+     - R_B is not switched: the mirror units are, so V_DS1 (set by the vbc branch, which keeps its current) and the start-up are as in full mode. Switching R_B was tried first and lost the match (design failure note)
+     - own rows in lp in the CI run of 7af91db: stack_saturation_lp 198.4 mV at ss_cold (least, M1), bias_start_lp 0.168 us at ss_cold (latest), bias_running_state_lp within 0.002 percent at every corner. Before lp the op bench (tb/op_bench.py) printed V_DS - V_dsat of M1 and M2 over their drawn fingers at every corner, held above zero by the own row stack_saturation: in full mode the least is 148 mV for M1 at ss_cold (``signoff sim signoff/fogwake.toml op`` at each corner).
    * - R34
      - In power-down at the fast corners g1's pull-down and the PMOS of the fast-charge gate across Rb1 rest at the full supply from gate to g1.
      - blocks the power-down rating
@@ -221,8 +221,8 @@ The plan was reviewed before design work by working concrete cases through it. E
    * - R42
      - The low-power work's wake-type benches at five corners would take CI past 20 minutes on 8 cores and 40 on 2.
      - risks CI
-     - open: wake_lp and mode_change run in CI at tt and ss_cold only, at every corner in a make target, and follow the structure of R37
-     - not run here; the CI times of this state are in the README
+     - wake_lp is the wake bench at low_power=1 and mode_change a command bench of the same structure (a switching copy with the sequencer, the new mode's steady copy in its own 0.3 us run), both in CI at tt and ss_cold and at every corner in ``make lp-corners``. lp moves at 0.975 us, after the enable pulse's fc, so the switching run is 2.975 us; waiting for the enable's ready made it 1 us longer
+     - ``bash .ci/run`` on a fresh clone of 7af91db: 993 s on 8 cores; the 2-core time is in the README. wake_lp 0.016 dB at tt and 0.013 dB at ss_cold; mode_change 0.016 dB into lp and 0.009 dB out of it at tt, 0.012 and 0.007 dB at ss_cold. mode_change runs took 4.0 to 4.5 min each on the extracted core, four at once
    * - R43
      - Nothing checked the Verilog blackbox against the macro, because signoff reads no verilog key of an analog configuration.
      - a check that cannot fail
@@ -231,7 +231,12 @@ The plan was reviewed before design work by working concrete cases through it. E
    * - R44
      - lp lowers Re(Zin) by about 1.5, so the ESD budget and the packaged S11 measured in full mode only would not hold in lp.
      - wrong claim for lp
-     - the ESD target runs every setup and capacitance in full mode and in lp, each mode with its own Lg, from decks that ``signoff sim`` makes with low_power given as 0 or 1; every case echoes lp's source, and a level that does not fit its mode fails. The datasheet gives the ESD budget, the packaged S11 at every corner and the worst S11 with its margin, bare and packaged, for each mode
-     - tests/test_esd_budget.py (the mode column, a missing or unknown mode, an lp level of the other mode, the parameters that signoff appends after the control block) and tests/test_datasheet.py (each mode's tables, a missing mode). The target's deck preparation in lp at tt on the schematic: its sp deck at Lg 25.5 nH with no added capacitance gives S11 -8.136 dB with lp's source at 1.8 V, as signoff's own lp run of the sp bench (-8.1361 dB). ``make esd-budget`` itself not run yet, because the drawn core does not hold the lp devices
+     - sp_package runs in lp too (own rows mu_package_lp, mu_package_vss_lp, mu_package_3nh_lp, package_peaking_lp, s11_package_lp). With Ls 1.8 nH s11_package_lp was -6.6 dB at ss_cold on the added-device netlist, so the board moved to Ls 2.4 nH and Lg 24.9 nH. The ESD target runs every setup and capacitance in full mode and in lp, with one Lg a case for both modes as one board serves both, from decks that ``signoff sim`` makes with low_power given as 0 or 1; every case echoes lp's source, and a level that does not fit its mode fails. The datasheet gives the ESD budget, the packaged S11 at every corner and the worst S11 with its margin, bare and packaged, for each mode
+     - tests/test_esd_budget.py (the mode column, a missing or unknown mode, an lp level of the other mode, the parameters that signoff appends after the control block) and tests/test_datasheet.py (each mode's tables, a missing mode). The target's deck preparation in lp at tt on the schematic: its sp deck at Lg 25.5 nH with no added capacitance gives S11 -8.136 dB with lp's source at 1.8 V, as signoff's own lp run of the sp bench (-8.1361 dB). CI run of 7af91db: s11_lp -11.68 dB at ss_cold (worst, margin 3.68 dB) bare and s11_package_lp -8.42 dB at ss_cold behind the package (margin 0.42 dB); full mode s11 -10.82 dB and s11_package -10.83 dB, both at ff_cold. The ESD budget of each mode from ``make esd-budget`` is in the datasheet
+   * - R45
+     - The overload bench in lp gave an active input rating of -16.2 dBm on the schematic, set by the PMOS of the fast-charge gate on g2, whose gate rests at the supply while g2 rests at 0.77 V in lp.
+     - wrong claim for lp; a rating 14 dB below full mode
+     - g2 has no fast-charge gate: Rb2 is 4.9 kohm and with Cc2 settles g2 in about 15 ns (design failure note)
+     - overload bench at tt on the extracted core without the gate (M1 still at 7/12 in lp): -2.32 dBm active, -2.35 dBm active in lp, -1.51 dBm powered down (``signoff sim signoff/fogwake.toml overload --corner tt``); wake 0.0074 dB at ss_cold and 0.0094 dB at ff_cold. ``make ratings`` gives every corner in the datasheet
 
 Cases worked and found to hold in the first review: stack headroom at ss_cold outside the crossing, S11 over the corners, mu, power-down current, charge injection when fc opens, and the sequencer under short en pulses, toggling, reset and a missing clock. Of these, the power-down current (0.128 uA at ff_hot), S11 and mu have been simulated. The sequencer cases are run by the logic bench (tb/logic/fogwake_seq_tb.sv against a cycle model inside the testbench: en pulses shorter than a clock, en toggling during the count, reset during the count, a stopped clock and long enables, 7422 cycles and 1897 checks at asynchronous events since R26): no mismatch in ``make signoff``, and the planted off-by-one count is caught with 107 mismatches.
