@@ -47,9 +47,9 @@ The amplifier has three stages on a constant-gm bias and keeps every inductor of
 
 `make gds` runs layout/fogwake_core.py, which writes build/gds/fogwake_core.gds (never committed). layout/ follows spice/ with one file a block, each with its draw function: lna_input_stage.py, lna_gain_stage.py, lna_follower.py, lna_bias.py and signal_rail.py for vdd_rf. fogwake_core.py holds the floorplan, the routing channel, the straps and the ports. The blocks share the few device-drawing functions in devices.py (MOS finger rows, taps and rings, the isolated p-well, MIM units, poly resistor segments, vias and labels) and read every size from spice/ by instance name through spice_sizes.py, so a circuit change reaches the drawing through `make gds`.
 
-The core is one cell of 320 x 357 um. rf_in and rf_src leave at the left edge, with Cdc and M1 right behind the pad, and the signal runs left to right through the input stage, the gain stage and the follower, with rf_out at the right edge. A routing channel above the signal row carries g1, vbc, g2, gf, vbn and rf_out up to the bias, which sits behind its own substrate-tap ring. The twenty MIM units of vdd_rf and its feed resistors lie along the top. met4 straps carry vss on both sides, vdd on the left (to the bias and the feed resistors) and vdd_rf on the right (from the rail's MIM down to the signal row's supply bars). M4, the copy of M4 in the bias and the NMOS of the gate across Rb1 sit in isolated p-wells in deep n-well. mn1 is interdigitated with the four mn2 units in one row with dummies, and every PMOS mirror unit sits in one row, in one orientation, with dummies. M1 has 100 fingers of 3 um contacted at both ends. The ports and the probed inner nets (g1, out1, g2, out2, gf, nrb, vb1, vbf) are labelled on metal.
+The core is one cell of 320 x 357 um. rf_in and rf_src leave at the left edge, with Cdc and M1 right behind the pad, and the signal runs left to right through the input stage, the gain stage and the follower, with rf_out at the right edge. A routing channel above the signal row carries g1, vbc, g2, gf, vbn and rf_out up to the bias, which sits behind its own substrate-tap ring. The twenty MIM units of vdd_rf and its feed resistors lie along the top. met4 straps carry vss on both sides, vdd on the left (to the bias and the feed resistors) and vdd_rf on the right (from the rail's MIM down to the signal row's supply bars). M4, the copy of M4 in the bias and the NMOS of the gate across Rb1 sit in isolated p-wells in deep n-well. mn1 is interdigitated with the four mn2 units in one row with dummies, and every PMOS mirror unit sits in one row, in one orientation, with dummies; the units that lp cuts off sit beside the units of the same branch that stay on, and their four small PMOS switches sit in the row of small devices above the channel. lp enters at the left edge beside en and fc. lp_r rises straight from the input stage and the gain stage to the bias, where their PMOS switches sit at the vdd ends of R1 and R3. M1 has 100 fingers of 3 um contacted at both ends. The ports and the probed inner nets (g1, out1, g2, out2, gf, nrb, vb1, vbf) are labelled on metal.
 
-The split into one file a block draws the same core as the single script before it: scripts/layout_xor.py found no difference between the two GDS files on any layer, in the labels or in the cell names, and LVS, DRC and the extracted netlist (480 devices, 4681 fF of wiring) are unchanged. scripts/layout_xor.py compares any two GDS files this way, so a later change that should draw nothing new can be shown to draw nothing new. Since then the bias has lost the pull-down on g1 and the PMOS of the gate across Rb1 (R34 in doc/design_review.rst), so the extracted core has 478 devices.
+The split into one file a block draws the same core as the single script before it: scripts/layout_xor.py found no difference between the two GDS files on any layer, in the labels or in the cell names, and LVS, DRC and the extracted netlist (480 devices, 4681 fF of wiring) are unchanged. scripts/layout_xor.py compares any two GDS files this way, so a later change that should draw nothing new can be shown to draw nothing new. Since then the bias has lost the pull-down on g1 and the PMOS of the gate across Rb1 (R34 in doc/design_review.rst) and the gate on g2 (R45), and gained the low-power mode's restore, split mirror units and switches, so the extracted core has 519 devices and 4861 fF of wiring (`signoff run signoff/fogwake_core.toml` in the CI run of 7af91db).
 
 signoff/fogwake_core.toml checks the drawn cell alone: Magic's and the kit's KLayout DRC, LVS, extraction, the LEF abstract and the core's gain at tt, ss_cold and ff_hot. It ends in SIGNOFF PASS, with the layout fault vdd_via_left_off caught by LVS. signoff/fogwake.toml lists fogwake_core with its layout, so every locked and own row runs on the extracted core. The leaf blocks stay listed as schematic cells, and lna_replica stays a schematic.
 
@@ -103,6 +103,12 @@ signoff's values.csv marks the analog rows "schematic" because the replica is a 
 Both stretch rows are met. Stage 2 set the intercept, and M3 runs at about 2.3 mA on 48 um. The attempts are recorded under R14 and R28 in doc/design_review.rst. The signal rail vdd_rf (R24 and R30) keeps the amplifier stable behind bonds of up to 3 nH, and `make package-envelope` gives the largest bond at each corner in the datasheet. The own row stack_saturation holds the least V_DS - V_dsat of M1 and M2 above zero, as the input stack must stay saturated at 1.62 V, slow and cold.
 
 NF is referred to a 50 ohm source at 290 K by its definition, F = 1 + v_n^2 / (4 k T0 Rs), with the source resistor noiseless (note in doc/design_failures.rst).
+
+### Low-power mode
+
+lp high selects a low-power mode for links with margin to spare. The beta multiplier and the vbc branch run as in full mode, and lp cuts off mirror units: M1 runs at half its current, M3 at 4/25, the follower at 4/10 and its vbf copy at 2/5. PMOS switches open two of the four segments of R1 and of R3, so out1 and out2 keep their levels and stage 2 gains more than in full mode. The supply current at tt is 2.41 mA against 6.03 mA. The targets of the mode are own rows at low_power = 1 in signoff/fogwake.toml and stand in the table above. Their worst figures are NF 4.31 dB at ss_hot (the thinnest margin, 0.19 dB), S11 -11.68 dB at ss_cold on the bare board and -8.42 dB behind the package, gain 21.0 dB at ss_cold, mu 1.29 at ss_hot and 2.87 mA in the worst of 30 mismatch samples at tt. Switching R_B instead lost the match at ss_cold, and doc/design_failures.rst keeps that and the other attempts.
+
+A change of lp while enabled goes through fogwake_seq, which pulses fc and holds ready low as at enable. The own rows wake_lp and mode_change hold the gain within 1 dB of the new mode's steady gain 2 us after an enable into lp and after a change in either direction, at tt and ss_cold in CI. `make lp-corners` runs them at every corner, and the datasheet gives that run.
 
 ### Ratings and ESD
 
