@@ -29,21 +29,29 @@ COLOURS = dict(zip(CORNERS, ["black", "tab:blue", "tab:orange", "tab:green", "ta
 
 # RUNS AND CAPTIONS
 
+# A plain signoff sim of a bench that an lp row uses also runs it at low_power = 1, in a folder
+# of its own beside the corner's
+LP = "_low_power_1"
 NEEDED = [(bench, corner) for corner in CORNERS for bench in ("ac", "noise", "sp", "sp_package")]
 NEEDED += [("wake", "tt"), ("iip3", "tt")]
+NEEDED_LP = [(bench, corner) for corner in CORNERS for bench in ("ac", "noise", "sp", "sp_package")]
+NEEDED_LP += [("wake", "tt")]
 
 
 def check_inputs(runs):
     """Fail before drawing anything when a run folder or the GDS is missing."""
     missing = [f"{bench}_{corner}" for bench, corner in NEEDED
                if not (runs / f"{bench}_{corner}" / "spec" / bench / corner).is_dir()]
+    missing += [f"{bench}_{corner} in lp" for bench, corner in NEEDED_LP
+                if not (runs / f"{bench}_{corner}" / "spec" / bench / f"{corner}{LP}").is_dir()]
     missing += [shown(path) for path in (GDS, LAYER_PROPERTIES) if not path.is_file()]
     if missing:
         raise MeasureError(f"missing in {shown(runs)}: {', '.join(missing)}")
 
 
-def runs_of(runs, bench, corners):
-    return {corner: run_folder(runs / f"{bench}_{corner}", bench, corner) for corner in corners}
+def runs_of(runs, bench, corners, mode=""):
+    """Run folders of a bench at each corner, in full mode or with mode LP."""
+    return {corner: run_folder(runs / f"{bench}_{corner}", bench, corner + mode) for corner in corners}
 
 
 def caption(benches, corners, folders):
@@ -71,17 +79,23 @@ def shade_band(axes):
 # GAIN AND NF
 
 def gain_and_nf(runs, path):
-    ac, noise = runs_of(runs, "ac", CORNERS), runs_of(runs, "noise", CORNERS)
     figure, (gain_axes, nf_axes) = plt.subplots(1, 2, figsize=(8, 4.2))
-    for corner in CORNERS:
-        gain = read_table(ac[corner] / "ac_gain.txt", ["frequency", "gain"])
-        nf = read_table(noise[corner] / "noise_nf.txt", ["frequency", "nf"])
-        gain_axes.plot(gain["frequency"] / 1e6, gain["gain"], color=COLOURS[corner], label=corner)
-        nf_axes.plot(nf["frequency"] / 1e6, nf["nf"], color=COLOURS[corner], label=corner)
+    folders = []
+    for mode, style in (("", "-"), (LP, ":")):
+        ac, noise = runs_of(runs, "ac", CORNERS, mode), runs_of(runs, "noise", CORNERS, mode)
+        folders += [*ac.values(), *noise.values()]
+        for corner in CORNERS:
+            gain = read_table(ac[corner] / "ac_gain.txt", ["frequency", "gain"])
+            nf = read_table(noise[corner] / "noise_nf.txt", ["frequency", "nf"])
+            label = corner if not mode else None
+            gain_axes.plot(gain["frequency"] / 1e6, gain["gain"], style, color=COLOURS[corner], label=label)
+            nf_axes.plot(nf["frequency"] / 1e6, nf["nf"], style, color=COLOURS[corner], label=label)
+    for axes in (gain_axes, nf_axes):
+        axes.plot([], [], ":", color="0.4", label="lp")
 
     shade_band(gain_axes)
     gain_axes.axhline(14, color="tab:red", linestyle="--", linewidth=1, label="limit")
-    gain_axes.set(xlabel="frequency (MHz)", ylabel="gain to the replica gate (dB)", ylim=(13, 23))
+    gain_axes.set(xlabel="frequency (MHz)", ylabel="gain to the replica gate (dB)", ylim=(13, 27))
     gain_axes.legend(fontsize=8, loc="lower center", ncol=3)
     nf_axes.axhline(4.5, color="tab:red", linestyle="--", linewidth=1, label="limit")
     nf_axes.set(xlabel="frequency (MHz)", ylabel="NF (dB)", ylim=(0, 5))
@@ -89,9 +103,9 @@ def gain_and_nf(runs, path):
     for axes in (gain_axes, nf_axes):
         axes.grid(alpha=0.3)
 
-    figure.suptitle("Gain and noise figure at every corner, extracted core")
+    figure.suptitle("Gain and noise figure at every corner, full mode solid and lp dotted, extracted core")
     figure.tight_layout(rect=(0, 0.07, 1, 1))
-    finish(figure, caption(["ac", "noise"], CORNERS, [*ac.values(), *noise.values()]), path)
+    finish(figure, caption(["ac", "noise"], CORNERS, folders), path)
 
 
 # S11 AND MU
@@ -103,14 +117,22 @@ def s11_and_mu(runs, path):
     s11_worst = max(CORNERS, key=lambda corner: band_s11_db(networks["sp"][corner]))
     mu_worst = min(CORNERS, key=lambda corner: mu_factor(networks["sp"][corner]).min())
     package_worst = min(CORNERS, key=lambda corner: mu_factor(networks["sp_package"][corner]).min())
+    lp_folders = {bench: runs_of(runs, bench, CORNERS, LP) for bench in ("sp", "sp_package")}
+    for bench in lp_folders:
+        folders[f"{bench}{LP}"] = lp_folders[bench]
+        networks[f"{bench}{LP}"] = {corner: sweep_network(folder) for corner, folder in lp_folders[bench].items()}
+    lp_worst = max(CORNERS, key=lambda corner: band_s11_db(networks[f"sp{LP}"][corner]))
+    lp_package_worst = max(CORNERS, key=lambda corner: band_s11_db(networks[f"sp_package{LP}"][corner]))
     shown_corners = {"sp": list(dict.fromkeys(["tt", s11_worst, mu_worst])),
-                     "sp_package": list(dict.fromkeys(["tt", package_worst]))}
+                     "sp_package": list(dict.fromkeys(["tt", package_worst])),
+                     f"sp{LP}": [lp_worst], f"sp_package{LP}": [lp_package_worst]}
 
     figure, (s11_axes, mu_axes) = plt.subplots(1, 2, figsize=(8, 4.2))
-    for bench, style in (("sp", "-"), ("sp_package", ":")):
+    for bench, style in (("sp", "-"), ("sp_package", ":"), (f"sp{LP}", "-."), (f"sp_package{LP}", "--")):
         for corner in shown_corners[bench]:
             network = networks[bench][corner]
-            label = f"{corner}" + (", package" if bench == "sp_package" else "")
+            label = f"{corner}" + (", package" if bench.startswith("sp_package") else "") + \
+                (", lp" if bench.endswith(LP) else "")
             near = (network.f > 600e6) & (network.f < 1300e6)
             s11_axes.plot(network.f[near] / 1e6, network.s_db[near, 0, 0], style, marker=".", markersize=3,
                           color=COLOURS[corner], label=label)
@@ -126,9 +148,10 @@ def s11_and_mu(runs, path):
         axes.grid(alpha=0.3)
         axes.legend(fontsize=8)
 
-    figure.suptitle(f"S11 and mu at tt and the worst corners (S11 {s11_worst}, mu {mu_worst}), extracted core")
+    figure.suptitle(f"S11 and mu at tt and the worst corners (S11 {s11_worst}, mu {mu_worst}; lp S11 {lp_worst}, "
+                    f"packaged {lp_package_worst}), extracted core", fontsize=10)
     figure.tight_layout(rect=(0, 0.07, 1, 1))
-    used = sorted(set(shown_corners["sp"] + shown_corners["sp_package"]), key=CORNERS.index)
+    used = sorted({corner for corners in shown_corners.values() for corner in corners}, key=CORNERS.index)
     plotted = [folders[bench][corner] for bench, corners in shown_corners.items() for corner in corners]
     finish(figure, caption(["sp", "sp_package"], used, plotted), path)
 
@@ -151,12 +174,23 @@ def wake_envelope(runs, path):
 
     figure, (gain_axes, logic_axes) = plt.subplots(2, 1, figsize=(8, 5), sharex=True,
                                                    gridspec_kw={"height_ratios": [3, 1]})
-    gain_axes.plot(after, np.maximum(gain, steady - 40), color="black", label="waking copy")
+    lp_folder = runs_of(runs, "wake", ["tt"], LP)["tt"]
+    lp_waves, lp_steady_waves = wake_post.read_pair(lp_folder)
+    lp_steady = wake_post.figures(lp_waves, lp_steady_waves)["gain_steady_db"]
+    lp_enable = wake_post.crossing(lp_waves["time"], lp_waves["en"], lp_waves["en"].max() / 2, lp_waves["time"][0],
+                                   rising=True)
+    lp_ends, lp_gain = wake_post.wake_envelope(lp_waves, lp_enable)
+    floor = min(steady, lp_steady) - 40
+
+    gain_axes.plot(after, np.maximum(gain, floor), color="black", label="waking copy")
+    gain_axes.plot((lp_ends - lp_enable) * 1e6, np.maximum(lp_gain, floor), color="tab:red", linewidth=1,
+                   label="waking copy, enable into lp")
     gain_axes.axhspan(steady - 1, steady + 1, color="tab:green", alpha=0.15, label="steady gain +-1 dB")
+    gain_axes.axhspan(lp_steady - 1, lp_steady + 1, color="tab:red", alpha=0.1, label="steady gain in lp +-1 dB")
     gain_axes.axvspan(1.9, 2.0, color="0.85", label="window of the wake row")
     gain_axes.axvline(results["wake_1db_us"], color="tab:blue", linestyle="--",
                       label=f"within 1 dB from {results['wake_1db_us']:.3f} us")
-    gain_axes.set(ylabel="gain at 921 MHz (dB)", ylim=(steady - 40, steady + 6))
+    gain_axes.set(ylabel="gain at 921 MHz (dB)", ylim=(floor, max(steady, lp_steady) + 6))
     gain_axes.legend(fontsize=8, loc="lower right")
     gain_axes.grid(alpha=0.3)
 
@@ -171,7 +205,7 @@ def wake_envelope(runs, path):
     figure.suptitle(f"Wake-up at tt, gain of each {wake_post.ENVELOPE_PERIODS}-period window against its end, "
                     "extracted core")
     figure.tight_layout(rect=(0, 0.07, 1, 1))
-    finish(figure, caption(["wake"], ["tt"], [folder]), path)
+    finish(figure, caption(["wake"], ["tt"], [folder, lp_folder]), path)
 
 
 # TWO-TONE RESULT
