@@ -278,26 +278,29 @@ def iip3_table(figures):
 
 
 def envelope_table(folder):
-    """Largest bond by corner and case, from make package-envelope's envelope.csv."""
+    """Largest bond by mode, case and corner, from make package-envelope's envelope.csv."""
     path = folder / "envelope.csv"
     if not path.is_file():
         raise DatasheetError(f"{path} is missing; run make package-envelope first")
+    modes = {"full": "full mode", "lp": "lp"}
     cases = {"vdd": "vdd alone (vss 0.01 nH)", "vss": "vss alone (vdd 0.01 nH)", "both": "vdd and vss together"}
     largest = {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
-        if reader.fieldnames != ["corner", "case", "largest_bond_nh"]:
+        if reader.fieldnames != ["mode", "corner", "case", "largest_bond_nh"]:
             raise DatasheetError(f"{path} has columns {reader.fieldnames}")
         for record in reader:
-            if record["corner"] not in CORNERS or record["case"] not in cases:
-                raise DatasheetError(f"{path}: unknown corner or case in {record}")
-            largest[record["corner"], record["case"]] = record["largest_bond_nh"]
-    lines = ["| Bonds | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
-    for case, heading in cases.items():
-        missing = [corner for corner in CORNERS if (corner, case) not in largest]
-        if missing:
-            raise DatasheetError(f"{path} has no {case} case at {', '.join(missing)}")
-        lines.append(f"| {heading} | " + " | ".join(f"{largest[corner, case]} nH" for corner in CORNERS) + " |")
+            if record["mode"] not in modes or record["corner"] not in CORNERS or record["case"] not in cases:
+                raise DatasheetError(f"{path}: unknown mode, corner or case in {record}")
+            largest[record["mode"], record["corner"], record["case"]] = record["largest_bond_nh"]
+    lines = ["| Mode | Bonds | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    for mode, mode_heading in modes.items():
+        for case, heading in cases.items():
+            missing = [corner for corner in CORNERS if (mode, corner, case) not in largest]
+            if missing:
+                raise DatasheetError(f"{path} has no {case} case in {mode} mode at {', '.join(missing)}")
+            lines.append(f"| {mode_heading} | {heading} | "
+                         + " | ".join(f"{largest[mode, corner, case]} nH" for corner in CORNERS) + " |")
     return "\n".join(lines)
 
 

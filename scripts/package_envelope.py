@@ -21,6 +21,8 @@ SHORT_NH = 0.01
 CASES = {"vdd": ("{value}n", f"{SHORT_NH}n"), "vss": (f"{SHORT_NH}n", "{value}n"), "both": ("{value}n", "{value}n")}
 S11_LIMIT_DB = -8.0
 COLUMNS = "s11r s11i s12r s12i s21r s21i s22r s22i"
+# signoff runs the bench in each mode, since an lp row uses it; the lp run has its own folder
+MODES = {"full": "{corner}", "lp": "{corner}_low_power_1"}
 
 
 class EnvelopeError(Exception):
@@ -46,8 +48,9 @@ def sweep_control():
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def corner_deck(corner, folder):
-    """Run the sp_package bench once through signoff for its deck, then rewrite its control block."""
+def corner_decks(corner, folder):
+    """Run the sp_package bench once through signoff at a corner, which writes a deck for each mode,
+    then copy each deck with its control block replaced by the sweep. {mode: deck}"""
     log = folder / "signoff.log"
     with open(log, "w") as handle:
         result = subprocess.run(["signoff", "sim", CONFIG, "sp_package", "--corner", corner, "--samples", "0",
@@ -55,32 +58,42 @@ def corner_deck(corner, folder):
                                 stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise EnvelopeError(f"signoff sim of sp_package at {corner} failed; see {log}")
-    runs = list((folder / "signoff" / "spec" / "sp_package").glob(f"{corner}*/run.sp"))
-    if len(runs) != 1:
-        raise EnvelopeError(f"{corner}: expected one sp_package deck, found {len(runs)}")
-    text = runs[0].read_text()
-    start, end = text.find("\n.control"), text.find("\n.endc")
-    if start < 0 or end < start:
-        raise EnvelopeError(f"{runs[0]} has no control block")
-    deck = folder / "sweep.sp"
-    deck.write_text(text[:start + 1] + re.sub(r"(?m)^\.end\s*$", "", text[end + len("\n.endc"):]) + sweep_control())
-    (folder / "cells.spice").write_text((runs[0].parent / "cells.spice").read_text())
     spiceinit = folder / "signoff" / "spice" / ".spiceinit"
     if not spiceinit.is_file():
         raise EnvelopeError(f"{spiceinit} is missing, so the sweep would not run on one thread")
-    (folder / ".spiceinit").write_text(spiceinit.read_text())
-    return deck
+    decks = {}
+    for mode, run_folder in MODES.items():
+        run = folder / "signoff" / "spec" / "sp_package" / run_folder.format(corner=corner) / "run.sp"
+        if not run.is_file():
+            raise EnvelopeError(f"{corner}: the sp_package deck in {mode} mode ({run}) is missing")
+        text = run.read_text()
+        start, end = text.find("\n.control"), text.find("\n.endc")
+        if start < 0 or end < start:
+            raise EnvelopeError(f"{run} has no control block")
+        sweep = folder / mode
+        sweep.mkdir(exist_ok=True)
+        deck = sweep / "sweep.sp"
+        deck.write_text(text[:start + 1] + re.sub(r"(?m)^\.end\s*$", "", text[end + len("\n.endc"):])
+                        + sweep_control())
+        (sweep / "cells.spice").write_text((run.parent / "cells.spice").read_text())
+        (sweep / ".spiceinit").write_text(spiceinit.read_text())
+        decks[mode] = deck
+    return decks
 
 
 def run_corner(corner, top):
+    """{mode: {case: [(bond_nh, mu_min, s11_max_db)]}} at one corner, the modes one after the other."""
     folder = top / corner
     folder.mkdir(parents=True, exist_ok=True)
-    deck = corner_deck(corner, folder)
-    with open(folder / "sweep.log", "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise EnvelopeError(f"ngspice failed at {corner}; see {folder / 'sweep.log'}")
-    return corner, read_corner(folder)
+    tables = {}
+    for mode, deck in corner_decks(corner, folder).items():
+        with open(deck.parent / "sweep.log", "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
+                                    stderr=subprocess.STDOUT)
+        if result.returncode != 0:
+            raise EnvelopeError(f"ngspice failed at {corner} in {mode} mode; see {deck.parent / 'sweep.log'}")
+        tables[mode] = read_corner(deck.parent)
+    return corner, tables
 
 
 # ENVELOPE
@@ -124,19 +137,18 @@ def main():
         print(f"package_envelope: {error}", file=sys.stderr)
         return 1
 
-    lines = ["corner,case,bond_nh,mu_min,s11_max_db"]
-    for corner in corners:
-        for case, points in results[corner].items():
-            lines += [f"{corner},{case},{value:g},{mu:.4f},{s11:.3f}" for value, mu, s11 in points]
+    lines = ["mode,corner,case,bond_nh,mu_min,s11_max_db"]
+    summary = ["mode,corner,case,largest_bond_nh"]
+    for mode in MODES:
+        for corner in corners:
+            for case, points in results[corner][mode].items():
+                lines += [f"{mode},{corner},{case},{value:g},{mu:.4f},{s11:.3f}" for value, mu, s11 in points]
+                best = largest_good_bond(points)
+                text = "none" if best is None else f"{best:g}"
+                summary.append(f"{mode},{corner},{case},{text}")
+                print(f"{mode} {corner} {case}: largest bond {text} nH "
+                      f"(mu above 1 and S11 at most {S11_LIMIT_DB:g} dB up to it, swept to {BONDS_NH[-1]:g} nH)")
     (top / "sweep.csv").write_text("\n".join(lines) + "\n")
-    summary = ["corner,case,largest_bond_nh"]
-    for corner in corners:
-        for case, points in results[corner].items():
-            best = largest_good_bond(points)
-            text = "none" if best is None else f"{best:g}"
-            summary.append(f"{corner},{case},{text}")
-            print(f"{corner} {case}: largest bond {text} nH "
-                  f"(mu above 1 and S11 at most {S11_LIMIT_DB:g} dB up to it, swept to {BONDS_NH[-1]:g} nH)")
     (top / "envelope.csv").write_text("\n".join(summary) + "\n")
     return 0
 

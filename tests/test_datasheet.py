@@ -64,26 +64,35 @@ def test_figures_come_from_the_logs_and_a_missing_run_fails(tmp_path):
 
 def write_envelope(folder, lines):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "envelope.csv").write_text("corner,case,largest_bond_nh\n" + "\n".join(lines) + "\n")
+    (folder / "envelope.csv").write_text("mode,corner,case,largest_bond_nh\n" + "\n".join(lines) + "\n")
 
 
-def test_envelope_puts_each_case_under_its_corner(tmp_path):
-    lines = [f"{corner},{case},{index}.{number}" for index, corner in enumerate(datasheet.CORNERS)
+def test_envelope_puts_each_case_under_its_mode_and_corner(tmp_path):
+    lines = [f"{mode},{corner},{case},{offset + index}.{number}"
+             for mode, offset in (("lp", 10), ("full", 0)) for index, corner in enumerate(datasheet.CORNERS)
              for number, case in enumerate(("vdd", "vss", "both"))]
     write_envelope(tmp_path, lines)
     table = datasheet.envelope_table(tmp_path).splitlines()
-    vss = [cell.strip() for cell in table[3].split("|")[1:-1]]
-    assert vss[0].startswith("vss alone")
-    assert vss[1:] == [f"{index}.1 nH" for index in range(5)]
+    full_vss = [cell.strip() for cell in table[3].split("|")[1:-1]]
+    assert full_vss[:2] == ["full mode", "vss alone (vdd 0.01 nH)"]
+    assert full_vss[2:] == [f"{index}.1 nH" for index in range(5)]
+    lp_both = [cell.strip() for cell in table[7].split("|")[1:-1]]
+    assert lp_both[:2] == ["lp", "vdd and vss together"]
+    assert lp_both[2:] == [f"{10 + index}.2 nH" for index in range(5)]
 
 
 def test_envelope_missing_or_short_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.envelope_table(tmp_path)
-    write_envelope(tmp_path, ["tt,vdd,10", "tt,vss,3", "tt,both,3"])
+    full = [f"full,{corner},{case},3" for corner in datasheet.CORNERS for case in ("vdd", "vss", "both")]
+    write_envelope(tmp_path, full)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.envelope_table(tmp_path)
-    write_envelope(tmp_path, ["unknown,vdd,10"])
+    write_envelope(tmp_path, full + [f"nomode,{corner},{case},3" for corner in datasheet.CORNERS
+                                     for case in ("vdd", "vss", "both")])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.envelope_table(tmp_path)
+    (tmp_path / "envelope.csv").write_text("corner,case,largest_bond_nh\ntt,vdd,10\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.envelope_table(tmp_path)
 
