@@ -144,12 +144,12 @@ def s11_and_mu(runs, path):
     s11_axes.set(xlabel="frequency (MHz)", ylabel="S11 (dB)")
     mu_axes.axhline(1, color="tab:red", linestyle="--", linewidth=1, label="limit")
     mu_axes.set(xlabel="frequency (GHz)", ylabel="mu", xscale="log", ylim=(0, None))
-    for axes in (s11_axes, mu_axes):
+    for axes, corner in ((s11_axes, "lower left"), (mu_axes, "upper right")):
         axes.grid(alpha=0.3)
-        axes.legend(fontsize=8)
+        axes.legend(fontsize=8, loc=corner)
 
-    figure.suptitle(f"S11 and mu at tt and the worst corners (S11 {s11_worst}, mu {mu_worst}; lp S11 {lp_worst}, "
-                    f"packaged {lp_package_worst}), extracted core", fontsize=10)
+    figure.suptitle(f"S11 and mu at tt and the worst corners, extracted core\n(S11 {s11_worst}, mu {mu_worst}; "
+                    f"lp S11 {lp_worst}, packaged {lp_package_worst})", fontsize=10)
     figure.tight_layout(rect=(0, 0.07, 1, 1))
     used = sorted({corner for corners in shown_corners.values() for corner in corners}, key=CORNERS.index)
     plotted = [folders[bench][corner] for bench, corners in shown_corners.items() for corner in corners]

@@ -74,7 +74,7 @@ Every corner:
 
 {{ratings_corners}}
 
-With en low the specification's power-down grounds every NMOS gate while the loads hold the drains of M2, M3 and M4 at the supply, and the pull-downs and the PMOS fast-charge switches on g2 and gf have their gates at the supply. These pairs rest at the supply with no input and are not counted in the power-down rating. One of them has a terminal on an input node: the cascode M2, whose drain-source rests at the supply less x1, and x1 floats within 0.07 V of ground. The last two lines of the table above give the input power at which it passes 1.98 V and its largest peak up to +10 dBm, which stays near 2.4 V because the junctions on x1 hold x1 above about -0.5 V.
+With en low the specification's power-down grounds every NMOS gate while the loads hold the drains of M2, M3 and M4 at the supply, and the pull-downs and the PMOS fast-charge switches on g2 and gf have their gates at the supply. These pairs rest at the supply with no input and are not counted in the power-down rating. One of them has a terminal on an input node: the cascode M2, whose drain-source rests at the supply less x1, and x1 floats within 0.07 V of ground. The last two lines of the table above give the input power at which it passes 1.98 V and its largest peak up to +10 dBm, which the junctions on x1 bound by holding x1 above about -0.5 V.
 
 {{ratings_resting}}
 
@@ -100,7 +100,7 @@ With the board's Lg of 24.9 nH and no added capacitance, the rows s11 and s11_lp
 
 {{s11_modes}}
 
-Behind the assumed package the match holds only with no ESD capacitance at rf_in, because the package alone already takes most of the S11 margin at ss_cold. With the assumed bonds, an SoC that adds ESD at rf_in gets S11 above the specification's -8 dB at the slow corners. The package envelope below shows that the vss bond sets S11 there; budgets with other bonds or with the ESD returned elsewhere than the die's vss have not been run.
+Behind the assumed package lp sets the budget. It lowers the real part of the input impedance, and the package alone takes most of its S11 margin at ss_cold, so with the assumed bonds an SoC that adds ESD at rf_in and uses lp gets S11 above the specification's -8 dB at the slow corners. The package envelope below shows that in lp the vss bond sets S11 at the slow corners; budgets with other bonds or with the ESD returned elsewhere than the die's vss have not been run.
 
 ## Every row at every corner
 
@@ -134,7 +134,7 @@ The same bench in lp (rows mu_package_lp, mu_package_vss_lp, mu_package_3nh_lp, 
 
 {{package_lp}}
 
-Envelope from `make package-envelope` (outside CI): the largest bond up to which mu stays above 1 from 10 MHz to 5 GHz and S11 at most -8 dB in band, with the other supply bond at 0.01 nH or at the same value, swept over 0.01, 0.5, 1, 1.5, 2, 3, 4, 5, 6, 8 and 10 nH with the rest of the package as above.
+Envelope from `make package-envelope` (outside CI), in each mode: the largest bond up to which mu stays above 1 from 10 MHz to 5 GHz and S11 at most -8 dB in band, with the other supply bond at 0.01 nH or at the same value, swept over 0.01, 0.5, 1, 1.5, 2, 3, 4, 5, 6, 8 and 10 nH with the rest of the package as above.
 
 {{envelope}}
 
