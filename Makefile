@@ -155,7 +155,9 @@ plots: deps rtl gds
 
 # DATASHEET
 # The datasheet and the README's tables come from the last make signoff, make iip3-corners,
-# make package-envelope, make ratings, make esd-budget and make lp-corners; the schematic column is run here. RUN_NAME says in both which run that was.
+# make package-envelope, make ratings, make esd-budget and make lp-corners; the schematic column is run here.
+# A row may miss on the schematic, as Cex is sized for the drawn wiring; a run that stops short still fails,
+# and scripts/datasheet.py fails on any figure that a run did not print. RUN_NAME says in both which run that was.
 .PHONY: datasheet
 RUN_NAME ?= the last `make signoff` of this checkout
 datasheet: deps rtl gds
@@ -164,7 +166,10 @@ datasheet: deps rtl gds
 	@for bench in ac noise sp sp_package; do \
 	  log=build/datasheet/$$bench.log; \
 	  signoff sim $(CONFIG) $$bench --corner tt --schematic --samples 0 -j 1 \
-	    --out build/datasheet/schematic/$$bench > $$log 2>&1 || { cat $$log; exit 1; }; \
+	    --out build/datasheet/schematic/$$bench > $$log 2>&1 \
+	    || { grep -q '^Not a sign-off' $$log && grep -q ', missed on the schematic' $$log \
+	           && echo "datasheet: a row misses on the schematic in $$log, which the column shows" ; } \
+	    || { cat $$log; exit 1; }; \
 	done
 	python scripts/datasheet.py --run-name '$(RUN_NAME)'
 

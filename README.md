@@ -112,9 +112,9 @@ A change of lp while enabled goes through fogwake_seq, which pulses fc and holds
 
 ### Ratings and ESD
 
-`make ratings` steps a 921 MHz tone from -30 to +10 dBm at rf_in on the extracted core at every corner and finds the available power at which the first terminal pair of a device on the signal path reaches 1.98 V. Active, that is M1's gate-source at -2.9 dBm (ff_hot, the worst corner). Powered down, counting the pairs on the nodes that the input drives while stage 1 is off, it is M1's gate at -1.8 dBm (ff_hot). In power-down no gate on those nodes rests more than 0.035 of the supply from another terminal of its device, which the own row pd_gate_rest holds in CI. The cascode's drain-source rests at the supply by the specification's power-down and passes 1.98 V with any input at ff_cold, and the datasheet gives it beside the rating.
+`make ratings` steps a 921 MHz tone from -30 to +10 dBm at rf_in on the extracted core at every corner and finds the available power at which the first terminal pair of a device on the signal path reaches 1.98 V. Active in full mode that is -5.7 dBm at ss_cold, set by the NMOS of the fast-charge gate on gf, and M1's gate-source at -2.2 to -2.3 dBm at the other corners. Active in lp M1's gate-source comes first at tt and the slow corners (-1.8 to -2.2 dBm), but at the fast corners M3's gate-drain reaches 1.98 V at -13.6 dBm (ff_cold) and -13.7 dBm (ff_hot): in lp out2 rests about 0.95 V above g2 at ff_cold, since R3 doubles while M3 keeps 4/25 of its current. No limit of the specification covers the rating, and the datasheet's absolute maximum table gives each state at its worst corner. Powered down, counting the pairs on the nodes that the input drives while stage 1 is off, it is M1's gate-drain at -1.0 dBm (ss_cold). In power-down no gate on those nodes rests more than 0.035 of the supply from another terminal of its device, in either mode, which the own rows pd_gate_rest and pd_gate_rest_lp hold in CI. The cascode's drain-source rests at the supply by the specification's power-down and passes 1.98 V with any input at ff_cold, and the datasheet gives it beside the rating.
 
-The pad has no ESD, so the SoC adds its own at rf_in. `make esd-budget` re-chooses Lg for 0 to 300 fF added there. On the bare board 300 fF still holds S11, NF and mu at every corner (S11 -8.33 dB at ss_cold with Lg 20.0 nH). Behind the assumed package no added capacitance fits: 50 fF already gives -7.72 dB at ss_cold with the best Lg. The datasheet has both tables, each figure from those two runs.
+The pad has no ESD, so the SoC adds its own at rf_in. `make esd-budget` re-chooses Lg for 0 to 300 fF added there, one Lg a case for both modes, as one board serves both. On the bare board full mode holds S11, NF and mu at every corner with 300 fF and lp with 100 fF; at 150 fF lp's NF reaches 4.54 dB at ss_hot. Behind the assumed package full mode holds 100 fF and lp none: 50 fF already gives S11 -7.75 dB at ss_cold in lp with the best Lg. The datasheet has the tables of both modes, each figure from those two runs, and `make package-envelope` gives the largest bonds of each mode.
 
 ### Model
 
@@ -215,36 +215,36 @@ The project needs `signoff`, the sign-off command of these machines, with ngspic
 | `make crossing` | the bias, ac and start-up benches once at the crossings of the corner ranges, on the schematic (outside CI) |
 | `make idd-corners` | the supply currents at every corner (outside CI) |
 | `make iip3-corners` | the two-tone bench at every corner (outside CI) |
-| `make package-envelope` | the largest supply bonds for mu above 1 and S11 at most -8 dB, at every corner (outside CI) |
+| `make package-envelope` | the largest supply bonds for mu above 1 and S11 at most -8 dB, at every corner in each mode (outside CI) |
 | `make ratings` | the overload bench, active in each mode and powered down, at every corner, and build/ratings/ratings.csv for the datasheet's absolute maximum ratings (outside CI) |
 | `make esd-budget` | S11, NF and mu with 0 to 300 fF added at rf_in and Lg re-chosen, bare and behind the package, in full mode and in lp, at every corner (outside CI) |
 | `make lp-corners` | the wake bench in lp and the mode-change bench from either mode, at every corner, and build/lp-corners/summary.csv (outside CI) |
 
 ## Benchmark
 
-Measured on this machine, not a timed test. Each .ci/run ran alone on a fresh clone of commit d93e431 with an empty HOME, first on all 8 cores and then pinned to cores 0 and 1 (taskset -c 0,1). The bench times are read from the file times of each run folder in the 8-core run.
+Measured on this machine, not a timed test. Each .ci/run ran on a fresh clone of commit cf30add with an empty HOME. The 8-core run ran alone. The 2-core run, pinned to cores 0 and 1 (taskset -c 0,1), ran while `make ratings` and `make esd-budget` used cores 2 to 7. The bench times are read from the file times of each run folder.
 
 | Run | Wall time |
 |---|---|
-| `bash .ci/run`, 8 cores | 800 s (13.3 min) |
-| spec of signoff/fogwake.toml inside it | 579 s |
-| its three faults | 102 s |
-| `bash .ci/run`, 2 cores (taskset -c 0,1) | 1313 s (21.9 min) |
-| spec and faults of signoff/fogwake.toml inside it | 1061 s and 130 s |
-| wake bench a corner, 8-core run | 141 to 161 s (tt 155 s, ss_cold 161 s), against its 30 minute time-out |
-| mode_change bench a run, schematic core at 852bb89, beside other work | 63 to 66 s at tt and 71 to 72 s at ss_cold, against 35 to 36 s for the wake bench in lp |
-| iip3 bench at tt, 8-core run | 389 s, against its 30 minute time-out |
-| model bench a corner, 8-core run | 27 to 33 s |
+| `bash .ci/run`, 8 cores | 893 s (14.9 min) |
+| spec and faults of signoff/fogwake.toml inside it | 633 s and 106 s |
+| `bash .ci/run`, 2 cores (taskset -c 0,1) | 2146 s (35.8 min) |
+| spec and faults of signoff/fogwake.toml inside it | 1861 s and 134 s |
+| wake bench a corner, 8-core run | 141 to 159 s in full mode, 193 to 195 s in lp (tt and ss_cold), against its 30 minute time-out |
+| mode_change bench a run, 8-core run | 247 to 263 s, against its 30 minute time-out; 209 to 219 s in the 2-core run |
+| iip3 bench at tt | 436 s in the 8-core run and 409 s in the 2-core run, against its 30 minute time-out |
+| model bench a corner, 8-core run | 28 to 36 s |
 | pd_rest bench a corner, 8-core run | 2 to 3 s |
 | wake bench in paired runs against the bench at 58ac1ae, started together | tt 137 s and 134 s against 467 s and 464 s; ss_cold 189 s and 166 s against 664 s and 638 s |
-| `make iip3-corners` | 29 min, one corner after another |
-| `make plots` | 9.8 min |
-| `make package-envelope` | about 2 min |
-| `make ratings` | 25.3 min, three corners at a time on one core each |
-| `make esd-budget` | 16.8 min, three simulations at a time |
+| `make iip3-corners` | 33.4 min, one corner after another on one core, beside the other targets |
+| `make plots` | 11.2 min, beside `make package-envelope` and `make lp-corners` |
+| `make package-envelope` | 4.2 min, both modes |
+| `make ratings` | 35.3 min, three corners at a time on one core each, beside the 2-core CI run |
+| `make esd-budget` | 26.8 min, three simulations at a time, in both modes |
+| `make lp-corners` | 25.8 min, two runs at a time (LP_JOBS=2) on two cores |
 | `make typical` | not timed here; its benches run side by side, so it takes about as long as the longest, the iip3 bench |
 
-The wake bench runs its waking copy for 2.1 us and its running copy alone for 0.3 us (R37 in doc/design_review.rst), at least 3.4 times faster than the bench at 58ac1ae in the paired runs, so signoff/pending is empty.
+The wake bench runs its waking copy for 2.1 us and its running copy alone for 0.3 us (R37 in doc/design_review.rst), at least 3.4 times faster than the bench at 58ac1ae in the paired runs, so signoff/pending is empty. The iip3 bench's 436 s is 0.24 of its time-out, the nearest of any bench to a quarter.
 
 ## Documents
 
