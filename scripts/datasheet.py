@@ -64,14 +64,17 @@ def split_where(where):
     return words[0], int(low_power), " ".join(rest)
 
 
-def by_corner(found):
-    """{corner: value} of a row's values, whatever mode it was run in; two values at one corner fail."""
-    values = {}
+def by_corner(row, found):
+    """{corner: value} of a row's values. A row run at both lp levels at one corner, as mode_change is
+    in both directions, gives the worse of them there; any other second value at a corner fails."""
+    values, levels = {}, set()
     for where, value in found.items():
-        corner, _, rest = split_where(where)
-        if rest or corner in values:
+        corner, low_power, rest = split_where(where)
+        if rest or (corner, low_power) in levels:
             raise DatasheetError(f"more than one value of a row at {corner} ({where})")
-        values[corner] = value
+        levels.add((corner, low_power))
+        if corner not in values or margin(row, value) < margin(row, values[corner]):
+            values[corner] = value
     return values
 
 
@@ -154,7 +157,7 @@ def rows_table(rows, values):
             worst_where = min(found, key=lambda where: margin(row, found[where]))
             cells[0] = f"{len(found)} samples, {number(min(found.values()))} to {number(max(found.values()))}"
         else:
-            placed = by_corner(found)
+            placed = by_corner(row, found)
             cells = [number(placed[corner]) if corner in placed else "" for corner in CORNERS]
             worst_where = min(found, key=lambda where: margin(row, found[where]))
         worst = found[worst_where]
@@ -474,7 +477,7 @@ def mode_cells(row, found):
         cells = {"tt": f"{number(worst)} (worst of {len(found)})"}
         shown = f"{number(worst)} (worst of {len(found)})"
     else:
-        cells = {corner: number(value) for corner, value in by_corner(found).items()}
+        cells = {corner: number(value) for corner, value in by_corner(row, found).items()}
         shown = f"{number(worst)} ({split_where(where)[0]})"
     least = margin(row, worst)
     room = f"{number(least, 3)}{unit}" if least >= 0 else f"missed by {number(-least, 3)}{unit}"
@@ -592,7 +595,7 @@ def summary_table(rows, values):
         if row.get("samples"):
             typical, corner = f"{number(worst)}{unit} (worst of {len(found)})", ""
         else:
-            placed = by_corner(found)
+            placed = by_corner(row, found)
             typical = f"{number(placed['tt'])}{unit}" if "tt" in placed else ""
             corner = f"{number(worst)}{unit} ({where})" if set(placed) != {"tt"} else ""
         least = margin(row, worst)

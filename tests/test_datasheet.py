@@ -431,7 +431,21 @@ def lp_values(swap=False):
             "idd_active": {"tt": 6.1}, "idd_lp": {"tt low_power=1": 2.7},
             "gain_mismatch": {f"tt sample {index}": 21.0 - index / 100 for index in range(1, 31)},
             "gain_lp_mismatch": {f"tt low_power=1 sample {index}": 16.0 + index / 100 for index in range(1, 31)},
-            "mode_change": {"tt": 0.12, "ss_cold": 0.3}}
+            # each direction at its own lp level; the worse is first at tt and second at ss_cold
+            "mode_change": {"tt low_power=0": 0.12, "tt low_power=1": 0.05,
+                            "ss_cold low_power=0": 0.1, "ss_cold low_power=1": 0.3}}
+
+
+def test_by_corner_keeps_the_worse_lp_level_and_fails_on_a_repeat():
+    upper = {"name": "mode_change", "max": 1}
+    lower = {"name": "gain", "min": 14}
+    found = {"tt low_power=0": 0.2, "tt low_power=1": 0.4, "ss_cold low_power=1": 0.1, "ss_cold low_power=0": 0.3}
+    assert datasheet.by_corner(upper, found) == {"tt": 0.4, "ss_cold": 0.3}
+    assert datasheet.by_corner(lower, found) == {"tt": 0.2, "ss_cold": 0.1}
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.by_corner(upper, {"tt low_power=1": 0.2, "tt low_power=1.0": 0.3})
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.by_corner(upper, {"tt": 0.2, "tt sample 1": 0.3})
 
 
 @pytest.mark.parametrize("swap", [False, True])
