@@ -100,7 +100,7 @@ signoff's values.csv marks the analog rows "schematic" because the replica is a 
 | flow_drc (own) | at most 0 | 0 |  | 0 |
 <!-- end results -->
 
-Both stretch rows are met. Stage 2 set the intercept, and M3 runs at about 2.3 mA on 48 um. The attempts are recorded under R14 and R28 in doc/design_review.rst. The signal rail vdd_rf (R24 and R30) keeps the amplifier stable behind bonds of up to 3 nH, and `make package-envelope` gives the largest bond at each corner in the datasheet. The own row stack_saturation holds the least V_DS - V_dsat of M1 and M2 above zero, as the input stack must stay saturated at 1.62 V, slow and cold.
+Both stretch rows are met. Stage 2 set the intercept, and M3 runs at about 2.3 mA on 48 um. The attempts are recorded under R14 and R28 in doc/design_review.rst. The signal rail vdd_rf (R24 and R30) keeps the amplifier stable behind bonds of up to 3 nH, and `make package-envelope` gives the largest bond at each corner in each mode in the datasheet. The own row stack_saturation holds the least V_DS - V_dsat of M1 and M2 above zero, as the input stack must stay saturated at 1.62 V, slow and cold.
 
 NF is referred to a 50 ohm source at 290 K by its definition, F = 1 + v_n^2 / (4 k T0 Rs), with the source resistor noiseless (note in doc/design_failures.rst).
 
@@ -112,7 +112,7 @@ A change of lp while enabled goes through fogwake_seq, which pulses fc and holds
 
 ### Ratings and ESD
 
-`make ratings` steps a 921 MHz tone from -30 to +10 dBm at rf_in on the extracted core at every corner and finds the available power at which the first terminal pair of a device on the signal path reaches 1.98 V. Active in full mode that is -5.7 dBm at ss_cold, set by the NMOS of the fast-charge gate on gf, and M1's gate-source at -2.2 to -2.3 dBm at the other corners. Active in lp M1's gate-source comes first at tt and the slow corners (-1.8 to -2.2 dBm), but at the fast corners M3's gate-drain reaches 1.98 V at -13.6 dBm (ff_cold) and -13.7 dBm (ff_hot): in lp out2 rests about 0.95 V above g2 at ff_cold, since R3 doubles while M3 keeps 4/25 of its current. No limit of the specification covers the rating, and the datasheet's absolute maximum table gives each state at its worst corner. Powered down, counting the pairs on the nodes that the input drives while stage 1 is off, it is M1's gate-drain at -1.0 dBm (ss_cold). In power-down no gate on those nodes rests more than 0.035 of the supply from another terminal of its device, in either mode, which the own rows pd_gate_rest and pd_gate_rest_lp hold in CI. The cascode's drain-source rests at the supply by the specification's power-down and passes 1.98 V with any input at ff_cold, and the datasheet gives it beside the rating.
+`make ratings` steps a 921 MHz tone from -30 to +10 dBm at rf_in on the extracted core at every corner and finds the available power at which the first terminal pair of a device on the signal path reaches 1.98 V. Active in full mode that is -5.7 dBm at ss_cold, set by the NMOS of the fast-charge gate on gf, and M1's gate-source at -2.2 to -2.3 dBm at the other corners. Active in lp M1's gate-source comes first at tt and the slow corners (-1.8 to -2.2 dBm), but at the fast corners M3's gate-drain reaches 1.98 V at -13.6 dBm (ff_cold) and -13.7 dBm (ff_hot, the worst corner): in lp out2 rests about 0.95 V above g2 at ff_cold, since R3 doubles while M3 keeps 4/25 of its current. No limit of the specification covers the rating, and the datasheet's absolute maximum table gives each state at its worst corner. Powered down, counting the pairs on the nodes that the input drives while stage 1 is off, it is M1's gate-drain at -1.7 dBm (ff_hot, the worst corner). In power-down no gate on those nodes rests more than 0.035 of the supply from another terminal of its device, in either mode, which the own rows pd_gate_rest and pd_gate_rest_lp hold in CI. The cascode's drain-source rests at the supply by the specification's power-down and passes 1.98 V with any input at ff_cold, and the datasheet gives it beside the rating.
 
 The pad has no ESD, so the SoC adds its own at rf_in. `make esd-budget` re-chooses Lg for 0 to 300 fF added there, one Lg a case for both modes, as one board serves both. On the bare board full mode holds S11, NF and mu at every corner with 300 fF and lp with 100 fF; at 150 fF lp's NF reaches 4.54 dB at ss_hot. Behind the assumed package full mode holds 100 fF and lp none: 50 fF already gives S11 -7.75 dB at ss_cold in lp with the best Lg. The datasheet has the tables of both modes, each figure from those two runs, and `make package-envelope` gives the largest bonds of each mode.
 
@@ -172,7 +172,7 @@ The ac bench's stage figures at tt on the schematic (`make datasheet`, with the 
 | rf_out | Ccf and follower | -0.93 | -1.24 | 0.31 |
 <!-- end stages -->
 
-Stage 1 loses to the match with the extracted gate wiring and to out1's wiring and its coupling to x1. The Cc2 divider loses to g2's capacitance to vss from its own wiring and its route up to Rb2 in the bias. Stage 2 loses to out2's wiring and its coupling to M3's source. The follower loses most, to the capacitance from rf_out to vdd across M4's isolated well and from gf to rf_out. The isolated well of M4 has a further 60 fF to vdd that extraction does not see; with it added at tt the gain drops by 0.013 dB (R23 in doc/design_review.rst).
+Stage 1 gains 0.13 dB on the extracted core, because Cex is sized for the drawn gate wiring and the schematic's match is off centre (S11 -7.85 dB at tt on the schematic, -15.76 dB extracted), which outweighs out1's wiring and its coupling to x1. The Cc2 divider loses to g2's capacitance to vss from its own wiring and its route up to Rb2 in the bias. Stage 2 loses to out2's wiring and its coupling to M3's source. The follower loses most, to the capacitance from rf_out to vdd across M4's isolated well and from gf to rf_out. The isolated well of M4 has a further 60 fF to vdd that extraction does not see; with it added at tt the gain drops by 0.013 dB (R23 in doc/design_review.rst).
 
 ## Views
 

@@ -154,7 +154,7 @@ lp high cuts off part of each bias mirror and doubles R1 and R3 through PMOS swi
 
 {{lp_rows}}
 
-Wake-up and mode change at every corner, from `make lp-corners` (outside CI):
+Wake-up and mode change at every corner, from `make lp-corners` (outside CI). The wake bench enables straight into lp; the mode_change bench starts in the mode that low_power gives and changes to the other, so 0 is full mode into lp and 1 is lp into full mode, and the steady gain is that of the new mode:
 
 {{lp_corners}}
 
