@@ -4,7 +4,7 @@
 
 fogwake is a 921 MHz low-noise amplifier macro on sky130A 1.8 V devices for the receiver of a sensor node that listens in short OOK windows across 915 to 927.75 MHz. It has three stages on a constant-gm bias, keeps both matching inductors off chip, and powers down to a fraction of a microampere between windows. A small sequencer (fogwake_seq) shorts the large bias resistors while their capacitors charge, so the amplifier is back at full gain 2 us after enable.
 
-Every figure here comes from `bash .ci/run` on a fresh clone of commit d93e431 with an empty HOME on 8 cores (800 s), on the extracted core with the schematic replica load, unless a table names another run. The core is extracted by Magic, capacitance only. The model figures come from the model bench of the same run.
+Every figure here comes from `bash .ci/run` on a fresh clone of commit cf30add with an empty HOME on 8 cores (893 s), with make iip3-corners, ratings, esd-budget, lp-corners and plots on that checkout (the plots redrawn from those runs by the plotting script of 82b0e68) and make package-envelope at 4fb6a40, which changes only its script, on the extracted core with the schematic replica load, unless a table names another run. The core is extracted by Magic, capacitance only. The model figures come from the model bench of the same run.
 
 ## Block diagram
 
@@ -13,7 +13,7 @@ Every figure here comes from `bash .ci/run` on a fresh clone of commit d93e431 w
                                                    M2 - out1 -|Cc2|- g2 - M3 - out2 -|Ccf|- gf - M4 - rf_out -- mixer transconductors
                Ls (Q 8) to ground -- rf_src -- source of M1      (R3 load)       (sink M5)
  lna_bias: vb1 vbc vb2 vbf vbn -- through Rb1 Rb2 Rbf to g1 g2 gf;  fc shorts Rb1 Rb2 Rbf;  en low pulls every gate off
- fogwake_seq: clk 16 MHz, rst_n, en -- fc, ready
+ fogwake_seq: clk 16 MHz, rst_n, en, lp -- fc, ready
  vdd_rf: R1, R3 and M4's drain, fed from vdd through 23 ohm and held by 40 pF of MIM to vss
 ```
 
@@ -31,6 +31,7 @@ The drawn core is 320 x 357 um. rf_in and rf_src leave at the left edge, rf_out 
 | rf_out | output | RF | follower output, DC-coupled to the mixer transconductors, which it biases |
 | en | input | vdd_dig | 1 active, 0 power-down |
 | fc | input | vdd_dig | 1 shorts the bias resistors, from fogwake_seq |
+| lp | input | vdd_dig | 1 low-power mode, 0 full mode |
 
 Where each pin lies, from the LEF abstract that `make lef` writes with Magic from the drawn GDS (build/lef/fogwake_core.lef). Positions are in um along the named edge from the macro's lower left corner, and the macro is 320 x 356.91 um with its origin 10 um in from the left edge (LEF ORIGIN 10 0). Every other piece of metal in the LEF is obstruction.
 
@@ -43,12 +44,14 @@ Where each pin lies, from the LEF abstract that `make lef` writes with Magic fro
 | rf_out | output | signal | right | 93.870 | met3 |
 | en | input | signal | left | 146.300 | met2 |
 | fc | input | signal | left | 148.700 | met2 |
+| lp | input | signal | left | 151.100 | met2 |
 
 | fogwake_seq pin | Direction | Function |
 |---|---|---|
 | clk | input | 16 MHz clock |
 | rst_n | input | asynchronous reset, active low |
 | en | input | enable, asynchronous; low clears fc and ready at once |
+| lp | input | low-power mode, synchronised; a change while en is high restarts fc and ready as at enable |
 | fc | output | high for 12 clock cycles, from the third rising clock edge after en rises |
 | ready | output | high from 28 cycles after fc rises while en stays high |
 
@@ -70,121 +73,161 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high resistors and cap
 | Parameter | Rating |
 |---|---|
 | vdd to vss | 1.98 V, the top of the operating range, since every device is a 1.8 V device |
-| en, fc | vss to vdd_dig, with vdd_dig at most 1.98 V |
+| en, fc, lp | vss to vdd_dig, with vdd_dig at most 1.98 V |
 | Input power at rf_in | the available power of a 921 MHz tone from 50 ohm through the board's Lg, in the table below |
 | ESD at rf_in | none on the die; the SoC must add its own, within the capacitance budget under ESD at rf_in |
 
-The input rating is the available power at which the first terminal pair of a device on the signal path reaches 1.98 V at its peak. `make ratings` (outside CI) runs the overload bench at every corner on the extracted core: a 921 MHz tone stepped from -30 to +10 dBm in 2 dB steps of 150 ns, with the peaks read over the last 20 ns of each step, and the crossing interpolated between the two steps that straddle it. The pairs held to 1.98 V are gate to drain, source and body and drain to source of every transistor with a terminal on rf_in, g1, rf_src, x1, out1, g2, out2, gf or rf_out. Junctions to the body are printed with their forward bias and are not held to 1.98 V. Powered down, only pairs with a terminal on rf_in, g1, rf_src or x1 count, because those are the nodes that the input drives while stage 1 is off.
+The input rating is the available power at which the first terminal pair of a device on the signal path reaches 1.98 V at its peak. `make ratings` (outside CI) runs the overload bench at every corner on the extracted core: a 921 MHz tone stepped from -30 to +10 dBm in 2 dB steps of 150 ns, with the peaks read over the last 20 ns of each step, and the crossing interpolated between the two steps that straddle it. The pairs held to 1.98 V are gate to drain, source and body and drain to source of every transistor with a terminal on rf_in, g1, rf_src, x1, out1, g2, out2, gf or rf_out. Junctions to the body are printed with their forward bias and are not held to 1.98 V. The bench runs three states at each corner: active in full mode, active in lp and powered down with lp low. Active in lp counts the same pairs as active in full mode. The lp switches on the loads and the bias mirrors have no terminal on those nodes, so the bench lists none of them. Powered down, only pairs with a terminal on rf_in, g1, rf_src or x1 count, because those are the nodes that the input drives while stage 1 is off.
 
-| State | Rating | Worst corner | Pair that reaches 1.98 V first |
+| | Active (en high, lp low) | Active in lp (en and lp high) | Powered down (en low, lp low) |
 |---|---|---|---|
-| active (en high) | -2.9 dBm | ff_hot (1.98 V, 85 C) | xinput.xm1 gate-source (g1 to rf_src) |
-| powered down (en low) | -1.8 dBm | ff_hot (1.98 V, 85 C) | xinput.xm1 gate-source (g1 to rf_src) |
+| Input power at rf_in | -5.7 dBm | -13.7 dBm | -1.7 dBm |
+| Worst corner | ss_cold (1.62 V, -40 C) | ff_hot (1.98 V, 85 C) | ff_hot (1.98 V, 85 C) |
+| Pair that reaches 1.98 V first | xbias.xtgfn gate-source (xbias_fc_r to gf) | xgain.xm3 gate-drain (g2 to out2) | xinput.xm1 gate-drain (g1 to xinput_x1) |
 
 Every corner:
 
 | State | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| active (en high) | -2.8 dBm | -2.3 dBm | -2.6 dBm | -2.7 dBm | -2.9 dBm |
-| powered down (en low) | -1.7 dBm | -1.2 dBm | -1.2 dBm | -1.8 dBm | -1.8 dBm |
-| cascode drain-source, powered down, reaches 1.98 V | -10.8 dBm | -4.5 dBm | -4.0 dBm | at or below -30.0 dBm | -18.7 dBm |
-| its largest peak up to +10 dBm | 2.28 V | 2.14 V | 2.08 V | 2.45 V | 2.43 V |
+| active (en high, lp low) | -2.3 dBm | -5.7 dBm | -2.2 dBm | -2.2 dBm | -2.3 dBm |
+| active in lp (en and lp high) | -2.2 dBm | -1.8 dBm | -2.0 dBm | -13.6 dBm | -13.7 dBm |
+| powered down (en low, lp low) | -1.5 dBm | -1.0 dBm | -1.0 dBm | -1.6 dBm | -1.7 dBm |
+| cascode drain-source, powered down, reaches 1.98 V | -10.8 dBm | +6.6 dBm | +6.5 dBm | at or below -30.0 dBm | -18.5 dBm |
+| its largest peak up to +10 dBm | 2.31 V | 2.17 V | 2.12 V | 2.50 V | 2.45 V |
 
-With en low the specification's power-down grounds every NMOS gate while the loads hold the drains of M2, M3 and M4 at the supply, and the pull-downs and the PMOS fast-charge switches on g2 and gf have their gates at the supply. These pairs rest at the supply with no input and are not counted in the power-down rating. One of them has a terminal on an input node: the cascode M2, whose drain-source rests at the supply less x1, and x1 floats within 0.07 V of ground. The last two lines of the table above give the input power at which it passes 1.98 V and its largest peak up to +10 dBm, which stays near 2.4 V because the junctions on x1 hold x1 above about -0.5 V.
+With en low the specification's power-down grounds every NMOS gate while the loads hold the drains of M2, M3 and M4 at the supply, and the pull-downs and the PMOS fast-charge switches on g2 and gf have their gates at the supply. These pairs rest at the supply with no input and are not counted in the power-down rating. One of them has a terminal on an input node: the cascode M2, whose drain-source rests at the supply less x1, and x1 floats within 0.07 V of ground. The last two lines of the table above give the input power at which it passes 1.98 V and its largest peak up to +10 dBm, which the junctions on x1 bound by holding x1 above about -0.5 V.
 
 At ff_hot, at the power-down rating:
 
 - xbias.xpd_g2 gate-drain (xbias_en_b to g2) rest 1.98 V peak 1.988 V
-- xbias.xpd_g2 gate-source (xbias_en_b to vss) rest 1.98 V peak 1.986 V
-- xbias.xpd_g2 gate-body (xbias_en_b to vss) rest 1.98 V peak 1.986 V
+- xbias.xpd_g2 gate-source (xbias_en_b to vss) rest 1.98 V peak 1.987 V
+- xbias.xpd_g2 gate-body (xbias_en_b to vss) rest 1.98 V peak 1.987 V
 - xbias.xpd_gf gate-drain (xbias_en_b to gf) rest 1.98 V peak 1.986 V
-- xbias.xpd_gf gate-source (xbias_en_b to vss) rest 1.98 V peak 1.986 V
-- xbias.xpd_gf gate-body (xbias_en_b to vss) rest 1.98 V peak 1.986 V
+- xbias.xpd_gf gate-source (xbias_en_b to vss) rest 1.98 V peak 1.987 V
+- xbias.xpd_gf gate-body (xbias_en_b to vss) rest 1.98 V peak 1.987 V
 - xbias.xpd_out gate-drain (xbias_en_b to rf_out) rest 1.98 V peak 1.986 V
-- xbias.xpd_out gate-source (xbias_en_b to vss) rest 1.98 V peak 1.986 V
-- xbias.xpd_out gate-body (xbias_en_b to vss) rest 1.98 V peak 1.986 V
-- xbias.xtg2p gate-drain (xbias_fc_b to xbias_vb2) rest 1.98 V peak 1.982 V
-- xbias.xtg2p gate-source (xbias_fc_b to g2) rest 1.98 V peak 1.986 V
-- xbias.xtgfp gate-drain (xbias_fc_b to xbias_vbf) rest 1.98 V peak 1.982 V
-- xbias.xtgfp gate-source (xbias_fc_b to gf) rest 1.98 V peak 1.983 V
+- xbias.xpd_out gate-source (xbias_en_b to vss) rest 1.98 V peak 1.987 V
+- xbias.xpd_out gate-body (xbias_en_b to vss) rest 1.98 V peak 1.987 V
+- xbias.xtgfp gate-drain (xbias_fc_b to xbias_vbf) rest 1.98 V peak 1.983 V
+- xbias.xtgfp gate-source (xbias_fc_b to gf) rest 1.98 V peak 1.984 V
 - xfollow.xm4 gate-drain (gf to vdd_rf) rest -1.98 V peak 1.98 V
 - xfollow.xm4 drain-source (vdd_rf to rf_out) rest 1.98 V peak 1.98 V
 - xgain.xm3 gate-drain (g2 to out2) rest -1.98 V peak 1.986 V
 - xgain.xm3 drain-source (out2 to xgain_s3) rest 1.98 V peak 1.98 V
 - xinput.xm2 gate-drain (vbc to out1) rest -1.98 V peak 1.987 V
-- xinput.xm2 drain-source (out1 to xinput_x1) rest 1.911 V peak 2.31 V
+- xinput.xm2 drain-source (out1 to xinput_x1) rest 1.911 V peak 2.301 V
 
 ## Board parts and package
 
 | Part | Value |
 |---|---|
-| Lg | 25.5 nH, 0402 class, Q 40 at 921 MHz, from the source to rf_in |
-| Ls | 1.8 nH, Q 8, from rf_src to ground |
+| Lg | 24.9 nH, 0402 class, Q 40 at 921 MHz, from the source to rf_in |
+| Ls | 2.4 nH, Q 8, from rf_src to ground |
 | Bond wires assumed | 2 nH and 0.1 ohm on each of vdd and vss, 1 nH on rf_in |
-| Lg behind that package | 24.5 nH, so the bond on rf_in completes it; the package rows hold at this value, and the ESD table under ESD at rf_in gives the value that centres S11 (23.5 nH) |
+| Lg behind that package | 23.9 nH, so the bond on rf_in completes it; the package rows hold at this value, and the ESD table under ESD at rf_in gives the value that centres S11 in each mode |
 | Pad | the kit's analog pad, 29 fF to its isolated deep n-well, no ESD |
 
 The pad has no ESD protection, so the SoC must give rf_in its own protection and keep its capacitance in the match. The resistive loads and the follower's drain sit on an inner rail, vdd_rf, which is fed from vdd through 23 ohm and held to vss by 40 pF of MIM on the die. Each stage's signal current then returns through that MIM, and only stage 1's, which leaves through Ls, crosses the bond wires. vdd_rf sits about 0.14 V below vdd at tt, from the 5.9 mA of the three stages through 23 ohm.
 
 ## ESD at rf_in
 
-The SoC's ESD protection at rf_in adds capacitance at the die's rf_in, which the board's Lg must then absorb. `make esd-budget` (outside CI) adds 0 to 300 fF from rf_in to the die's vss and re-chooses Lg on a 0.1 nH grid for each case so that the worst S11 over the five corners is as low as it can be, on the bare board and behind the assumed package. The Lg given is the part that is placed; behind the package the 1 nH bond on rf_in adds to it. The figures are from the sp, noise and sp_package decks on the extracted core at every corner, each at its own Lg.
+The SoC's ESD protection at rf_in adds capacitance at the die's rf_in, which the board's Lg must then absorb. `make esd-budget` (outside CI) adds 0 to 300 fF from rf_in to the die's vss and re-chooses Lg on a 0.1 nH grid for each case so that the worst S11 over the five corners is as low as it can be, on the bare board and behind the assumed package, in full mode and in lp. One board serves both modes, so each case gets one Lg, the one with the least worst S11 over the corners of both modes; lp lowers the real part of the input impedance, so it often sets that Lg. The Lg given is the part that is placed; behind the package the 1 nH bond on rf_in adds to it. The figures are from the sp, noise and sp_package decks on the extracted core at every corner, each at its own Lg.
 
-| Setup | Added at rf_in | Lg to fit | Worst S11 | Worst NF | Least mu |
-|---|---|---|---|---|---|
-| bare board | 0 fF | 25.8 nH | -13.55 dB (ss_cold) | 3.38 dB (ss_hot) | 1.71 (ss_cold) |
-| bare board | 50 fF | 24.4 nH | -12.58 dB (ss_cold) | 3.41 dB (ss_hot) | 1.71 (ss_cold) |
-| bare board | 100 fF | 23.1 nH | -11.56 dB (ss_cold) | 3.46 dB (ss_hot) | 1.71 (ss_cold) |
-| bare board | 150 fF | 22.2 nH | -10.57 dB (ss_cold) | 3.52 dB (ss_hot) | 1.71 (ss_cold) |
-| bare board | 300 fF | 20.0 nH | -8.33 dB (ss_cold) | 3.74 dB (ss_hot) | 1.71 (ss_cold) |
-| behind the assumed package | 0 fF | 23.5 nH | -8.89 dB (ss_cold) | 3.29 dB (ss_hot) | 1.71 (ss_cold) |
-| behind the assumed package | 50 fF | 22.2 nH | -7.72 dB (ss_cold) | 3.34 dB (ss_hot) | 1.71 (ss_cold) |
-| behind the assumed package | 100 fF | 21.1 nH | -6.72 dB (ss_cold) | 3.40 dB (ss_hot) | 1.71 (ss_cold) |
-| behind the assumed package | 150 fF | 20.3 nH | -5.88 dB (ss_cold) | 3.48 dB (ss_hot) | 1.71 (ss_cold) |
-| behind the assumed package | 300 fF | 18.3 nH | -4.03 dB (ss_cold) | 3.77 dB (ss_hot) | 0.74 (ff_cold) |
+| Mode | Setup | Added at rf_in | Lg to fit | Worst S11 | Worst NF | Least mu |
+|---|---|---|---|---|---|---|
+| full | bare board | 0 fF | 25.3 nH | -11.38 dB (ff_cold) | 3.45 dB (ss_hot) | 1.69 (ss_cold) |
+| full | bare board | 50 fF | 23.6 nH | -10.74 dB (ff_cold) | 3.47 dB (ss_hot) | 1.69 (ss_cold) |
+| full | bare board | 100 fF | 22.6 nH | -10.77 dB (ff_cold) | 3.51 dB (ss_hot) | 1.69 (ss_cold) |
+| full | bare board | 150 fF | 21.8 nH | -10.84 dB (ff_cold) | 3.56 dB (ss_hot) | 1.69 (ss_cold) |
+| full | bare board | 300 fF | 19.8 nH | -10.36 dB (ff_cold) | 3.74 dB (ss_hot) | 1.69 (ss_cold) |
+| full | behind the assumed package | 0 fF | 22.8 nH | -9.24 dB (ff_cold) | 3.37 dB (ss_hot) | 1.69 (ss_cold) |
+| full | behind the assumed package | 50 fF | 21.8 nH | -8.77 dB (ff_cold) | 3.41 dB (ss_hot) | 1.69 (ss_cold) |
+| full | behind the assumed package | 100 fF | 20.9 nH | -8.17 dB (ff_cold) | 3.46 dB (ss_hot) | 1.69 (ss_cold) |
+| full | behind the assumed package | 150 fF | 20.1 nH | -7.53 dB (ff_cold) | 3.53 dB (ss_hot) | 1.69 (ss_cold) |
+| full | behind the assumed package | 300 fF | 18.0 nH | -5.59 dB (ff_cold) | 3.77 dB (ss_hot) | 1.33 (ff_cold) |
+| lp | bare board | 0 fF | 25.3 nH | -11.45 dB (ss_cold) | 4.33 dB (ss_hot) | 1.29 (ss_hot) |
+| lp | bare board | 50 fF | 23.6 nH | -10.73 dB (ss_cold) | 4.38 dB (ss_hot) | 1.29 (ss_hot) |
+| lp | bare board | 100 fF | 22.6 nH | -9.82 dB (ss_cold) | 4.46 dB (ss_hot) | 1.29 (ss_hot) |
+| lp | bare board | 150 fF | 21.8 nH | -9.04 dB (ss_cold) | 4.54 dB (ss_hot) | 1.29 (ss_hot) |
+| lp | bare board | 300 fF | 19.8 nH | -7.24 dB (ss_cold) | 4.83 dB (ss_hot) | 1.29 (ss_hot) |
+| lp | behind the assumed package | 0 fF | 22.8 nH | -8.76 dB (ss_cold) | 4.27 dB (ss_hot) | 1.29 (ss_hot) |
+| lp | behind the assumed package | 50 fF | 21.8 nH | -7.75 dB (ss_cold) | 4.35 dB (ss_hot) | 1.29 (ss_hot) |
+| lp | behind the assumed package | 100 fF | 20.9 nH | -6.91 dB (ss_cold) | 4.44 dB (ss_hot) | 1.29 (ss_hot) |
+| lp | behind the assumed package | 150 fF | 20.1 nH | -6.19 dB (ss_cold) | 4.54 dB (ss_hot) | 1.29 (ss_hot) |
+| lp | behind the assumed package | 300 fF | 18.0 nH | -4.58 dB (ss_cold) | 4.89 dB (ss_hot) | 1.29 (ss_hot) |
 
-- Bare board: every listed case up to 300 fF holds S11, NF and mu at every corner with its own Lg.
-- Behind the assumed package: only the case with no added capacitance holds S11, NF and mu at every corner.
+- Bare board in full mode: every listed case up to 300 fF holds S11, NF and mu at every corner with its Lg.
+- Behind the assumed package in full mode: every listed case up to 100 fF holds S11, NF and mu at every corner with its Lg.
+- Bare board in lp mode: every listed case up to 100 fF holds S11, NF and mu at every corner with its Lg.
+- Behind the assumed package in lp mode: only the case with no added capacitance holds S11, NF and mu at every corner.
 
-Behind the assumed package the match holds only with no ESD capacitance at rf_in, because the package alone already takes most of the S11 margin at ss_cold. With the assumed bonds, an SoC that adds ESD at rf_in gets S11 above the specification's -8 dB at the slow corners. The package envelope below shows that the vss bond sets S11 there; budgets with other bonds or with the ESD returned elsewhere than the die's vss have not been run.
+With the board's Lg of 24.9 nH and no added capacitance, the rows s11 and s11_lp (bare board) and s11_package and s11_package_lp (behind the assumed package, 23.9 nH) give S11 in each mode at its worst corner:
+
+| Mode | Bare board, worst S11 | Margin | Behind the assumed package, worst S11 | Margin |
+|---|---|---|---|---|
+| full | -10.82 dB (ff_cold) | 2.82 dB | -10.83 dB (ff_cold) | 2.83 dB |
+| lp | -11.68 dB (ss_cold) | 3.68 dB | -8.42 dB (ss_cold) | 0.42 dB |
+
+Behind the assumed package lp sets the budget. It lowers the real part of the input impedance, and the package alone takes most of its S11 margin at ss_cold, so with the assumed bonds an SoC that adds ESD at rf_in and uses lp gets S11 above the specification's -8 dB at the slow corners. The package envelope below shows that in lp the vss bond sets S11 at the slow corners; budgets with other bonds or with the ESD returned elsewhere than the die's vss have not been run.
 
 ## Every row at every corner
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst | Status |
 |---|---|---|---|---|---|---|---|---|
-| nf | at most 4.5 dB | 2.547 | 2.562 | 3.363 | 1.93 | 2.585 | 3.363 (ss_hot) | met |
-| gain | at least 14 dB | 21.35 | 20.81 | 21.12 | 21.24 | 21.19 | 20.81 (ss_cold) | met |
-| gain_mismatch | at least 14 dB | 30 samples, 20.84 to 21.81 |  |  |  |  | 20.84 (tt sample 23) | met |
-| s11 | at most -8 dB | -16.94 | -13.86 | -14.8 | -12.94 | -13.27 | -12.94 (ff_cold) | met |
-| mu | at least 1 | 2.02 | 1.71 | 1.724 | 2.616 | 2.484 | 1.71 (ss_cold) | met |
-| idd_active | at most 7.5 mA | 6.142 |  |  |  |  | 6.142 (tt) | met |
-| idd_active_mismatch | at most 7.5 mA | 30 samples, 5.696 to 6.557 |  |  |  |  | 6.557 (tt sample 11) | met |
-| idd_pd | at most 1 uA |  |  |  |  | 0.1293 | 0.1293 (ff_hot) | met |
-| wake | at most 1 dB | 0.009021 | 0.007288 | 0.006465 | 0.01051 | 0.008424 | 0.01051 (ff_cold) | met |
-| function_tt | at least 14 dB | 21.37 |  |  |  |  | 21.37 (tt) | met |
-| function | at least 14 dB | 21.37 | 20.83 | 21.14 | 21.24 | 21.2 | 20.83 (ss_cold) | met |
-| bias_start | at most 2 us | 0.1297 | 0.1613 | 0.1486 | 0.1047 | 0.1057 | 0.1613 (ss_cold) | met |
-| bias_start_mismatch | at most 2 us | 30 samples, 0.1245 to 0.1393 |  |  |  |  | 0.1393 (tt sample 4) | met |
-| model_gain | at most 0.5 dB | 0.1202 | 0.3596 | 0.2988 | 0.01407 | 0.02591 | 0.3596 (ss_cold) | met |
+| nf | at most 4.5 dB | 2.696 | 2.609 | 3.437 | 2.113 | 2.805 | 3.437 (ss_hot) | met |
+| gain | at least 14 dB | 21.34 | 21.18 | 21.41 | 21 | 20.96 | 20.96 (ff_hot) | met |
+| gain_mismatch | at least 14 dB | 30 samples, 20.72 to 21.86 |  |  |  |  | 20.72 (tt sample 26) | met |
+| s11 | at most -8 dB | -15.76 | -21.26 | -22.72 | -10.82 | -10.91 | -10.82 (ff_cold) | met |
+| mu | at least 1 | 1.992 | 1.688 | 1.706 | 2.56 | 2.439 | 1.688 (ss_cold) | met |
+| idd_active | at most 7.5 mA | 6.034 |  |  |  |  | 6.034 (tt) | met |
+| idd_active_mismatch | at most 7.5 mA | 30 samples, 5.491 to 6.739 |  |  |  |  | 6.739 (tt sample 11) | met |
+| idd_pd | at most 1 uA |  |  |  |  | 0.1863 | 0.1863 (ff_hot) | met |
+| wake | at most 1 dB | 0.008576 | 0.007436 | 0.006764 | 0.009588 | 0.007813 | 0.009588 (ff_cold) | met |
+| function_tt | at least 14 dB | 21.35 |  |  |  |  | 21.35 (tt) | met |
+| function | at least 14 dB | 21.35 | 21.2 | 21.43 | 21.01 | 20.96 | 20.96 (ff_hot) | met |
+| bias_start | at most 2 us | 0.1336 | 0.1692 | 0.1573 | 0.1076 | 0.1096 | 0.1692 (ss_cold) | met |
+| bias_start_mismatch | at most 2 us | 30 samples, 0.128 to 0.1402 |  |  |  |  | 0.1402 (tt sample 5) | met |
+| model_gain | at most 0.5 dB | 0.08255 | 0.3024 | 0.2414 | 0.02701 | 0.01111 | 0.3024 (ss_cold) | met |
 | logic_bench | at most 0 | 0 |  |  |  |  | 0 (tt) | met |
 | logic_reset | at most 0 | 0 |  |  |  |  | 0 (tt) | met |
-| flow_setup | at least 0 ns | 48.27 |  |  |  |  | 48.27 (tt) | met |
-| flow_hold | at least 0 ns | 0.2047 |  |  |  |  | 0.2047 (tt) | met |
+| flow_setup | at least 0 ns | 48.26 |  |  |  |  | 48.26 (tt) | met |
+| flow_hold | at least 0 ns | 0.1941 |  |  |  |  | 0.1941 (tt) | met |
 | flow_route | at most 0 | 0 |  |  |  |  | 0 (tt) | met |
-| iip3 | at least -10 dBm | -8.108 |  |  |  |  | -8.108 (tt) | met (stretch) |
-| nf_stretch | at most 3.5 dB | 2.547 |  |  |  |  | 2.547 (tt) | met (stretch) |
-| bias_running_state (own) | at least -2 and at most 2 % | 5.047e-05 | -0.001079 | -0.0001069 | -0.0002755 | 0.000113 | -0.001079 (ss_cold) | met |
-| bias_running_state_mismatch (own) | at least -2 and at most 2 % | 30 samples, -0.002225 to 0.0004408 |  |  |  |  | -0.002225 (tt sample 24) | met |
-| stack_saturation (own) | at least 0 mV | 204.5 | 147.6 | 200 | 199.4 | 270.4 | 147.6 (ss_cold) | met |
-| wake_steady_drift (own) | at most 0.1 dB | 0.0002661 | 0.0004905 | 0.0003903 | 0.000186 | 0.0002408 | 0.0004905 (ss_cold) | met |
+| iip3 | at least -10 dBm | -7.695 |  |  |  |  | -7.695 (tt) | met (stretch) |
+| nf_stretch | at most 3.5 dB | 2.696 |  |  |  |  | 2.696 (tt) | met (stretch) |
+| bias_running_state (own) | at least -2 and at most 2 % | -0.00143 | 0.0004461 | 0.000188 | 0.00067 | 0.0001081 | -0.00143 (tt) | met |
+| bias_running_state_mismatch (own) | at least -2 and at most 2 % | 30 samples, -0.002201 to 0.0005713 |  |  |  |  | -0.002201 (tt sample 20) | met |
+| stack_saturation (own) | at least 0 mV | 205.5 | 148.4 | 200.9 | 200.3 | 271.6 | 148.4 (ss_cold) | met |
+| wake_steady_drift (own) | at most 0.1 dB | 0.0001835 | 0.0003691 | 0.0002574 | 0.0001356 | 0.0001601 | 0.0003691 (ss_cold) | met |
 | pd_gate_rest (own) | at most 0.5 | 0.02649 | 0.000152 | 0.02698 | 0.004342 | 0.0349 | 0.0349 (ff_hot) | met |
-| mu_package (own) | at least 1 | 2.016 | 1.709 | 1.723 | 2.597 | 2.47 | 1.709 (ss_cold) | met |
-| mu_package_vss (own) | at least 1 | 2.015 | 1.708 | 1.722 | 2.036 | 2.269 | 1.708 (ss_cold) | met |
-| mu_package_3nh (own) | at least 1 | 2.016 | 1.709 | 1.723 | 1.829 | 2.132 | 1.709 (ss_cold) | met |
-| package_peaking (own) | at most 1 dB | 0.4491 | 0.268 | 0.3159 | 0.5649 | 0.6197 | 0.6197 (ff_hot) | met |
-| s11_package (own) | at most -8 dB | -10.57 | -8.491 | -8.882 | -10.11 | -10.58 | -8.491 (ss_cold) | met |
-| nf_model (own) | at most 4.5 dB | 2.498 | 2.418 | 3.218 | 1.935 | 2.571 | 3.218 (ss_hot) | met |
+| mu_package (own) | at least 1 | 1.986 | 1.686 | 1.704 | 2.54 | 2.424 | 1.686 (ss_cold) | met |
+| mu_package_vss (own) | at least 1 | 1.986 | 1.686 | 1.704 | 2.536 | 2.422 | 1.686 (ss_cold) | met |
+| mu_package_3nh (own) | at least 1 | 1.987 | 1.686 | 1.704 | 2.476 | 2.426 | 1.686 (ss_cold) | met |
+| package_peaking (own) | at most 1 dB | 0.3863 | 0.2443 | 0.2884 | 0.4579 | 0.5073 | 0.5073 (ff_hot) | met |
+| s11_package (own) | at most -8 dB | -13.63 | -12.47 | -13.21 | -10.83 | -11.23 | -10.83 (ff_cold) | met |
+| nf_model (own) | at most 4.5 dB | 2.658 | 2.487 | 3.315 | 2.123 | 2.797 | 3.315 (ss_hot) | met |
 | flow_drc (own) | at most 0 | 0 |  |  |  |  | 0 (tt) | met |
+| idd_lp (own) | at most 3 mA | 2.406 |  |  |  |  | 2.406 (tt low_power=1) | met |
+| idd_lp_mismatch (own) | at most 3 mA | 30 samples, 2.075 to 2.866 |  |  |  |  | 2.866 (tt low_power=1 sample 11) | met |
+| idd_pd_lp (own) | at most 1 uA | 0.008333 | 0.002936 | 0.01253 | 0.005688 | 0.187 | 0.187 (ff_hot low_power=1) | met |
+| gain_lp (own) | at least 14 dB | 23.45 | 21.01 | 21.48 | 24.94 | 24.58 | 21.01 (ss_cold low_power=1) | met |
+| gain_lp_mismatch (own) | at least 14 dB | 30 samples, 21.93 to 25.18 |  |  |  |  | 21.93 (tt low_power=1 sample 26) | met |
+| nf_lp (own) | at most 4.5 dB | 2.942 | 3.287 | 4.314 | 1.965 | 2.801 | 4.314 (ss_hot low_power=1) | met |
+| s11_lp (own) | at most -8 dB | -14.14 | -11.68 | -12.55 | -12.01 | -12.37 | -11.68 (ss_cold low_power=1) | met |
+| mu_lp (own) | at least 1 | 1.367 | 1.288 | 1.286 | 1.497 | 1.467 | 1.286 (ss_hot low_power=1) | met |
+| bias_start_lp (own) | at most 2 us | 0.1341 | 0.1678 | 0.1557 | 0.1079 | 0.1105 | 0.1678 (ss_cold low_power=1) | met |
+| bias_running_state_lp (own) | at least -2 and at most 2 % | -0.001862 | -0.0005257 | -0.0008278 | -0.000427 | 0.0001346 | -0.001862 (tt low_power=1) | met |
+| stack_saturation_lp (own) | at least 0 mV | 270.9 | 198.4 | 273.7 | 255 | 354.5 | 198.4 (ss_cold low_power=1) | met |
+| pd_gate_rest_lp (own) | at most 0.5 | 0.02649 | 0.000152 | 0.02698 | 0.004342 | 0.0349 | 0.0349 (ff_hot low_power=1) | met |
+| mu_package_lp (own) | at least 1 | 1.367 | 1.288 | 1.286 | 1.495 | 1.465 | 1.286 (ss_hot low_power=1) | met |
+| mu_package_vss_lp (own) | at least 1 | 1.367 | 1.288 | 1.286 | 1.495 | 1.465 | 1.286 (ss_hot low_power=1) | met |
+| mu_package_3nh_lp (own) | at least 1 | 1.367 | 1.288 | 1.286 | 1.495 | 1.465 | 1.286 (ss_hot low_power=1) | met |
+| package_peaking_lp (own) | at most 1 dB | 0.2561 | 0.1402 | 0.1673 | 0.3462 | 0.3742 | 0.3742 (ff_hot low_power=1) | met |
+| s11_package_lp (own) | at most -8 dB | -10.5 | -8.421 | -8.923 | -10.13 | -10.56 | -8.421 (ss_cold low_power=1) | met |
+| wake_lp (own) | at most 1 dB | 0.01609 | 0.01321 |  |  |  | 0.01609 (tt low_power=1) | met |
+| function_lp (own) | at least 14 dB | 23.47 | 21.04 |  |  |  | 21.04 (ss_cold low_power=1) | met |
+| wake_steady_drift_lp (own) | at most 0.1 dB | 0.0005499 | 0.0009147 |  |  |  | 0.0009147 (ss_cold low_power=1) | met |
+| mode_change (own) | at most 1 dB | 0.01628 | 0.01215 |  |  |  | 0.01628 (tt low_power=0) | met |
 
 Rows marked own are the project's, beside the specification's. The stretch rows iip3 and nf_stretch are met; the attempts that raised the intercept are recorded under R14 and R28 in doc/design_review.rst.
 
@@ -194,15 +237,15 @@ The schematic column is the same sources without the drawn wiring (`signoff sim 
 
 | Figure | Schematic | Extracted |
 |---|---|---|
-| Gain, least in band (dB) | 21.92 | 21.35 |
-| Stage 1 at 921 MHz (dB) | 18.58 | 18.55 |
-| Cc2 divider (dB) | -0.2234 | -0.3494 |
-| Stage 2 (dB) | 4.494 | 4.445 |
-| Ccf and follower (dB) | -0.9253 | -1.239 |
-| NF, worst in band (dB) | 2.491 | 2.547 |
-| S11, worst in band (dB) | -8.672 | -16.94 |
-| mu, least | 2.493 | 2.02 |
-| mu behind the package, least | 2.483 | 2.016 |
+| Gain, least in band (dB) | 21.74 | 21.34 |
+| Stage 1 at 921 MHz (dB) | 17.89 | 18.02 |
+| Cc2 divider (dB) | -0.2018 | -0.3136 |
+| Stage 2 (dB) | 4.981 | 4.919 |
+| Ccf and follower (dB) | -0.9247 | -1.239 |
+| NF, worst in band (dB) | 2.702 | 2.696 |
+| S11, worst in band (dB) | -7.847 | -15.76 |
+| mu, least | 2.428 | 1.992 |
+| mu behind the package, least | 2.418 | 1.986 |
 
 ## Model against transistors
 
@@ -210,21 +253,21 @@ The model (model/fogwake_model.py) takes device data from op, noise and ac runs 
 
 | Corner | Gain, model (dB) | Gain, transistors (dB) | Largest difference in band (dB) | NF, model (dB) | NF, model without induced gate noise (dB) | NF, transistors (dB) |
 |---|---|---|---|---|---|---|
-| tt | 21.47 | 21.35 | 0.12 | 2.5 | 2.46 | 2.55 |
-| ss_cold | 21.16 | 20.8 | 0.36 | 2.42 | 2.37 | 2.56 |
-| ss_hot | 21.41 | 21.12 | 0.299 | 3.22 | 3.16 | 3.36 |
-| ff_cold | 21.23 | 21.24 | 0.0141 | 1.93 | 1.92 | 1.93 |
-| ff_hot | 21.21 | 21.19 | 0.0259 | 2.57 | 2.55 | 2.59 |
+| tt | 21.42 | 21.34 | 0.0826 | 2.66 | 2.62 | 2.7 |
+| ss_cold | 21.48 | 21.18 | 0.302 | 2.49 | 2.45 | 2.61 |
+| ss_hot | 21.65 | 21.41 | 0.241 | 3.31 | 3.26 | 3.44 |
+| ff_cold | 20.98 | 21 | 0.027 | 2.12 | 2.11 | 2.11 |
+| ff_hot | 20.95 | 20.96 | 0.0111 | 2.8 | 2.78 | 2.8 |
 
 Predicted and simulated wake-up error at 2 us. The prediction takes the charge rule while fc is high and each gate's Rb C decay after it, and leaves out charge injection. The simulation is the wake deck on the leaf schematics with the sequencer.
 
 | Corner | Predicted (dB) | Simulated, leaf schematics (dB) |
 |---|---|---|
-| tt | 0 | 0.00852 |
-| ss_cold | 0 | 0.00682 |
-| ss_hot | 0 | 0.00632 |
-| ff_cold | 0 | 0.0102 |
-| ff_hot | 0 | 0.00723 |
+| tt | 0 | 0.00747 |
+| ss_cold | 0 | 0.00649 |
+| ss_hot | 0 | 0.00594 |
+| ff_cold | 0 | 0.00774 |
+| ff_hot | 0 | 0.00708 |
 
 ## Behind the package
 
@@ -232,19 +275,32 @@ sp_package bench: the bond wires, the pad and the board's Lg less 1 nH, at every
 
 | Corner | S11, worst in band (dB) | NF (dB) | S21, 2 nH bonds (dB) | S21, 0.01 nH bonds (dB) | Largest S21 change (dB) | mu, 2 nH | mu, 3 nH on vss | mu, 3 nH on both |
 |---|---|---|---|---|---|---|---|---|
-| tt | -10.6 | 2.47 | 13.7 | 13.2 | 0.449 | 2.02 | 2.01 | 2.02 |
-| ss_cold | -8.49 | 2.56 | 11.6 | 11.4 | 0.268 | 1.71 | 1.71 | 1.71 |
-| ss_hot | -8.88 | 3.34 | 12.1 | 11.8 | 0.316 | 1.72 | 1.72 | 1.72 |
-| ff_cold | -10.1 | 1.82 | 14.9 | 14.4 | 0.565 | 2.6 | 2.04 | 1.83 |
-| ff_hot | -10.6 | 2.43 | 14.7 | 14.1 | 0.62 | 2.47 | 2.27 | 2.13 |
+| tt | -13.6 | 2.61 | 13.5 | 13.2 | 0.386 | 1.99 | 1.99 | 1.99 |
+| ss_cold | -12.5 | 2.59 | 11.9 | 11.7 | 0.244 | 1.69 | 1.69 | 1.69 |
+| ss_hot | -13.2 | 3.4 | 12.3 | 12 | 0.288 | 1.7 | 1.7 | 1.7 |
+| ff_cold | -10.8 | 2 | 14.5 | 14.1 | 0.458 | 2.54 | 2.54 | 2.48 |
+| ff_hot | -11.2 | 2.65 | 14.3 | 13.8 | 0.507 | 2.42 | 2.42 | 2.43 |
 
-Envelope from `make package-envelope` (outside CI): the largest bond up to which mu stays above 1 from 10 MHz to 5 GHz and S11 at most -8 dB in band, with the other supply bond at 0.01 nH or at the same value, swept over 0.01, 0.5, 1, 1.5, 2, 3, 4, 5, 6, 8 and 10 nH with the rest of the package as above.
+The same bench in lp (rows mu_package_lp, mu_package_vss_lp, mu_package_3nh_lp, package_peaking_lp and s11_package_lp):
 
-| Bonds | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| vdd alone (vss 0.01 nH) | 10 nH | 10 nH | 10 nH | 10 nH | 10 nH |
-| vss alone (vdd 0.01 nH) | 4 nH | 2 nH | 2 nH | 3 nH | 4 nH |
-| vdd and vss together | 4 nH | 2 nH | 2 nH | 3 nH | 3 nH |
+| Corner | S11, worst in band (dB) | NF (dB) | S21, 2 nH bonds (dB) | S21, 0.01 nH bonds (dB) | Largest S21 change (dB) | mu, 2 nH | mu, 3 nH on vss | mu, 3 nH on both |
+|---|---|---|---|---|---|---|---|---|
+| tt | -10.5 | 2.9 | 10.4 | 10.2 | 0.256 | 1.37 | 1.37 | 1.37 |
+| ss_cold | -8.42 | 3.31 | 6.63 | 6.5 | 0.14 | 1.29 | 1.29 | 1.29 |
+| ss_hot | -8.92 | 4.32 | 7.09 | 6.93 | 0.167 | 1.29 | 1.29 | 1.29 |
+| ff_cold | -10.1 | 1.9 | 13.5 | 13.2 | 0.346 | 1.5 | 1.49 | 1.5 |
+| ff_hot | -10.6 | 2.7 | 12.9 | 12.5 | 0.374 | 1.47 | 1.46 | 1.47 |
+
+Envelope from `make package-envelope` (outside CI), in each mode: the largest bond up to which mu stays above 1 from 10 MHz to 5 GHz and S11 at most -8 dB in band, with the other supply bond at 0.01 nH or at the same value, swept over 0.01, 0.5, 1, 1.5, 2, 3, 4, 5, 6, 8 and 10 nH with the rest of the package as above.
+
+| Mode | Bonds | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| full mode | vdd alone (vss 0.01 nH) | 10 nH | 10 nH | 10 nH | 10 nH | 10 nH |
+| full mode | vss alone (vdd 0.01 nH) | 5 nH | 6 nH | 6 nH | 4 nH | 4 nH |
+| full mode | vdd and vss together | 5 nH | 6 nH | 6 nH | 4 nH | 4 nH |
+| lp | vdd alone (vss 0.01 nH) | 10 nH | 10 nH | 10 nH | 10 nH | 10 nH |
+| lp | vss alone (vdd 0.01 nH) | 6 nH | 2 nH | 2 nH | 4 nH | 4 nH |
+| lp | vdd and vss together | 5 nH | 2 nH | 3 nH | 4 nH | 4 nH |
 
 ## Linearity
 
@@ -252,22 +308,70 @@ Two tones at 920 and 922 MHz, -50 and -40 dBm each, IM3 read at 918 and 924 MHz 
 
 | Figure | tt |
 |---|---|
-| IIP3, worse side (dBm) | -8.108 |
-| IIP3 from 918 MHz (dBm) | -7.907 |
-| IIP3 from 924 MHz (dBm) | -8.108 |
-| IM3 slope | 3.014 |
-| Gain at the lower level (dB) | 21.39 |
-| Upper level below P1dB, taken as IIP3 - 9.6 dB (dB) | 22.29 |
+| IIP3, worse side (dBm) | -7.695 |
+| IIP3 from 918 MHz (dBm) | -7.455 |
+| IIP3 from 924 MHz (dBm) | -7.695 |
+| IM3 slope | 3.013 |
+| Gain at the lower level (dB) | 21.38 |
+| Upper level below P1dB, taken as IIP3 - 9.6 dB (dB) | 22.71 |
 
 Over the corners, from `make iip3-corners` on the same core (outside CI; the stretch row holds tt only):
 
 | Corner | IIP3, worse side (dBm) | at out1 (dBm) | at out2 (dBm) | IM3 slope | Gain (dB) |
 |---|---|---|---|---|---|
-| tt | -8.108 | -2.254 | -7.643 | 3.014 | 21.39 |
-| ss_cold | -11.04 | -2.575 | -9.934 | 3.029 | 20.87 |
-| ss_hot | -8.872 | -2.257 | -8.031 | 3.028 | 21.18 |
-| ff_cold | -7.353 | -2.551 | -7.235 | 3.079 | 21.26 |
-| ff_hot | -5.803 | -0.4696 | -5.542 | 3.09 | 21.21 |
+| tt | -7.695 | -1.271 | -6.974 | 3.013 | 21.38 |
+| ss_cold | -11.13 | -2.655 | -9.663 | 3.029 | 21.23 |
+| ss_hot | -8.854 | -1.435 | -7.678 | 3.028 | 21.46 |
+| ff_cold | -6.66 | -1.451 | -6.383 | 3.097 | 21.02 |
+| ff_hot | -5.142 | 0.8397 | -4.75 | 3.081 | 20.98 |
+
+## Low-power mode
+
+lp high cuts off part of each bias mirror and doubles R1 and R3 through PMOS switches, so the amplifier draws less than half of the full mode's current. Every row held in lp stands here beside the full-mode row of the same figure, full mode first in each cell. A cell with one side "not run" is at a corner that the other mode's row does not hold.
+
+| Rows, full / lp | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst, full / lp | Margin, full / lp |
+|---|---|---|---|---|---|---|---|---|
+| idd_active / idd_lp | at most 7.5 mA / at most 3 mA | 6.034 / 2.406 |  |  |  |  | 6.034 (tt) / 2.406 (tt) | 1.47 mA / 0.594 mA |
+| idd_active_mismatch / idd_lp_mismatch | at most 7.5 mA / at most 3 mA | 6.739 (worst of 30) / 2.866 (worst of 30) |  |  |  |  | 6.739 (worst of 30) / 2.866 (worst of 30) | 0.761 mA / 0.134 mA |
+| idd_pd / idd_pd_lp | at most 1 uA | not run / 0.008333 | not run / 0.002936 | not run / 0.01253 | not run / 0.005688 | 0.1863 / 0.187 | 0.1863 (ff_hot) / 0.187 (ff_hot) | 0.814 uA / 0.813 uA |
+| gain / gain_lp | at least 14 dB | 21.34 / 23.45 | 21.18 / 21.01 | 21.41 / 21.48 | 21 / 24.94 | 20.96 / 24.58 | 20.96 (ff_hot) / 21.01 (ss_cold) | 6.96 dB / 7.01 dB |
+| gain_mismatch / gain_lp_mismatch | at least 14 dB | 20.72 (worst of 30) / 21.93 (worst of 30) |  |  |  |  | 20.72 (worst of 30) / 21.93 (worst of 30) | 6.72 dB / 7.93 dB |
+| nf / nf_lp | at most 4.5 dB | 2.696 / 2.942 | 2.609 / 3.287 | 3.437 / 4.314 | 2.113 / 1.965 | 2.805 / 2.801 | 3.437 (ss_hot) / 4.314 (ss_hot) | 1.06 dB / 0.186 dB |
+| s11 / s11_lp | at most -8 dB | -15.76 / -14.14 | -21.26 / -11.68 | -22.72 / -12.55 | -10.82 / -12.01 | -10.91 / -12.37 | -10.82 (ff_cold) / -11.68 (ss_cold) | 2.82 dB / 3.68 dB |
+| mu / mu_lp | at least 1 | 1.992 / 1.367 | 1.688 / 1.288 | 1.706 / 1.286 | 2.56 / 1.497 | 2.439 / 1.467 | 1.688 (ss_cold) / 1.286 (ss_hot) | 0.688 / 0.286 |
+| bias_start / bias_start_lp | at most 2 us | 0.1336 / 0.1341 | 0.1692 / 0.1678 | 0.1573 / 0.1557 | 0.1076 / 0.1079 | 0.1096 / 0.1105 | 0.1692 (ss_cold) / 0.1678 (ss_cold) | 1.83 us / 1.83 us |
+| bias_running_state / bias_running_state_lp | at least -2 and at most 2 % | -0.00143 / -0.001862 | 0.0004461 / -0.0005257 | 0.000188 / -0.0008278 | 0.00067 / -0.000427 | 0.0001081 / 0.0001346 | -0.00143 (tt) / -0.001862 (tt) | 2 % / 2 % |
+| stack_saturation / stack_saturation_lp | at least 0 mV | 205.5 / 270.9 | 148.4 / 198.4 | 200.9 / 273.7 | 200.3 / 255 | 271.6 / 354.5 | 148.4 (ss_cold) / 198.4 (ss_cold) | 148 mV / 198 mV |
+| pd_gate_rest / pd_gate_rest_lp | at most 0.5 | 0.02649 / 0.02649 | 0.000152 / 0.000152 | 0.02698 / 0.02698 | 0.004342 / 0.004342 | 0.0349 / 0.0349 | 0.0349 (ff_hot) / 0.0349 (ff_hot) | 0.465 / 0.465 |
+| mu_package / mu_package_lp | at least 1 | 1.986 / 1.367 | 1.686 / 1.288 | 1.704 / 1.286 | 2.54 / 1.495 | 2.424 / 1.465 | 1.686 (ss_cold) / 1.286 (ss_hot) | 0.686 / 0.286 |
+| mu_package_vss / mu_package_vss_lp | at least 1 | 1.986 / 1.367 | 1.686 / 1.288 | 1.704 / 1.286 | 2.536 / 1.495 | 2.422 / 1.465 | 1.686 (ss_cold) / 1.286 (ss_hot) | 0.686 / 0.286 |
+| mu_package_3nh / mu_package_3nh_lp | at least 1 | 1.987 / 1.367 | 1.686 / 1.288 | 1.704 / 1.286 | 2.476 / 1.495 | 2.426 / 1.465 | 1.686 (ss_cold) / 1.286 (ss_hot) | 0.686 / 0.286 |
+| package_peaking / package_peaking_lp | at most 1 dB | 0.3863 / 0.2561 | 0.2443 / 0.1402 | 0.2884 / 0.1673 | 0.4579 / 0.3462 | 0.5073 / 0.3742 | 0.5073 (ff_hot) / 0.3742 (ff_hot) | 0.493 dB / 0.626 dB |
+| s11_package / s11_package_lp | at most -8 dB | -13.63 / -10.5 | -12.47 / -8.421 | -13.21 / -8.923 | -10.83 / -10.13 | -11.23 / -10.56 | -10.83 (ff_cold) / -8.421 (ss_cold) | 2.83 dB / 0.421 dB |
+| wake / wake_lp | at most 1 dB | 0.008576 / 0.01609 | 0.007436 / 0.01321 | 0.006764 / not run | 0.009588 / not run | 0.007813 / not run | 0.009588 (ff_cold) / 0.01609 (tt) | 0.99 dB / 0.984 dB |
+| function / function_lp | at least 14 dB | 21.35 / 23.47 | 21.2 / 21.04 | 21.43 / not run | 21.01 / not run | 20.96 / not run | 20.96 (ff_hot) / 21.04 (ss_cold) | 6.96 dB / 7.04 dB |
+| wake_steady_drift / wake_steady_drift_lp | at most 0.1 dB | 0.0001835 / 0.0005499 | 0.0003691 / 0.0009147 | 0.0002574 / not run | 0.0001356 / not run | 0.0001601 / not run | 0.0003691 (ss_cold) / 0.0009147 (ss_cold) | 0.0996 dB / 0.0991 dB |
+| mode_change (lp only) | at most 1 dB | 0.01628 | 0.01215 |  |  |  | 0.01628 (tt) | 0.984 dB |
+
+Wake-up and mode change at every corner, from `make lp-corners` (outside CI). The wake bench enables straight into lp; the mode_change bench starts in the mode that low_power gives and changes to the other, so 0 is full mode into lp and 1 is lp into full mode, and the steady gain is that of the new mode:
+
+| Bench | low_power | Corner | Gain error at 2 us (dB) | Steady gain (dB) | g1 - vb1 when fc falls (mV) | ready rises (us) |
+|---|---|---|---|---|---|---|
+| mode_change | 0 | tt | 0.0163 | 23.47 | 0.00101 | 1.94 |
+| mode_change | 0 | ss_cold | 0.0122 | 21.04 | 0.0168 | 1.94 |
+| mode_change | 0 | ss_hot | 0.0124 | 21.5 | 0.00407 | 1.94 |
+| mode_change | 0 | ff_cold | 0.0196 | 24.95 | 0.000322 | 1.94 |
+| mode_change | 0 | ff_hot | 0.0168 | 24.59 | 0.000404 | 1.94 |
+| mode_change | 1 | tt | 0.00874 | 21.35 | 0.0015 | 1.94 |
+| mode_change | 1 | ss_cold | 0.00707 | 21.2 | 0.0259 | 1.94 |
+| mode_change | 1 | ss_hot | 0.00665 | 21.43 | 0.00676 | 1.94 |
+| mode_change | 1 | ff_cold | 0.00986 | 21.01 | 0.000457 | 1.94 |
+| mode_change | 1 | ff_hot | 0.00804 | 20.96 | 0.000536 | 1.94 |
+| wake | 1 | tt | 0.0161 | 23.47 | 0.000986 | 1.94 |
+| wake | 1 | ss_cold | 0.0132 | 21.04 | 0.0126 | 1.94 |
+| wake | 1 | ss_hot | 0.0128 | 21.5 | 0.00413 | 1.94 |
+| wake | 1 | ff_cold | 0.0191 | 24.95 | 0.000322 | 1.94 |
+| wake | 1 | ff_hot | 0.0165 | 24.59 | 0.000397 | 1.94 |
 
 ## Supply current
 
@@ -275,11 +379,11 @@ The operating-point column is the ac bench's operating point at each corner. The
 
 | Corner | Operating point (mA) | Transient average, idd bench (mA) |
 |---|---|---|
-| tt | 6.142 | 6.142 |
-| ss_cold | 4.073 | not run |
-| ss_hot | 5.552 | not run |
-| ff_cold | 6.661 | not run |
-| ff_hot | 9.001 | not run |
+| tt | 6.034 | 6.034 |
+| ss_cold | 3.99 | not run |
+| ss_hot | 5.448 | not run |
+| ff_cold | 6.536 | not run |
+| ff_hot | 8.839 | not run |
 
 Power-down current with the sequencer idle is the idd_pd row above, at ff_hot.
 
@@ -289,23 +393,23 @@ op bench: the core at its operating point with the board, the load and en high, 
 
 | Quantity | tt, op bench | ss_cold, op bench | ss_hot, op bench | ff_cold, op bench | ff_hot, op bench |
 |---|---|---|---|---|---|
-| M1 and M2 (mA) | 2.615 | 1.734 | 2.4 | 2.779 | 3.847 |
-| M3 (mA) | 2.28 | 1.514 | 2.004 | 2.574 | 3.325 |
-| M4 (mA) | 0.8723 | 0.5789 | 0.8034 | 0.9142 | 1.277 |
-| M5 (mA) | 0.8723 | 0.5789 | 0.8034 | 0.9143 | 1.277 |
-| Bias core, rest of vdd (mA) | 0.374 | 0.247 | 0.345 | 0.393 | 0.552 |
-| vdd total (mA) | 6.142 | 4.073 | 5.552 | 6.661 | 9.001 |
-| vb1 (V) | 0.7893 | 0.8369 | 0.7855 | 0.7966 | 0.7612 |
+| M1 and M2 (mA) | 2.555 | 1.694 | 2.351 | 2.707 | 3.753 |
+| M3 (mA) | 2.239 | 1.478 | 1.956 | 2.53 | 3.265 |
+| M4 (mA) | 0.8674 | 0.5732 | 0.7989 | 0.9085 | 1.272 |
+| M5 (mA) | 0.8674 | 0.5732 | 0.7989 | 0.9085 | 1.272 |
+| Bias core, rest of vdd (mA) | 0.372 | 0.245 | 0.342 | 0.39 | 0.549 |
+| vdd total (mA) | 6.034 | 3.99 | 5.448 | 6.536 | 8.839 |
+| vb1 (V) | 0.7889 | 0.8363 | 0.7851 | 0.7961 | 0.7608 |
 | vbc (V) | 1.131 | 1.081 | 1.165 | 1.081 | 1.205 |
-| vb2 (V) | 1.03 | 1.011 | 1.057 | 0.994 | 1.073 |
-| vbf (V) | 1.336 | 1.451 | 1.315 | 1.364 | 1.251 |
-| vbn (V) | 0.8691 | 0.8624 | 0.8684 | 0.8691 | 0.8982 |
-| out1 (V) | 1.431 | 1.349 | 1.228 | 1.648 | 1.502 |
-| out2 (V) | 1.166 | 1.154 | 0.9653 | 1.387 | 1.164 |
-| rf_out (V) | 0.6474 | 0.6983 | 0.6254 | 0.6722 | 0.6118 |
-| vdd_rf (V) | 1.666 | 1.521 | 1.48 | 1.857 | 1.807 |
-| M1, V_DS - V_dsat (mV) | 204.5 | 147.6 | 200 | 199.4 | 270.4 |
-| M2, V_DS - V_dsat (mV) | 1042 | 1068 | 804.3 | 1311 | 995.8 |
+| vb2 (V) | 1.026 | 1.007 | 1.051 | 0.9909 | 1.068 |
+| vbf (V) | 1.336 | 1.45 | 1.315 | 1.364 | 1.251 |
+| vbn (V) | 0.8684 | 0.8615 | 0.8676 | 0.8684 | 0.8975 |
+| out1 (V) | 1.421 | 1.339 | 1.214 | 1.641 | 1.491 |
+| out2 (V) | 1.145 | 1.137 | 0.9421 | 1.368 | 1.138 |
+| rf_out (V) | 0.6477 | 0.6985 | 0.6256 | 0.6725 | 0.612 |
+| vdd_rf (V) | 1.668 | 1.523 | 1.482 | 1.859 | 1.81 |
+| M1, V_DS - V_dsat (mV) | 205.5 | 148.4 | 200.9 | 200.3 | 271.6 |
+| M2, V_DS - V_dsat (mV) | 1031 | 1058 | 789.7 | 1303 | 983.4 |
 
 ## Wake-up
 
@@ -313,11 +417,11 @@ wake bench: en rises at 0.1 us just after a clock edge, a -50 dBm 921 MHz tone r
 
 | Corner | fc rises (us) | fc falls (us) | ready rises (us) | Within 1 dB from (us) | Gain error at 2 us (dB) |
 |---|---|---|---|---|---|
-| tt | 0.189 | 0.939 | 1.94 | 0.947 | 0.009 |
-| ss_cold | 0.189 | 0.939 | 1.94 | 0.942 | 0.0073 |
-| ss_hot | 0.189 | 0.939 | 1.94 | 0.947 | 0.0065 |
-| ff_cold | 0.189 | 0.939 | 1.94 | 0.947 | 0.011 |
-| ff_hot | 0.189 | 0.939 | 1.94 | 0.942 | 0.0084 |
+| tt | 0.189 | 0.939 | 1.94 | 0.942 | 0.0086 |
+| ss_cold | 0.189 | 0.939 | 1.94 | 0.942 | 0.0074 |
+| ss_hot | 0.189 | 0.939 | 1.94 | 0.947 | 0.0068 |
+| ff_cold | 0.189 | 0.939 | 1.94 | 0.938 | 0.0096 |
+| ff_hot | 0.189 | 0.939 | 1.94 | 0.938 | 0.0078 |
 
 ![wake-up](plots/wake_envelope.png)
 
