@@ -237,6 +237,6 @@ The plan was reviewed before design work by working concrete cases through it. E
      - The overload bench in lp gave an active input rating of -16.2 dBm on the schematic, set by the PMOS of the fast-charge gate on g2, whose gate rests at the supply while g2 rests at 0.77 V in lp.
      - wrong claim for lp; a rating 14 dB below full mode
      - g2 has no fast-charge gate: Rb2 is 4.9 kohm and with Cc2 settles g2 in about 15 ns (design failure note)
-     - overload bench at tt on the extracted core without the gate (M1 still at 7/12 in lp): -2.32 dBm active, -2.35 dBm active in lp, -1.51 dBm powered down (``signoff sim signoff/fogwake.toml overload --corner tt``); wake 0.0074 dB at ss_cold and 0.0094 dB at ff_cold. ``make ratings`` on the extracted core of cf30add, every corner: active in lp, M1's gate-source first at -2.22 dBm at tt, -1.81 at ss_cold and -2.00 at ss_hot, but at the fast corners M3's gate-drain at -13.55 dBm (ff_cold) and -13.72 dBm (ff_hot), 11 dB below full mode there. In lp at ff_cold out2 rests 0.95 V above g2 (0.38 V in full mode), since R3 doubles while M3 keeps 4/25 of its current, and the larger swing of the higher gain adds to it. The repair holds at tt and the slow corners only; the fast-corner rating in lp stands in the datasheet's absolute maximum table, as no limit of the specification covers it. Active in full mode the same run gives -2.19 to -2.30 dBm at four corners and -5.71 dBm at ss_cold, set there by the NMOS of the fast-charge gate on gf (gate at fc_r, gf resting 1.45 V from it), where the run at d93e431 gave M1's gate-source first at -2.34 dBm; the cause of that move has not been run down
+     - overload bench at tt on the extracted core without the gate (M1 still at 7/12 in lp): -2.32 dBm active, -2.35 dBm active in lp, -1.51 dBm powered down (``signoff sim signoff/fogwake.toml overload --corner tt``); wake 0.0074 dB at ss_cold and 0.0094 dB at ff_cold. ``make ratings`` on the extracted core of cf30add, every corner: active in lp, M1's gate-source first at -2.22 dBm at tt, -1.81 at ss_cold and -2.00 at ss_hot, but at the fast corners M3's gate-drain at -13.55 dBm (ff_cold) and -13.72 dBm (ff_hot), 11 dB below full mode there. In lp at ff_cold out2 rests 0.95 V above g2 (0.38 V in full mode), since R3 doubles while M3 keeps 4/25 of its current, and the larger swing of the higher gain adds to it. The repair holds at tt and the slow corners only; the fast-corner rating in lp stands in the datasheet's absolute maximum table, as no limit of the specification covers it. Active in full mode the same run gives -2.19 to -2.30 dBm at four corners and -5.71 dBm at ss_cold, set there by the NMOS of the fast-charge gate on gf (gate at fc_r, gf resting 1.45 V from it), where the run at d93e431 gave M1's gate-source first at -2.34 dBm. The overload bench at ss_cold on a clone of d93e431 (``signoff sim signoff/fogwake.toml overload --corner ss_cold``) shows that pair resting at the same -1.45 V but peaking at 1.939 V at most, against 1.992 V now: at -6 dBm gf swings 0.528 V against 0.483 V. The board of R44 (Ls 2.4 nH, Lg 24.9 nH) centres the match at ss_cold (S11 -21.3 dB against -13.9 dB) and full-mode gain there is 0.37 dB higher, which together bring about that 9 percent; no run separates the two
 
 Cases worked and found to hold in the first review: stack headroom at ss_cold outside the crossing, S11 over the corners, mu, power-down current, charge injection when fc opens, and the sequencer under short en pulses, toggling, reset and a missing clock. Of these, the power-down current (0.128 uA at ff_hot), S11 and mu have been simulated. The sequencer cases are run by the logic bench (tb/logic/fogwake_seq_tb.sv against a cycle model inside the testbench: en pulses shorter than a clock, en toggling during the count, reset during the count, a stopped clock and long enables, 7422 cycles and 1897 checks at asynchronous events since R26): no mismatch in ``make signoff``, and the planted off-by-one count is caught with 107 mismatches. With lp in the bench (R33's sequencer work), the CI run of cf30add: 13553 cycles and 2628 event checks, no mismatch, and the planted count caught with 224 mismatches.
