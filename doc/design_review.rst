@@ -166,7 +166,7 @@ The plan was reviewed before design work by working concrete cases through it. E
    * - R31
      - idd_lp at most 3.0 mA contradicts "about half" once the full mode rises toward 6.5 mA.
      - blocks idd_lp as first planned
-     - lp keeps the reference and cuts off mirror units: M1 at 6/12 of its current, M3 at 4/25, the follower at 4/10 and its vbf copy at 2/5; the beta multiplier and the vbc branch run as in full mode. R1 and R3 double through PMOS switches (R32). M1 at 7/12 missed the mismatch run (design failure note on the lp current)
+     - lp keeps the reference and cuts off mirror units: 6 of M1's 12, 4 of vb2's 25, 4 of the follower's 10 and 2 of vbf's 5 (op bench at tt, CI run of cf30add: M1 1.34 mA, M3 0.50 mA, which is more than 4/25 at its larger V_DS in lp, the follower 0.35 mA); the beta multiplier and the vbc branch run as in full mode. R1 and R3 double through PMOS switches (R32). M1 at 7/12 missed the mismatch run (design failure note on the lp current)
      - ``bash .ci/run`` on a fresh clone of 7af91db (8 cores): own row idd_lp 2.406 mA at tt, idd_lp_mismatch 2.076 to 2.866 mA over 30 samples (limit 3.0 mA), full mode 6.034 mA. With M1 at 7/12 a whole ``signoff run signoff/fogwake.toml`` at a0220f9 reached 3.098 mA in one sample
    * - R32
      - With the loads unchanged, lp costs about 4 dB of gain and puts NF near 5 dB at ss_hot.

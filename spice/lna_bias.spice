@@ -37,7 +37,8 @@ xsu_sense st vn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=
 xsu_kick vp st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * VB1
-* Twelve units, 54 uA at tt, into a 1/50 cascoded copy of M1 and M2, so M1 carries about 2.7 mA.
+* Twelve units, 54 uA at tt, into a 1/50 cascoded copy of M1 and M2, so M1 carries about 2.6 mA
+* (2.56 mA at tt in the op bench on the extracted core).
 * No capacitor here, because g1 is charged from this branch while fc is high.
 * In lp the six _hi units are cut off and M1 runs at half its current. At 7/12 the lp current reached
 * 3.10 mA in one of the 30 mismatch samples, mostly through this 1/50 copy.

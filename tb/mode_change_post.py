@@ -27,6 +27,13 @@ SWITCHING_COLUMNS = {
 # The core's lp pin is one buffer behind lp
 CORE_LP_DELAY = 5e-9
 
+# The sequencer's counts after a change, on tb/mode_change.sp's 16 MHz clock: fc high for 12 cycles
+# and ready 28 cycles after fc rises. Had the change not restarted the enable's count, ready would
+# come about 12 cycles after the new fc rises, only a few ns before that fc falls.
+CLOCK_PERIOD = 62.5e-9
+FC_CYCLES = 12
+READY_CYCLES = 28
+
 
 def read_runs(folder):
     return read_pair(folder, SWITCHING_RUN, STEADY_RUN, SWITCHING_COLUMNS)
@@ -68,9 +75,10 @@ def figures(waves, steady_waves, before):
     fc_rise = crossing(time, waves["fc"], threshold, change, rising=True)
     fc_fall = crossing(time, waves["fc"], threshold, fc_rise, rising=False)
     ready = crossing(time, waves["ready"], threshold, change, rising=True)
-    if ready <= fc_fall:
-        raise MeasureError(f"ready rises {(ready - change) * 1e6:.4g} us after the lp edge, before fc falls "
-                           f"at {(fc_fall - change) * 1e6:.4g} us, so the change did not restart its count")
+    for name, length, cycles in (("fc", fc_fall - fc_rise, FC_CYCLES), ("ready", ready - fc_rise, READY_CYCLES)):
+        if abs(length - cycles * CLOCK_PERIOD) > CLOCK_PERIOD / 4:
+            raise MeasureError(f"{name} comes {length / CLOCK_PERIOD:.3g} clock cycles after fc rises, not "
+                               f"{cycles}, so the change did not restart the sequencer's count")
 
     # GAIN
     steady_early = gain_db(steady_waves, "out_steady", "tone_steady", STEADY_WINDOWS[0])

@@ -151,6 +151,18 @@ def ready_high_at_the_change(columns, before):
     columns["v(ready)"] = levels(columns["time"], 0, LP - 0.1e-6, LP + 0.185e-6, LP + READY)
 
 
+def ready_one_cycle_early(columns, before):
+    columns["v(ready)"] = levels(columns["time"], 0, LP + READY - mode_change_post.CLOCK_PERIOD)
+
+
+def ready_one_cycle_late(columns, before):
+    columns["v(ready)"] = levels(columns["time"], 0, LP + READY + mode_change_post.CLOCK_PERIOD)
+
+
+def fc_one_cycle_long(columns, before):
+    columns["v(fc)"] = levels(columns["time"], 0, *ENABLE_FC, LP + FC_RISE, LP + FC_FALL + mode_change_post.CLOCK_PERIOD)
+
+
 def ready_never_rises(columns, before):
     columns["v(ready)"] = levels(columns["time"], 0)
 
@@ -196,7 +208,8 @@ def no_tone(columns, before):
 
 
 @pytest.mark.parametrize("before", [0, 1])
-@pytest.mark.parametrize("spoil", [ready_on_the_enable_count, ready_high_at_the_change, ready_never_rises, fc_does_not_pulse,
+@pytest.mark.parametrize("spoil", [ready_on_the_enable_count, ready_high_at_the_change, ready_one_cycle_early,
+                                   ready_one_cycle_late, fc_one_cycle_long, ready_never_rises, fc_does_not_pulse,
                                    fc_never_falls, fc_high_at_the_change, lp_never_moves, core_lp_never_moves,
                                    core_lp_late, lp_starts_in_the_other_mode, en_falls, en_never_high, no_tone])
 def test_missing_or_misplaced_edge_fails(tmp_path, spoil, before):

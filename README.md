@@ -127,7 +127,7 @@ NF is referred to a 50 ohm source at 290 K by its definition, F = 1 + v_n^2 / (4
 
 ### Low-power mode
 
-lp high selects a low-power mode for links with margin to spare. The beta multiplier and the vbc branch run as in full mode, and lp cuts off mirror units: M1 runs at half its current, M3 at 4/25, the follower at 4/10 and its vbf copy at 2/5. PMOS switches open two of the four segments of R1 and of R3, so out1 and out2 keep their levels and stage 2 gains more than in full mode. The supply current at tt is 2.41 mA against 6.03 mA. The targets of the mode are own rows at low_power = 1 in signoff/fogwake.toml and stand in the table above. Their worst figures are NF 4.31 dB at ss_hot (the thinnest margin, 0.19 dB), S11 -11.68 dB at ss_cold on the bare board and -8.42 dB behind the package, gain 21.0 dB at ss_cold, mu 1.29 at ss_hot and 2.87 mA in the worst of 30 mismatch samples at tt. Switching R_B instead lost the match at ss_cold, and doc/design_failures.rst keeps that and the other attempts.
+lp high selects a low-power mode for links with margin to spare. The beta multiplier and the vbc branch run as in full mode, and lp cuts off mirror units: M1's copy keeps 6 of 12 units, vb2 4 of 25, the follower's 4 of 10 and its vbf copy 2 of 5. At tt the op bench gives M1 1.34 mA against 2.56 mA and the follower 0.35 mA against 0.87 mA, while M3 carries 0.50 mA against 2.24 mA, more than 4/25, at the larger V_DS that out2's higher level in lp gives it (V_DS - V_dsat 1.43 V against 0.89 V). PMOS switches open two of the four segments of R1 and of R3, so out1 and out2 keep their levels and stage 2 gains more than in full mode. The supply current at tt is 2.41 mA against 6.03 mA. The targets of the mode are own rows at low_power = 1 in signoff/fogwake.toml and stand in the table above. Their worst figures are NF 4.31 dB at ss_hot (the thinnest margin, 0.19 dB), S11 -11.68 dB at ss_cold on the bare board and -8.42 dB behind the package, gain 21.0 dB at ss_cold, mu 1.29 at ss_hot and 2.87 mA in the worst of 30 mismatch samples at tt. Switching R_B instead lost the match at ss_cold, and doc/design_failures.rst keeps that and the other attempts.
 
 A change of lp while enabled goes through fogwake_seq, which pulses fc and holds ready low as at enable. The own rows wake_lp and mode_change hold the gain within 1 dB of the new mode's steady gain 2 us after an enable into lp and after a change in either direction, at tt and ss_cold in CI. `make lp-corners` runs them at every corner, and the datasheet gives that run.
 
