@@ -49,9 +49,9 @@ Where each pin lies, from the LEF abstract that `make lef` writes with Magic fro
 | Condition | Range |
 |---|---|
 | vdd | 1.62 to 1.98 V |
-| vdd_dig (en, fc, sequencer) | equal to vdd at each corner in the benches |
+| vdd_dig (en, fc, sequencer) | equal to vdd. lp is squared up by an inverter on vdd, so with vdd_dig below vdd and lp held high in power-down the macro can draw more than the 1 uA power-down limit at ff_hot |
 | Temperature | -40 to 85 C |
-| Clock of fogwake_seq | 16 MHz; without a clock fc and ready stay low and the bias settles through its resistors (about 4 us) |
+| Clock of fogwake_seq | 16 MHz. Without a clock fc and ready stay low and the bias settles only through its resistors, more slowly than with the clock and most slowly at ss_cold, with its high resistors and capacitors. No bench runs the core without its clock, so no settling time is given |
 | Source | 50 ohm |
 | Load | the gates of two 48/0.15 um transconductors, drains at 0.9 V |
 
