@@ -135,6 +135,7 @@ esd-budget: deps gds
 .PHONY: touchstone plots
 PLOT_RUNS := build/plots/runs
 PLOT_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+PLOT_CHECKOUT = $(shell git describe --always --dirty 2>/dev/null)
 
 touchstone: deps gds
 	python scripts/touchstone.py
@@ -151,7 +152,7 @@ plots: deps rtl gds
 	  sim $${run%:*} $${run#*:} || { wait $$wake; exit 1; }; \
 	done; \
 	wait $$wake
-	python scripts/plots.py $(PLOT_RUNS) doc/plots
+	python scripts/plots.py $(PLOT_RUNS) doc/plots --checkout '$(PLOT_CHECKOUT)'
 
 # DATASHEET
 # The datasheet and the README's tables come from the last make signoff, make iip3-corners,

@@ -24,6 +24,7 @@ GDS = ROOT / "build" / "gds" / "fogwake_core.gds"
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 LARGEST_BYTES = 150_000
 DPI = 100
+checkout = ""  # set by main from --checkout
 COLOURS = dict(zip(CORNERS, ["black", "tab:blue", "tab:orange", "tab:green", "tab:red"]))
 
 
@@ -59,10 +60,11 @@ def caption(benches, corners, folders):
     # A command bench such as wake leaves no run.sp, so only the cells are read here
     netlists = sorted({describe_cells(folder) for folder in folders})
     return (f"signoff sim {CONFIG} {' and '.join(benches)} --corner {','.join(corners)}\n"
-            f"{'; '.join(netlists)}; made by make plots")
+            f"{'; '.join(netlists)}")
 
 
 def finish(figure, text, path):
+    text = f"{text}; made by make plots on {checkout}"
     figure.text(0.01, 0.01, text, fontsize=7, va="bottom", ha="left", color="dimgray")
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
@@ -273,7 +275,7 @@ def layout(path, scratch):
     name = view.cellview(0).layout().top_cell().name
     figure.suptitle(f"{name}, {box.width():.0f} x {box.height():.0f} um, drawn by make gds")
     figure.tight_layout(rect=(0, 0.05, 1, 1))
-    finish(figure, f"{shown(GDS)} from layout/fogwake_core.py; made by make plots", path)
+    finish(figure, f"{shown(GDS)} from layout/fogwake_core.py", path)
 
 
 # MAIN
@@ -282,10 +284,15 @@ def main(arguments):
     parser = argparse.ArgumentParser(description="Plots of fresh signoff sim runs")
     parser.add_argument("runs", type=Path, help="folder holding one --out folder per run, named BENCH_CORNER")
     parser.add_argument("out", type=Path, help="folder for the PNG files")
+    parser.add_argument("--checkout", required=True, help="the commit the runs were made on, for the captions")
     options = parser.parse_args(arguments[1:])
+    global checkout
+    checkout = options.checkout.strip()
     runs = options.runs.resolve()
     options.out.mkdir(parents=True, exist_ok=True)
     try:
+        if not checkout:
+            raise MeasureError("no checkout is named for the captions")
         check_inputs(runs)
         gain_and_nf(runs, options.out / "gain_nf.png")
         s11_and_mu(runs, options.out / "s11_mu.png")

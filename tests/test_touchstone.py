@@ -109,6 +109,14 @@ def test_failed_simulation_stops_the_script(tmp_path, monkeypatch):
 def test_plots_fail_without_their_runs(tmp_path, capsys):
     import plots
     (tmp_path / "runs").mkdir()
-    assert plots.main(["plots.py", str(tmp_path / "runs"), str(tmp_path / "out")]) == 1
+    assert plots.main(["plots.py", str(tmp_path / "runs"), str(tmp_path / "out"), "--checkout", "168a958"]) == 1
     assert "ac_tt" in capsys.readouterr().err
+    assert not list((tmp_path / "out").glob("*.png"))
+
+
+def test_plots_fail_without_a_checkout(tmp_path, capsys):
+    import plots
+    (tmp_path / "runs").mkdir()
+    assert plots.main(["plots.py", str(tmp_path / "runs"), str(tmp_path / "out"), "--checkout", " "]) == 1
+    assert "checkout" in capsys.readouterr().err
     assert not list((tmp_path / "out").glob("*.png"))
